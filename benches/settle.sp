@@ -1,0 +1,36 @@
+quellis settling: 0.8 V steps up and down in a 2 us track
+.include blocks/quellis_th.spice
+
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdda}
+
+* controller input held low, so clk stays high (track) for the whole run
+vclkin clkin 0 0
+xclk clk clkin vdd 0 sg13g2_inv_1
+
+vsrc src 0 pwl(0 0.2 1u 0.2 1.001u 1.0 3u 1.0 3.001u 0.2)
+rsrc src vin 1k
+
+xdut vin clk vout vdd vdda 0 quellis_th
+xload vout 0 cap_cmim w=25.8u l=25.8u
+
+.options method=gear reltol=1e-4
+.control
+save v(vout)
+tran 0.2n 4.95u
+let rise_early = 1e3
+let rise_final = -1e3
+let fall_early = 1e3
+let fall_final = -1e3
+meas tran rise_early find v(vout) at=1.25u
+meas tran rise_final find v(vout) at=2.9u
+meas tran fall_early find v(vout) at=3.25u
+meas tran fall_final find v(vout) at=4.9u
+let rise_error = abs(rise_early - rise_final) * 1000
+let fall_error = abs(fall_early - fall_final) * 1000
+let worst = max(rise_error, fall_error)
+echo "err_rise_mv = $&rise_error"
+echo "err_fall_mv = $&fall_error"
+echo "err_mv = $&worst"
+.endc
+.end

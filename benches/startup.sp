@@ -1,0 +1,83 @@
+quellis start-up: analog supply ramped from zero, then the switch supply after it
+.include blocks/quellis_th.spice
+.param tramp=1u
+
+* bias and buffer from a ramped analog supply, every node from zero
+vsupply vdda_ramp 0 pwl(0 0 {tramp} {vdda})
+xbias vbp vdda_ramp 0 bias
+vfollow follow_src 0 0.6
+rfollow follow_src follow_in 1k
+xbuf follow_in follow_out follow_out vbp vdda_ramp 0 buffer
+xfollow_load follow_out 0 cap_cmim w=25.8u l=25.8u
+cwire vbp 0 20f
+
+* reference read through one more current-source unit
+xprobe probe vbp vdda_ramp vdda_ramp sg13_hv_pmos w=10u l=2u ng=1
+vprobe probe probe_load 0
+xprobe_load probe_load probe_load 0 0 sg13_hv_nmos w=4u l=2u ng=1
+
+* whole circuit: vdda up, 1.0 V at the input, vdd held off for 3 us and then ramped in 1 us
+vdda_whole vdda_whole 0 {vdda}
+vdd vdd 0 pwl(0 0 3u 0 4u {vdd})
+vclkin clkin 0 0
+xclk clk clkin vdd 0 sg13g2_inv_1
+vsrc src 0 1.0
+rsrc src vin 1k
+xdut vin clk vout vdd vdda_whole 0 quellis_th
+xload vout 0 cap_cmim w=25.8u l=25.8u
+
+.options method=gear reltol=1e-4
+.control
+save i(vprobe) i(vdd) v(vout)
+
+* fast ramp, with the whole circuit
+tran 5n 20u 0 20n uic
+let ramp = 1u
+let current = i(vprobe)
+let final = current[length(current) - 1]
+let outside = abs(current - final) gt 0.05 * abs(final)
+let last_outside = vecmax(time * outside)
+let after = time gt last_outside
+let settled = vecmin(time * after + (1 - after) * 1)
+let start_us = 1e6 * (settled - 0.9 * ramp)
+let final_ua = 1e6 * final
+set fast_start = $&start_us
+set fast_final = $&final_ua
+
+* current into vdd while it is off, and the output once it is up
+meas tran vdd_off_peak max i(vdd) from=0 to=3u
+let vdd_off_ua = 1e6 * vdd_off_peak
+echo "i_vdd_off_ua = $&vdd_off_ua"
+meas tran vout_end find v(vout) at=19.9u
+let vout_err_mv = 1000 * abs(vout_end - 1.0)
+echo "vout_err_mv = $&vout_err_mv"
+
+* slow ramp
+alterparam tramp=100u
+reset
+tran 50n 130u 0 100n uic
+let ramp = 100u
+let current = i(vprobe)
+let final = current[length(current) - 1]
+let outside = abs(current - final) gt 0.05 * abs(final)
+let last_outside = vecmax(time * outside)
+let after = time gt last_outside
+let settled = vecmin(time * after + (1 - after) * 1)
+let start_us = 1e6 * (settled - 0.9 * ramp)
+let final_ua = 1e6 * final
+
+* a start before the supply reaches 90 %, or within the 10 ns below the time step, counts as zero
+let fast_start_us = $fast_start * ($fast_start gt 0.01) + 0
+let slow_start_us = start_us * (start_us gt 0.01) + 0
+let t_start_us = fast_start_us + (slow_start_us - fast_start_us) * (slow_start_us gt fast_start_us)
+let fast_iref_ua = $fast_final
+let slow_iref_ua = final_ua
+let iref_ua = fast_iref_ua + (slow_iref_ua - fast_iref_ua) * (slow_iref_ua lt fast_iref_ua)
+echo "t_start_fast_us = $&fast_start_us"
+echo "t_start_slow_us = $&slow_start_us"
+echo "iref_fast_ua = $&fast_iref_ua"
+echo "iref_slow_ua = $&slow_iref_ua"
+echo "t_start_us = $&t_start_us"
+echo "iref_ua = $&iref_ua"
+.endc
+.end

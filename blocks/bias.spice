@@ -1,0 +1,24 @@
+.subckt bias vbp vdda vss
+
+* pmos mirror
+xpb vbp vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1    ; unit of the buffer's current sources
+xpa vbn vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1    ; same unit
+
+* nmos pair, 1 to 4
+xn1 vbn vbn vss vss sg13_hv_nmos w=4u l=2u ng=1       ; moderate inversion at 5 uA, long for matching
+xn2a vbp vbn degen vss sg13_hv_nmos w=4u l=2u ng=1    ; four units of xn1
+xn2b vbp vbn degen vss sg13_hv_nmos w=4u l=2u ng=1
+xn2c vbp vbn degen vss sg13_hv_nmos w=4u l=2u ng=1
+xn2d vbp vbn degen vss sg13_hv_nmos w=4u l=2u ng=1
+xr degen vss vss rppd w=1u l=85u b=0                  ; 85 squares, 22 kohm at tt, sets 5 uA
+
+* start-up
+* kick starts low, so xkick feeds vbn from the first volts of the supply. Once the
+* mirror runs, xsense lifts kick to vdda and only the pull-down stack's current remains.
+xsense kick vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1   ; mirror unit, outdrives the stack about thirty times
+xpd1 pull1 vss kick vdda sg13_hv_pmos w=0.3u l=50u ng=1  ; four in series, 0.15 uA at tt
+xpd2 pull2 vss pull1 vdda sg13_hv_pmos w=0.3u l=50u ng=1
+xpd3 pull3 vss pull2 vdda sg13_hv_pmos w=0.3u l=50u ng=1
+xpd4 vss vss pull3 vdda sg13_hv_pmos w=0.3u l=50u ng=1
+xkick vbn kick vdda vdda sg13_hv_pmos w=1u l=1u ng=1     ; a few uA peak into vbn, off at kick near vdda
+.ends

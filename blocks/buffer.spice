@@ -1,0 +1,43 @@
+.subckt buffer inp inn out vbp vdda vss
+
+* tail, eight bias units: 40 uA, for the input pair's noise at gbw near 13 MHz
+xtail1 tail vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xtail2 tail vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xtail3 tail vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xtail4 tail vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xtail5 tail vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xtail6 tail vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xtail7 tail vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xtail8 tail vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+
+* input pair, bulk on vdda so |vtp| near 1.1 V keeps the tail saturated at 0.2 V in;
+* l=0.75u keeps gate charge off the hold node while the gain stays above 74 dB at ff_hot
+xin_p n1 inp tail vdda sg13_hv_pmos w=72u l=0.75u ng=4
+xin_n nd inn tail vdda sg13_hv_pmos w=72u l=0.75u ng=4
+
+* mirror load, long and at low gm/id for gain and noise
+* xlevel drops the diode's drain to about xout's gate voltage, so both mirror
+* devices see one drain voltage and the systematic offset cancels
+xlevel nd ndd vss rppd w=1u l=60u
+xmirror_d ndd nd vss vss sg13_hv_nmos w=30u l=3u ng=3
+xmirror_o n1 nd vss vss sg13_hv_nmos w=30u l=3u ng=3
+
+* output stage: vdsat near 0.13 V at ff_hot, so it stays saturated at 0.2 V out
+xout out n1 vss vss sg13_hv_nmos w=640u l=0.7u ng=32
+
+* output source, ten bias units: 50 uA into the 1 pF next stage
+xsource1 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xsource2 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xsource3 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xsource4 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xsource5 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xsource6 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xsource7 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xsource8 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xsource9 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xsource10 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+
+* miller compensation, about 1.6 kohm and 3 pF
+xzero n1 nz vss rppd w=1u l=6u
+xmiller nz out cap_cmim w=44.7u l=44.7u
+.ends
