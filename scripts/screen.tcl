@@ -12,6 +12,11 @@ file mkdir $work
 set lengths {0.13 0.18 0.25 0.35 0.5}
 set width 10
 
+# the switch chosen from this screen: L (um), main nmos and pmos widths (um), c_hold (F)
+set chosen {0.25 5 36 1.98e-12}
+set hold_ns 590
+set tone_hz 497e3
+
 # name process vdd temp
 set ron_cases {
     {ss_cold ss 1.14 -40}
@@ -123,6 +128,7 @@ append out "Devices of w = $width um, one finger, from the kit's corner models i
 foreach case $ron_cases {
     lassign $case name process vdd temp
     set values [ron_deck $case]
+    set ron_values($name) $values
     append out "\nOn-conductance at $name ($process, $vdd V, $temp C)\n"
     append out [string repeat - [string length "On-conductance at $name ($process, $vdd V, $temp C)"]]\n\n
     append out "Conductance in uS per um of width, 1 mV across the channel, gate at the rail.\n\n"
@@ -144,6 +150,7 @@ foreach case $ron_cases {
 foreach case $leak_cases {
     lassign $case name process vdd temp
     set values [leak_deck $case]
+    set leak_values($name) $values
     set title "Hold-node leakage at $name ($process, $vdd V, $temp C)"
     append out "\n$title\n[string repeat - [string length $title]]\n\n"
     append out "Current into the hold node. Main devices off, hold at 0.2 V with the input at 1.0 V (low) and the reverse (high), in pA per um. On dummies, gate current in nA per um2 of gate with the channel at the hold voltage.\n\n"
@@ -159,6 +166,41 @@ foreach case $leak_cases {
     }
     append out [csv_table $header $table]
 }
+
+# the chosen switch: on-resistance spread, tracking spur estimate and droop estimate
+lassign $chosen length wn wp c_hold
+set index [lsearch $lengths $length]
+set title "Chosen switch: L = $length um, NMOS $wn um, PMOS $wp um, C_H [format %.2f [expr {$c_hold * 1e12}]] pF"
+append out "\n$title\n[string repeat - [string length $title]]\n\n"
+append out "The tracking spur is estimated as w dR C_H / 4 of the tone (w = 2 pi $tone_hz Hz, dR the on-resistance peak above its least value). The droop is the largest of the four leakage cases over $hold_ns ns into C_H, with the on dummies at half the main widths.\n\n"
+set table {}
+foreach case $ron_cases {
+    set name [lindex $case 0]
+    set peak 0
+    set least 1e12
+    for {set k 0} {$k < $steps} {incr k} {
+        set conductance [expr {($wn * [dict get $ron_values($name) gn_${index}_$k] + $wp * [dict get $ron_values($name) gp_${index}_$k]) * 1e-6}]
+        set resistance [expr {1.0 / $conductance}]
+        if {$resistance > $peak} { set peak $resistance; set peak_at [vin_of $k] }
+        if {$resistance < $least} { set least $resistance }
+    }
+    set spur [expr {2 * 3.141592653589793 * $tone_hz * ($peak - $least) * $c_hold / 4}]
+    lappend table [list "$name R_on peak (Ohm)" [format %.0f $peak] "at $peak_at V"]
+    lappend table [list "$name R_on least (Ohm)" [format %.0f $least] ""]
+    lappend table [list "$name tracking spur (dBc)" [format %.1f [expr {20 * log10($spur)}]] "estimate"]
+}
+foreach case $leak_cases {
+    set name [lindex $case 0]
+    set worst 0
+    foreach side {low high} {
+        set values $leak_values($name)
+        set current [expr {($wn * [dict get $values in_${side}_$index] + $wp * [dict get $values ip_${side}_$index]) * 1e-12 + ($wn / 2.0 * $length * [dict get $values jn_${side}_$index] + $wp / 2.0 * $length * [dict get $values jp_${side}_$index]) * 1e-9}]
+        if {abs($current) > abs($worst)} { set worst $current; set worst_side $side }
+    }
+    lappend table [list "$name hold leakage (nA)" [format %.2f [expr {$worst * 1e9}]] $worst_side]
+    lappend table [list "$name droop (mV)" [format %.3f [expr {abs($worst) * $hold_ns * 1e-9 / $c_hold * 1e3}]] "estimate"]
+}
+append out [csv_table {"figure" "value" "note"} $table]
 
 file mkdir [file dirname $record]
 set fh [open $record w]
