@@ -27,3 +27,13 @@ Bias start-up
 -------------
 
 An always-on PMOS holding a kick node high drew 2.3 uA, most of the bias budget. A stack of four long PMOS devices replaced it at 0.15 uA, but its gate load made the node rise so slowly that the reference started 1.55 us after the 1 us ramp ended. The start-up was turned around so that the kick device is a PMOS whose gate starts low and conducts from the first volts of the supply, and the start moved to 0.05 us after the ramp at tt. Without any start-up circuit the reference stays at zero at tt with the 1 us ramp and at ss_cold with both ramps, while at ff_hot leakage starts it, so the planted start-up fault is caught at tt and ss_cold only.
+
+Clock driver loads and skew
+---------------------------
+
+The drivers were first sized on MOS gate loads chosen by width, but a gate whose source and drain sit at mid-rail is off for most of the swing, so a 10 um NMOS gave only 13 fF of switched charge where 40 fF was meant. With loads sized by measured charge the edges slowed to 110 ps at tt and 142 ps at ss_cold, and the drivers were made about 1.5 times wider (70 to 86 ps at tt). The three-inverter complement path was slower than the two-inverter true path, so ph1 and ph1b crossed 37 ps apart at tt and 50 ps at ss_cold, and the first inverter of the true path and the middle stages of the complement path were retuned to 6.5 ps or less. Once loaded by the real switch, whose 5 um main NMOS is lighter than the estimate, the crossing grew to 18.6 ps at ss_cold in the phases bench. The last stage of the ph1 driver was widened to 4 um and 9.7 um, which gives 8 to 9 ps at every corner. Note that a narrower stage made the skew worse, because the stage before it then switches faster.
+
+Non-overlap length
+------------------
+
+The first delay chains, four inverters at L = 1.0 um, gave 1.96 ns of non-overlap. The chain delay goes about as L squared, so L = 0.94 um was taken, which centres it near 1.78 ns at all three corners.

@@ -17,7 +17,8 @@ proc copy_project {target} {
 
 proc pedestal {folder} {
     global corner
-    set log [exec sh -c "cd $folder && signoff sim signoff/quellis.toml pedestal --corner $corner 2>&1"]
+    # signoff sim exits non-zero on a missed row, which the run without c_in is expected to give
+    catch {exec sh -c "cd $folder && signoff sim signoff/quellis.toml pedestal --corner $corner 2>&1"} log
     set values {}
     foreach line [split $log \n] {
         if {[regexp "^pedestal $corner: (.*)$" $line -> figures]} {
