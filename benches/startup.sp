@@ -16,8 +16,8 @@ xprobe probe vbp vdda_ramp vdda_ramp sg13_hv_pmos w=10u l=2u ng=1
 vprobe probe probe_load 0
 xprobe_load probe_load probe_load 0 0 sg13_hv_nmos w=4u l=2u ng=1
 
-* whole circuit: vdda up, 1.0 V at the input, vdd held off for 3 us and then ramped in 1 us
-vdda_whole vdda_whole 0 {vdda}
+* whole circuit: vdda ramped in 1 us, 1.0 V at the input, vdd held off for 3 us and then ramped in 1 us
+vdda_whole vdda_whole 0 pwl(0 0 1u {vdda})
 vdd vdd 0 pwl(0 0 3u 0 4u {vdd})
 vclkin clkin 0 0
 xclk clk clkin vdd 0 sg13g2_inv_1
@@ -31,7 +31,7 @@ xload vout 0 cap_cmim w=25.8u l=25.8u
 save i(vprobe) i(vdd) v(vout)
 
 * fast ramp, with the whole circuit
-tran 5n 20u 0 20n uic
+tran 5n 20u 0 5n uic
 let ramp = 1u
 let current = i(vprobe)
 let final = current[length(current) - 1]
