@@ -9,6 +9,7 @@ all:
 
 check:
 	@status=0; \
+	tclsh tests/measure.tcl || status=1; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \

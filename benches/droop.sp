@@ -28,9 +28,13 @@ meas tran high_start find v(xdut.hold) at=1410n
 meas tran high_end find v(xdut.hold) at=1999n
 let low_droop = (low_end - low_start) * 1000
 let high_droop = (high_end - high_start) * 1000
-let worst = max(abs(low_droop), abs(high_droop))
+let values = vector(2)
+let values[0] = low_droop
+let values[1] = high_droop
+source benches/measure/worst.ctl
+let magnitude = abs(worst)
 echo "droop_low_mv = $&low_droop"
 echo "droop_high_mv = $&high_droop"
-echo "droop_mv = $&worst"
+echo "droop_mv = $&magnitude"
 .endc
 .end

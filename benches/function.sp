@@ -24,21 +24,21 @@ tran 0.2n 10u
 
 * held output against level, 2 ns before each hold ends
 compose level values 0.6 0.2 1.0 0.3 0.9 0.4 0.8 0.5 0.7
-let worst = 0
+let values = vector(9)
 let k = 0
 while k < 9
   let tread = 1.998u + k * 1u
   let held = 1e3
   meas tran held find v(vout) at=$&tread
   let lk = level[k]
-  let error = abs(held - lk) * 1000
+  let error = (held - lk) * 1000
   echo "err_$&k = $&error"
-  if error > worst
-    let worst = error
-  end
+  let values[k] = error
   let k = k + 1
 end
-echo "err_mv = $&worst"
+source benches/measure/worst.ctl
+let magnitude = abs(worst)
+echo "err_mv = $&magnitude"
 
 * output movement in the 5 ns after clk rises, which the next stage must not sample
 let largest = 0

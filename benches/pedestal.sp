@@ -21,7 +21,7 @@ save v(vout)
 tran 0.2n 5.6u
 
 * output 100 ns into hold less output at the end of track
-let worst = 0
+let values = vector(5)
 let k = 0
 while k < 5
   let tedge = 1.4u + k * 1u
@@ -33,11 +33,10 @@ while k < 5
   meas tran after find v(vout) at=$&tafter
   let step = (after - before) * 1000
   echo "ped_$&k = $&step"
-  if abs(step) > abs(worst)
-    let worst = step
-  end
+  let values[k] = step
   let k = k + 1
 end
+source benches/measure/worst.ctl
 let magnitude = abs(worst)
 echo "ped_worst_mv = $&worst"
 echo "ped_abs_mv = $&magnitude"

@@ -33,12 +33,9 @@ save i(vprobe) i(vdd) v(vout)
 * fast ramp, with the whole circuit
 tran 5n 20u 0 5n uic
 let ramp = 1u
-let current = i(vprobe)
-let final = current[length(current) - 1]
-let outside = abs(current - final) gt 0.05 * abs(final)
-let last_outside = vecmax(time * outside)
-let after = time gt last_outside
-let settled = vecmin(time * after + (1 - after) * 1)
+let signal = i(vprobe)
+let band = 0.05
+source benches/measure/settled.ctl
 let start_us = 1e6 * (settled - 0.9 * ramp)
 let final_ua = 1e6 * final
 set fast_start = $&start_us
@@ -57,12 +54,9 @@ alterparam tramp=100u
 reset
 tran 50n 130u 0 100n uic
 let ramp = 100u
-let current = i(vprobe)
-let final = current[length(current) - 1]
-let outside = abs(current - final) gt 0.05 * abs(final)
-let last_outside = vecmax(time * outside)
-let after = time gt last_outside
-let settled = vecmin(time * after + (1 - after) * 1)
+let signal = i(vprobe)
+let band = 0.05
+source benches/measure/settled.ctl
 let start_us = 1e6 * (settled - 0.9 * ramp)
 let final_ua = 1e6 * final
 

@@ -67,7 +67,7 @@ The sign-off tool `signoff` must be installed on the machine, together with ngsp
 | Command | What it does |
 |---|---|
 | `make` | runs the whole circuit at tt and prints its figures |
-| `make check` | runs `signoff run` on each configuration in signoff/ (the test command, which CI runs) |
+| `make check` | runs the known-answer cases of the benches' own measurement scripts (tests/measure.tcl), then `signoff run` on each configuration in signoff/. This is the test command, which CI runs |
 | `make screen` | the switch screen, written to doc/records/switch_screen.rst |
 | `make cin-record` | the pedestal at ff_hot with and without C_in, written to doc/records/pedestal_c_in.rst |
 
