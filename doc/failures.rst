@@ -37,3 +37,8 @@ Non-overlap length
 ------------------
 
 The first delay chains, four inverters at L = 1.0 um, gave 1.96 ns of non-overlap. The chain delay goes about as L squared, so L = 0.94 um was taken, which centres it near 1.78 ns at all three corners.
+
+Start-up deck under the planted fault
+-------------------------------------
+
+With the start-up fault applied, the start-up deck stopped at ff_hot with a time step too small, first at the initial point on the clock node, where the whole circuit's analog supply stepped from zero under uic, and then at 4.7 us on vbp. A check that crashes catches nothing, so the fault did not count. The whole circuit's analog supply now ramps in 1 us like the bias's own, and the fast run's largest time step is 5 ns in place of 20 ns. The deck then runs at every corner with and without the fault, and the fault fails both start-up rows at tt and ss_cold.
