@@ -26,7 +26,7 @@ vin --------------------------------------------[tgate]-+-- hold ----+->[buffer 
 | bias | blocks/bias.spice | sg13_hv, rppd | vbp vdda vss |
 | quellis_th | blocks/quellis_th.spice | the blocks | vin clk vout vdd vdda vss |
 
-The switch is a 5 um main NMOS and a 36 um main PMOS at L = 0.25 um, as repeated single-finger instances, with half-width dummies on the hold side. C_H and C_in are eight 248 fF cap_cmim cells each, 1.98 pF a side. L = 0.25 um was taken from the switch screen (doc/records/switch_screen.rst, made by `make screen`). At 0.13 um the PMOS leaks four times more at ff_hot and 1.14 V, and at 0.35 um and longer the N dummy's gate current and area grow while the mid-rail conductance at ss_cold gains little. The widths then trade the tracking spur at ss_cold against the droop at ff_hot. C_H does not move that trade, because the width that holds a given on-resistance spread scales with C_H. The record's last table gives the chosen switch's on-resistance spread, tracking spur estimate (-58.2 dBc at ss_cold) and droop estimate.
+The switch is a 5 um main NMOS and a 36 um main PMOS at L = 0.25 um, as repeated single-finger instances, with half-width dummies on the hold side. C_H and C_in are eight 248 fF cap_cmim cells each, 1.98 pF a side. L = 0.25 um was taken from the switch screen (doc/records/switch_screen.rst, made by `make screen`). At 0.13 um the PMOS leaks four times more at ff_hot and 1.14 V, and from 0.35 um on the N dummy's gate leakage per um of width grows about as fast as the mid-rail conductance at ss_cold, so a longer channel buys nothing. The widths then trade the tracking spur at ss_cold against the droop at ff_hot. C_H does not move that trade, because the width that holds a given on-resistance spread scales with C_H. The record's last table gives the chosen switch's on-resistance spread, tracking spur estimate (-58.2 dBc at ss_cold) and droop estimate.
 
 ## Results
 
