@@ -22,7 +22,8 @@ let v50 = 0.5 * high
 let v10 = 0.1 * high
 let v90 = 0.9 * high
 
-* second period: clk falls at 1.4 us, rises at 2.0 us; intervals by trig and targ keep full precision
+* rising edges at 1.0 us (after td=0.05u), falling edges at 1.4 us (after td=1.05u);
+* intervals by trig and targ keep full precision
 meas tran d_sample trig v(clk) val=$&v50 fall=1 td=1.05u targ v(xdut.xcore.ph1) val=$&v50 fall=1 td=1.05u
 meas tran d_nov_fall trig v(xdut.xcore.ph1) val=$&v50 fall=1 td=1.05u targ v(xdut.xcore.ph2) val=$&v50 rise=1 td=1.05u
 meas tran d_nov_rise trig v(xdut.xcore.ph2) val=$&v50 fall=1 td=0.05u targ v(xdut.xcore.ph1) val=$&v50 rise=1 td=0.05u

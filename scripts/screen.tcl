@@ -191,9 +191,9 @@ foreach case $ron_cases {
 }
 foreach case $leak_cases {
     set name [lindex $case 0]
+    set values $leak_values($name)
     set worst 0
     foreach side {low high} {
-        set values $leak_values($name)
         set current [expr {($wn * [dict get $values in_${side}_$index] + $wp * [dict get $values ip_${side}_$index]) * 1e-12 + ($wn / 2.0 * $length * [dict get $values jn_${side}_$index] + $wp / 2.0 * $length * [dict get $values jp_${side}_$index]) * 1e-9}]
         if {abs($current) > abs($worst)} { set worst $current; set worst_side $side }
     }

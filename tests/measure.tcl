@@ -35,13 +35,12 @@ foreach deck [lsort [glob tests/cases/measure_*.sp]] {
     set result ""
     regexp -line {^result = ([-+0-9.eE]+)\s*$} $output -> result
 
+    set seen [expr {$result eq "" ? "no result" : $result}]
     if {$expected eq "error"} {
         set ok [expr {$errors && $result eq ""}]
-        set seen [expr {$result eq "" ? "no result" : $result}]
     } else {
         if {$tolerance eq ""} { set tolerance 1e-9 }
         set ok [expr {!$errors && [string is double -strict $result] && abs($result - $expected) <= abs($expected) * $tolerance + 1e-15}]
-        set seen [expr {$result eq "" ? "no result" : $result}]
     }
 
     if {$ok} {
