@@ -1,10 +1,11 @@
 # signoff is the project's sign-off command, installed on the machine
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all check screen cin-record clean
+.PHONY: all check layout layout-plot dummies feedthrough-floor screen cin-record crossings seeds clean
 
-all:
+all: layout
 	$(SIGNOFF) sim signoff/quellis.toml function --corner tt
 
 check:
@@ -15,11 +16,37 @@ check:
 	done; \
 	exit $$status
 
+# magic exits 0 even when its script stops on an error, so the outputs are checked
+layout:
+	rm -f build/layout/sampler.gds build/layout/tgate.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl < /dev/null
+	test -s build/layout/sampler.gds && test -s build/layout/tgate.gds
+
+layout-plot: layout
+	@test -n "$(PYTHON_EXE)" || { echo "layout-plot: PYTHON_EXE (Python with the klayout module) is not set"; exit 1; }
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/sampler.gds doc/sampler_layout.png
+
+dummies: layout
+	tclsh layout/count_dummies.tcl tests/cases/dummies_complete.spice
+	tclsh layout/count_dummies.tcl tests/cases/dummies_one_missing.spice; test $$? -eq 1
+	tclsh layout/count_dummies.tcl tests/cases/dummies_garbled.spice; test $$? -eq 2
+	$(SIGNOFF) extract signoff/sampler.toml sampler
+	tclsh layout/count_dummies.tcl
+
+feedthrough-floor: layout
+	tclsh scripts/feedthrough_floor.tcl
+
 screen:
 	tclsh scripts/screen.tcl
 
-clean:
-	rm -rf build
-
 cin-record:
 	tclsh scripts/cin_record.tcl
+
+crossings: layout
+	tclsh scripts/crossings.tcl
+
+seeds: layout
+	tclsh scripts/seeds.tcl
+
+clean:
+	rm -rf build
