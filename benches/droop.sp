@@ -28,21 +28,21 @@ let high_before = -1e3
 let high_settled = 1e3
 let high_end = -1e3
 meas tran low_before find v(xdut.hold) at=404.5n
-meas tran low_settled find v(xdut.hold) at=430n
+meas tran low_settled find v(xdut.hold) at=470n
 meas tran low_end find v(xdut.hold) at=999n
 meas tran high_before find v(xdut.hold) at=1404.5n
-meas tran high_settled find v(xdut.hold) at=1430n
+meas tran high_settled find v(xdut.hold) at=1470n
 meas tran high_end find v(xdut.hold) at=1999n
 
-* leakage from 430 ns to the end of hold, scaled to 600 ns
-let low_rate = (low_end - low_settled) / 569n
-let high_rate = (high_end - high_settled) / 569n
+* leakage from 470 ns to the end of hold, scaled to 600 ns
+let low_rate = (low_end - low_settled) / 529n
+let high_rate = (high_end - high_settled) / 529n
 let low_droop = low_rate * 600n * 1000
 let high_droop = high_rate * 600n * 1000
 
-* the step across the input move, less the leakage over the same 25.5 ns
-let low_coupled = (low_settled - low_before - low_rate * 25.5n) * 1000
-let high_coupled = (high_settled - high_before - high_rate * 25.5n) * 1000
+* the step across the input move, less the leakage over the same 65.5 ns
+let low_coupled = (low_settled - low_before - low_rate * 65.5n) * 1000
+let high_coupled = (high_settled - high_before - high_rate * 65.5n) * 1000
 
 let values = vector(2)
 let values[0] = low_droop
