@@ -26,7 +26,7 @@ rsrc src vin 1k
 xdut vin clk vout vdd vdda_whole 0 quellis_th
 xload vout 0 cap_cmim w=25.8u l=25.8u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 save i(vprobe) i(vdd) v(vout)
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand arithmetic, and a second reading of the plan added two cases. Each row below is a fault shown with a concrete failing case, the fix taken into the design, and the run or row that covers it. Status says what has been run on the first-cut transistors, and "coming with its part" marks a check whose part is not built yet.
+The plan was reviewed before design by reading and hand arithmetic, and a second reading of the plan added two cases. The first circuit was then reviewed on its netlists and simulations, which added rows 13 to 17. Each row below is a fault shown with a concrete failing case, the fix taken into the design, and the run or row that covers it. Status says what has been run on the first-cut transistors, and "coming with its part" marks a check whose part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -76,12 +76,42 @@ The plan was reviewed before design by reading and hand arithmetic, and a second
    * - 11
      - With C_in and C_H interleaved, their top plates face each other. A few fF between vin and the floating hold node move the held value by more than the droop limit when the input moves during hold, and a droop baseline taken after the input moved would hide it.
      - risks droop, function
-     - The droop bench moves the input 20 ns into each hold, after its 10 ns baseline, so the coupled step counts. The layout must shield the hold plates from vin with vss-tied metal.
-     - droop row (schematic now, extracted core later)
-     - bench run on the schematic; shield coming with the layout
+     - The layout places vss-tied TopMetal1 between every hold plate row and vin plate row, and the coupled step is measured on its own (row 16).
+     - feedthrough row on the extracted core, against the switch's own floor in the feedthrough floor record
+     - run extracted. The whole core couples 1.42 mV at ff_hot against 1.44 mV for the switch alone, so the plates add nothing measurable
    * - 12
      - A next stage that opens its sampling switch on clk's rising edge, or a few ns after it, captures the charge sharing of C_in and C_H when the main switch closes, an error of tens of mV.
      - risks function in the converter
      - vout is valid only until clk rises. The next stage's sampling switch must be fully open before that edge at every corner.
      - function bench prints the output step in the 5 ns after clk rises
      - run on the schematic; stated in the README's phase timing
+   * - 13
+     - The first switch screen scaled single 10 um fingers per um, but near threshold a 1.25 um lv NMOS finger conducts about 40 % less per um at ss_cold. The first-cut gate peaked at 1415 Ohm at 0.55 V against the 940 Ohm predicted.
+     - risks sfdr
+     - The screen measures every candidate gate as the tgate block writes it, with its dummies, and takes the tracking spur from a sampled spectrum.
+     - make screen (switch screen record)
+     - run
+   * - 14
+     - The tracking spur and the droop trade at a nearly fixed product, because the dummies' gate tunnelling grows with the gate area that closes the dead zone, so no gate reaches 62 dB at ss_cold within the droop row.
+     - sfdr out of reach at ss_cold
+     - The droop row keeps its margin and the switch takes the best tracking spur left. With C_H scaled to 0.45 mV of droop, every NMOS option at its best PMOS option lies between -56.0 and -58.1 dBc at ss_cold, which is the analysis of the SFDR row.
+     - switch screen record; droop row on the extracted core; sfdr row, whose three attempts come with the model
+     - screen run; droop met extracted; sfdr pending
+   * - 15
+     - A rule script of the project's own for LU.b and the wide-line spacing rules would repeat rules that the kit's DRC deck already holds.
+     - minor
+     - No own script. The sign-off's DRC runs the kit's deck on the drawn core.
+     - drc of the sampler configuration
+     - run, no violation
+   * - 16
+     - The droop bench moved the input after its baseline, so the switch's own source to drain coupling, which no shield can reach, counted as droop on the extracted core.
+     - blocks droop
+     - The input steps 5 ns into hold, after the dummies close. Droop is read from 470 ns, once the input has settled through 1 kOhm into C_in, to the end of hold and scaled to 600 ns. The coupled step is printed as feedthrough_mv and has its own row at the switch's floor plus 0.5 mV.
+     - droop and feedthrough rows on the extracted core; feedthrough floor record (make feedthrough-floor)
+     - run extracted
+   * - 17
+     - A planted switch fault aimed at the SFDR row catches nothing while that row already fails at ss_cold.
+     - blocks the model fault
+     - The switch fault is aimed at a row on the model's SFDR at tt and ff_hot, where the design meets 62 dB.
+     - the model's fault entry
+     - coming with the model

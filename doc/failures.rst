@@ -42,3 +42,23 @@ Start-up deck under the planted fault
 -------------------------------------
 
 With the start-up fault applied, the start-up deck stopped at ff_hot with a time step too small, first at the initial point on the clock node, where the whole circuit's analog supply stepped from zero under uic, and then at 4.7 us on vbp. A check that crashes catches nothing, so the fault did not count. The whole circuit's analog supply now ramps in 1 us like the bias's own, and the fast run's largest time step is 5 ns in place of 20 ns. The deck then runs at every corner with and without the fault, and the fault fails both start-up rows at tt and ss_cold.
+
+Switch screen per um of a wide finger
+-------------------------------------
+
+The first switch screen measured single 10 um fingers and scaled them per um of width. Near threshold the lv devices conduct per um according to their finger width, and a 1.25 um NMOS finger conducts about 40 % less per um at mid-rail at ss_cold than a 10 um one. The first-cut gate, four 1.25 um NMOS and eight 4.5 um PMOS fingers, peaked at 1415 Ohm at 0.55 V at ss_cold against the 940 Ohm that the screen predicted, so its tracking spur was about 3 dB worse than recorded. The screen now builds every candidate gate as the tgate block writes it, with its dummies, and the switch was chosen again from it.
+
+Droop read before the input settled
+-----------------------------------
+
+With the input step moved 5 ns into hold and the droop read from 30 ns, the resized core showed 0.477 mV at ff_hot and 1.26 V, and about 0.1 mV at tt and ss_cold, where leakage is negligible. The input settles through the 1 kOhm source into the 8.4 pF C_in with a time constant near 8.6 ns, so at 30 ns it was still moving, and its coupling into the floating hold node was read as droop. The droop is now read from 470 ns, 65 ns after the step, which gives 0.411 mV at ff_hot and 0.009 mV at ss_cold.
+
+Layout fault too small after the resize
+---------------------------------------
+
+The first layout fault left one P dummy finger out of the row. With six P dummies it raised the core pedestal to 2.2 to 3.2 mV, but after the resize to twelve P dummies and 8.4 pF a side it gave only 0.82 to 1.19 mV, inside the 1.5 mV limit, so the pedestal row could not catch it. The pedestal row's fault now leaves out the single N dummy finger (2.0 to 3.3 mV). The P dummy slip is kept as a second fault, which LVS catches by the merged width of the P dummies.
+
+Core layout rules
+-----------------
+
+A single Metal5 sheet under the capacitor array failed the kit's 30 um slit rule, so the bottom plates sit on Metal5 strips. The clock drivers' n-wells needed ties between their columns to meet LU.b. With the hold buses first drawn away from the switch rows, a gate of two 3 um NMOS and twelve 4.5 um PMOS fingers coupled 7.49 fF from vin to hold, and moving the buses next to the rows brought it to 6.82 fF.
