@@ -27,9 +27,9 @@ layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/sampler.gds doc/sampler_layout.png
 
 dummies: layout
-	tclsh layout/count_dummies.tcl tests/cases/dummies_complete.spice
-	tclsh layout/count_dummies.tcl tests/cases/dummies_one_missing.spice; test $$? -eq 1
-	tclsh layout/count_dummies.tcl tests/cases/dummies_garbled.spice; test $$? -eq 2
+	tclsh layout/count_dummies.tcl tests/cases/dummies_complete.spice tests/cases/dummies_switch.spice
+	tclsh layout/count_dummies.tcl tests/cases/dummies_one_missing.spice tests/cases/dummies_switch.spice; test $$? -eq 1
+	tclsh layout/count_dummies.tcl tests/cases/dummies_garbled.spice tests/cases/dummies_switch.spice; test $$? -eq 2
 	$(SIGNOFF) extract signoff/sampler.toml sampler
 	tclsh layout/count_dummies.tcl
 
