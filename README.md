@@ -1,6 +1,6 @@
 # Quellis
 
-Quellis is a buffered track-and-hold for the input of a microcontroller's 10-bit, 1 MS/s SAR ADC on IHP SG13G2. A dummy-compensated CMOS transmission gate on sg13_lv devices samples the input onto a cap_cmim hold capacitor C_H. A matched cap_cmim C_in on the input side of the gate makes the switch's channel charge split evenly, so the half-width dummies cancel it whatever the edge rate. A two-stage Miller op-amp on sg13_hv devices, in unity gain from the 3.3 V supply, drives the converter's 1 pF sampling capacitor. A non-overlapping clock generator turns the converter's sample clock into the switch and dummy phases, and a beta-multiplier biases the buffer. The pedestal is untrimmed.
+Quellis is a buffered track-and-hold for the input of a microcontroller's 10-bit, 1 MS/s SAR ADC on IHP SG13G2. A dummy-compensated CMOS transmission gate on sg13_lv devices samples the input onto a cap_cmim hold capacitor C_H. A matched cap_cmim C_in on the input side of the gate makes the switch's channel charge split evenly, so the half-width dummies cancel it whatever the edge rate. A two-stage Miller op-amp on sg13_hv devices, in unity gain from the 3.3 V supply, drives the converter's 1 pF sampling capacitor. A non-overlapping clock generator turns the converter's sample clock into the switch and dummy phases, and a beta-multiplier biases the buffer. The pedestal is untrimmed. The sampler core (switch, clock drivers and both capacitors) is drawn and signed off from its extracted layout.
 
 ## Block diagram
 
@@ -26,29 +26,55 @@ vin --------------------------------------------[tgate]-+-- hold ----+->[buffer 
 | bias | blocks/bias.spice | sg13_hv, rppd | vbp vdda vss |
 | quellis_th | blocks/quellis_th.spice | the blocks | vin clk vout vdd vdda vss |
 
-The switch is a 5 um main NMOS and a 36 um main PMOS at L = 0.25 um, as repeated single-finger instances, with half-width dummies on the hold side. C_H and C_in are eight 248 fF cap_cmim cells each, 1.98 pF a side. L = 0.25 um was taken from the switch screen (doc/records/switch_screen.rst, made by `make screen`). At 0.13 um the PMOS leaks four times more at ff_hot and 1.14 V, and from 0.35 um on the N dummy's gate leakage per um of width grows about as fast as the mid-rail conductance at ss_cold, so a longer channel buys nothing. The widths then trade the tracking spur at ss_cold against the droop at ff_hot. C_H does not move that trade, because the width that holds a given on-resistance spread scales with C_H. The record's last table gives the chosen switch's on-resistance spread, tracking spur estimate (-58.2 dBc at ss_cold) and droop estimate.
+## Switch and hold capacitor
+
+The switch is two 10 um main NMOS fingers and twenty-four 4.5 um main PMOS fingers at L = 0.25 um, written as repeated single-finger instances, with one NMOS and twelve PMOS dummy fingers of the same size on the hold side, so each dummy is exactly half its main device. C_H and C_in are 34 cap_cmim cells of 12.8 um square each, 8.43 pF a side at typical.
+
+The size comes from the switch screen (doc/records/switch_screen.rst, made by `make screen`), which builds 110 candidate gates as the tgate block writes them, with NMOS fingers of 1.25 to 20 um and PMOS fingers of 2.25 and 4.5 um. It measures each gate's on-resistance against the input at ss_cold and tt, and its hold-node leakage at ff_hot in the four cases of hold and input at the two ends of the range and both switch supplies. C_H is then scaled so that the worst leakage gives 0.45 mV of droop over 600 ns, and the tracking spur is read from the spectrum of the held samples of a 497 kHz, 0.8 Vpp tone. The leakage is mostly the dummies' gate tunnelling, which grows with the gate area that closes the mid-rail dead zone, so the product of the on-resistance peak and the droop is nearly fixed. With C_H scaled exactly, every NMOS option at its best PMOS option lies between -56.0 and -58.1 dBc at ss_cold, so the specification's SFDR row (62 dB) is out of reach at ss_cold by about 4 to 6 dB, while tt and ff_hot meet it. The chosen gate has the best tracking spur among the gates whose input network settles a 0.8 V step within 150 ns at ss_cold, and of those the least feedthrough.
+
+| Figure of the chosen switch (screen estimate) | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| R_on peak | 260 Ohm at 0.58 V | 113 Ohm at 0.57 V | 82 Ohm at 0.47 V |
+| R_on least | 47 Ohm | 49 Ohm | 47 Ohm |
+| Tracking spur, 1024 points | -55.9 dBc (H3) | -66.6 dBc (H3) | -76.5 dBc (H2) |
+| Worst hold leakage | | | 5.67 nA (hold 0.2 V, vdd 1.26 V) |
+
+The first-cut switch (four 1.25 um NMOS and eight 4.5 um PMOS fingers, 1.98 pF) peaked at 1415 Ohm at ss_cold on the same screen and gave -54.7 dBc.
+
+The switch couples the input into the floating hold node through its own source and drain straps, which face each other across every finger. The droop bench steps the input by 0.8 V 5 ns into hold and prints the coupled step as feedthrough_mv. On the extracted core it is 1.42 mV at ff_hot (-55.0 dB), 1.29 mV at tt (-55.9 dB) and 1.17 mV at ss_cold (-56.7 dB). The switch drawn alone gives 1.44 mV at ff_hot (doc/records/feedthrough_floor.rst, made by `make feedthrough-floor`), so the capacitor plates and wiring add nothing measurable. The project's own row feedthrough holds the figure to that floor plus 0.5 mV (1.94 mV). Note that an input that moves during hold moves the held value by this ratio.
+
+## Layout
+
+The sampler core (tgate, clkdrv and chold) is drawn by layout/sampler.tcl, a Magic Tcl script that places the kit's device generators and wires them, and is built by `make layout` into build/layout/sampler.gds, with the switch alone in build/layout/tgate.gds.
+
+![sampler core](doc/sampler_layout.png)
+
+The switch fingers lie in two rows, NMOS and PMOS, each in one orientation, with every dummy between two main fingers (main, dummy, main) so that main and dummy share a centroid. Source and drain straps are on Metal1 over the fingers, and vin and hold leave at the finger ends, with hold on Metal2 buses beside the rows. The 68 capacitor cells form four rows of 17 in the order vin, hold, hold, vin, a common centroid for both sides, with vss-tied TopMetal1 between every hold row and vin row. The core measures about 300 um by 65 um (20,238 um2 by the sign-off's LVS figure).
+
+The kit's LU.b and wide-line spacing rules are judged by the sign-off's DRC, which runs the kit's deck with them. No second check of them is written, because the project writes none of the checks that `signoff` makes. The extracted netlist keeps all 13 dummy fingers (`make dummies`, which counts the devices with both source and drain on hold). LVS also reports a missing dummy finger, by the merged width of the dummies, as the two layout faults show.
 
 ## Results
 
-Every figure is from the schematic (first-cut transistors with estimated wire loads), from `signoff sim signoff/quellis.toml BENCH --corner CORNER` on the tree of this commit. Each row gives the worst corner and its figure.
+Each figure below is the worst over the corners, from `signoff run signoff/quellis.toml` and `signoff run signoff/sampler.toml` on the tree of this commit. Extracted means the sampler core simulated from its extracted layout (Magic, capacitance only), with the nonoverlap, buffer and bias blocks as schematics. Schematic means a bench in which no drawn block takes part.
 
-| Row | Limit | Worst figure | Corner | Bench |
-|---|---|---|---|---|
-| function_tt | 3 mV | 0.22 mV | tt | function |
-| function | 3 mV | 0.28 mV | ff_hot | function |
-| pedestal | 1.5 mV | 0.061 mV | ff_hot | pedestal |
-| pedestal_3sigma | +-3 mV | -0.29 mV | ff_hot, 1.0 V | pedestal_mc, 40 seeds a level |
-| settling | 0.5 mV | 0.092 mV | ss_cold | settle |
-| droop | 0.5 mV | 0.433 mV | ff_hot, vdd 1.14 V | droop |
-| phase_margin | 55 deg | 79.9 deg | ff_hot | loop |
-| startup_time | 10 us | 0.45 us | ss_cold | startup |
-| startup_current | 1 uA | 3.83 uA | ss_cold | startup |
-| noise | 150 uVrms | 141 uVrms (estimate from .noise) | ff_hot | noise |
-| power | 480 uW | 335 uW | tt | function |
-| sfdr | 62 dB | not built (model) | | |
-| model_pedestal | 0.3 mV | not built (model) | | |
+| Row | Limit | Worst figure | Corner | Bench | Source |
+|---|---|---|---|---|---|
+| function_tt | 3 mV | 1.22 mV | tt | function | extracted |
+| function | 3 mV | 1.73 mV | ff_hot | function | extracted |
+| pedestal | 1.5 mV | 0.109 mV | ff_hot | pedestal | extracted |
+| core_pedestal (sampler configuration) | 1.5 mV | 0.114 mV | ff_hot | core | extracted |
+| pedestal_3sigma | +-3 mV | 0.173 mV | ff_hot, 1.0 V | pedestal_mc, 40 seeds a level | extracted |
+| settling | 0.5 mV | 0.086 mV | ss_cold | settle | extracted |
+| droop | 0.5 mV | 0.411 mV | ff_hot, vdd 1.26 V | droop | extracted |
+| phase_margin | 55 deg | 79.9 deg | ff_hot | loop | schematic |
+| startup_time | 10 us | 0.45 us | ss_cold | startup | extracted |
+| startup_current | 1 uA | 3.83 uA | ss_cold | startup | extracted |
+| noise | 150 uVrms | 130 uVrms (estimate from .noise) | ff_hot | noise | extracted |
+| power | 480 uW | 336 uW | tt | function | extracted |
+| sfdr | 62 dB | not built (model) | | | |
+| model_pedestal | 0.3 mV | not built (model) | | | |
 
-The project adds its own rows on the phase timing, measured at the switch gates with the switch as their load (bench phases): sampling instant 0.47 ns at ss_cold (1 ns), non-overlap 1.77 to 1.81 ns over the corners (1 to 3 ns), ph1 against ph1b crossing 9.4 ps at ss_cold (20 ps) and gate edges 65 ps at tt (150 ps). What is not met or not built yet is listed in signoff/pending, which CI prints.
+The project adds its own rows. On the extracted core the feedthrough is 1.42 mV at ff_hot against 1.94 mV. The phase timing is measured at the switch gates with the switch as their load (bench phases): sampling instant 0.48 ns at ss_cold (1 ns), non-overlap 1.76 to 1.79 ns over the corners (1 to 3 ns), ph1 against ph1b crossing 7.2 ps at ss_cold (20 ps) and gate edges 78 ps at tt (150 ps). The corner crossings are recorded in doc/records/crossings.rst and a 300-seed pedestal record in doc/records/seeds.rst. What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Phase timing
 
@@ -58,17 +84,33 @@ The project adds its own rows on the phase timing, measured at the switch gates 
 | Sampling instant | ph1 falling at the main gates, 1 ns or less after clk falls |
 | Non-overlap | a dummy turns on 1 to 3 ns after its main device turns off, and off 1 to 3 ns before it turns on |
 | Output valid | vout is valid from 100 ns into hold until clk rises. The next stage's sampling switch must be fully open before that edge at every corner, because C_in and C_H share charge when the main switch closes and vout moves by tens of mV within 5 ns (function bench, edge_step_mv) |
-| Power-up | vdd must come up before any input, and the input must stay below vdd + 0.3 V, or it forward-biases the switch PMOS drains into their n-well (0.26 mA into vdd at ff_hot with 1.0 V through 1 kOhm, startup bench). vdda may come up in either order |
+| Power-up | vdd must come up before any input, and the input must stay below vdd + 0.3 V, or it forward-biases the switch PMOS drains into their n-well (0.29 mA into vdd at ff_hot with 1.0 V through 1 kOhm, startup bench). vdda may come up in either order |
 
 ## Use
 
-The sign-off tool `signoff` must be installed on the machine, together with ngspice and the IHP SG13G2 kit under PDK_ROOT. It is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The sign-off tool `signoff` must be installed on the machine, together with ngspice, Magic and the IHP SG13G2 kit under PDK_ROOT. It is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole circuit at tt and prints its figures |
-| `make check` | runs the known-answer cases of the benches' own measurement scripts (tests/measure.tcl), then `signoff run` on each configuration in signoff/. This is the test command, which CI runs |
+| `make` | builds the layout and runs the whole circuit at tt, printing its figures |
+| `make layout` | draws the sampler core into build/layout/ |
+| `make check` | runs the known-answer cases of the benches' own measurement scripts (tests/measure.tcl), then `signoff run` on each configuration in signoff/. This is the test command, which CI runs after `make layout` |
 | `make screen` | the switch screen, written to doc/records/switch_screen.rst |
-| `make cin-record` | the pedestal at ff_hot with and without C_in, written to doc/records/pedestal_c_in.rst |
+| `make feedthrough-floor` | the droop bench with the extracted switch alone, written to doc/records/feedthrough_floor.rst |
+| `make dummies` | counts the dummy fingers in the extracted core against the switch schematic |
+| `make crossings` | each block's shortest benches at the corner crossings, written to doc/records/crossings.rst |
+| `make seeds` | pedestal_3sigma with 300 seeds at ss_cold and ff_hot, written to doc/records/seeds.rst |
+| `make cin-record` | the pedestal at ff_hot with and without C_in on the schematic, written to doc/records/pedestal_c_in.rst |
+| `make layout-plot` | redraws doc/sampler_layout.png with KLayout (needs PYTHON_EXE, a Python with the klayout module) |
 
-signoff/quellis.limits.toml is an equal copy of the locked limits and is included by signoff/quellis.toml, which names the cells, benches and the planted fault. The planted fault (tests/faults/bias_startup_kick_on_vss.patch) ties the start-up device of the bias to the wrong rail, and the start-up rows must fail with it.
+The records are generated files, committed with the scripts that write them. None of these targets but `make check` runs in CI.
+
+There are two sign-off configurations. signoff/quellis.toml includes signoff/quellis.limits.toml, an equal copy of the locked limits, and names the cells, benches, the project's own rows and a planted fault. Its sampler cell has its layout key, so every whole-circuit bench simulates the extracted core. signoff/sampler.toml includes signoff/sampler.limits.toml, also an equal copy of the locked file, and signs off the drawn core alone: DRC, LVS, extraction and the core_pedestal row on bench core, in which the clock generator drives the core and the buffer loads its hold node.
+
+Each planted fault is a patch that the sign-off applies to a copy of the project.
+
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| tests/faults/bias_startup_kick_on_vss.patch | the start-up device of the bias tied to the wrong rail | startup_current |
+| tests/faults/sampler_n_dummy_left_out.patch | the layout loop that places the N dummy starts one group late, so the dummy is missing | core_pedestal (2.0 to 3.3 mV) |
+| tests/faults/sampler_p_dummy_left_out.patch | the same slip in the P dummy loop, one of twelve P dummies missing | LVS, since the core pedestal stays near 1 mV |
