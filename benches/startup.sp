@@ -49,10 +49,11 @@ meas tran vout_end find v(vout) at=19.9u
 let vout_err_mv = 1000 * abs(vout_end - 1.0)
 echo "vout_err_mv = $&vout_err_mv"
 
-* slow ramp
+* slow ramp. the largest step is 20 ns, because with longer steps the solver stalls
+* on the extracted core at ss with bcs passives
 alterparam tramp=100u
 reset
-tran 50n 130u 0 100n uic
+tran 50n 130u 0 20n uic
 let ramp = 100u
 let signal = i(vprobe)
 let band = 0.05
