@@ -62,3 +62,8 @@ Core layout rules
 -----------------
 
 A single Metal5 sheet under the capacitor array failed the kit's 30 um slit rule, so the bottom plates sit on Metal5 strips. The clock drivers' n-wells needed ties between their columns to meet LU.b. With the hold buses first drawn away from the switch rows, a gate of two 3 um NMOS and twelve 4.5 um PMOS fingers coupled 7.49 fF from vin to hold, and moving the buses next to the rows brought it to 6.82 fF.
+
+Start-up deck on the extracted core
+-----------------------------------
+
+With the extracted core in the whole circuit, the start-up deck stopped with a time step too small on the reference node at ss_cold, 62 us into the 100 us ramp, although the schematic ran. Shunt resistors of 1 TOhm on every node (rshunt) let it run at the three corners, and the planted start-up fault still fails the start-up rows at tt and ss_cold. The corner crossings then stopped the same way with ss devices and bcs passives, and the slow ramp's largest step was cut from 100 ns to 20 ns, which runs at every corner and crossing.
