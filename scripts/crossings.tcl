@@ -1,0 +1,232 @@
+#!/usr/bin/env tclsh
+# the benches at the corner crossings that the three locked corners leave out
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build crossings]
+set config [file join $work crossings.toml]
+set record [file join $root doc records crossings.rst]
+set parallel 2
+
+# name process temp vdd vdda passives
+set crossings {
+    {slow_hot ss 85 1.14 3.0 wcs}
+    {fast_cold ff -40 1.26 3.6 bcs}
+    {fast_hot_low ff 85 1.14 3.0 bcs}
+    {ss_bcs ss -40 1.14 3.0 bcs}
+    {ff_wcs ff 85 1.26 3.6 wcs}
+}
+
+# bench, then the printed figures that go in its table
+set figures {
+    phases {t_sample_ns nov_min_ns nov_max_ns skew_ps edge_ps}
+    loop {pm_deg_0v2 pm_deg_0v6 pm_deg_1v0 a0_db_0v2 a0_db_0v6 a0_db_1v0 gbw_mhz_0v2 gbw_mhz_1v0}
+    startup {t_start_fast_us t_start_slow_us iref_fast_ua iref_slow_ua i_vdd_off_ua vout_err_mv}
+    pedestal {ped_0 ped_1 ped_2 ped_3 ped_4 ped_abs_mv}
+    droop {droop_low_mv droop_high_mv feedthrough_low_mv feedthrough_high_mv}
+    settle {err_rise_mv err_fall_mv err_mv}
+    function {err_mv edge_step_mv p_vdd_uw p_vdda_uw p_uw}
+}
+set about {
+    phases "The phases bench runs nonoverlap and clkdrv with the switch gates as their load."
+    loop "The loop bench gives the buffer's open-loop gain and phase margin with the 1 pF load at output levels of 0.2, 0.6 and 1.0 V."
+    startup "The startup bench ramps vdda from zero and follows the bias current."
+    pedestal "The pedestal bench gives the sampler's pedestal (mV) at input levels of 0.2, 0.4, 0.6, 0.8 and 1.0 V."
+    droop "The droop bench holds for 600 ns with the input at either end of its range, at vdd 1.14 and 1.26 V."
+    settle "The settle bench steps the input by 0.8 V in track and reads the buffered output 250 ns later."
+    function "The function bench holds nine levels with the whole circuit at 1 MS/s."
+}
+
+# benches named on the command line, else all of them
+set benches [expr {$argc > 0 ? $argv : [dict keys $figures]}]
+foreach bench $benches {
+    if {![dict exists $figures $bench]} {
+        puts stderr "crossings: unknown bench $bench"
+        exit 1
+    }
+}
+
+# configuration with the crossings as corners
+file mkdir $work
+set text "# written by scripts/crossings.tcl\ninclude = \"signoff/quellis.toml\"\nname = \"crossings\"\n"
+foreach crossing $crossings {
+    lassign $crossing name process temp vdd vdda passives
+    append text "\n\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp\n"
+    append text "res = \"$passives\"\ncap = \"$passives\"\nhbt = \"$passives\"\nparams = {vdda = $vdda}\n"
+}
+set fh [open $config w]
+puts -nonewline $fh $text
+close $fh
+
+# one signoff sim call per bench and crossing, two at a time, so that each row's verdict is per crossing
+set queue {}
+foreach bench {function pedestal settle droop startup phases loop} {
+    if {$bench ni $benches} { continue }
+    foreach crossing $crossings {
+        lappend queue [list $bench [lindex $crossing 0]]
+    }
+}
+set running 0
+set outputs [dict create]
+
+proc launch {} {
+    global queue running config work outputs
+    while {$running < $::parallel && [llength $queue] > 0} {
+        set queue [lassign $queue job]
+        lassign $job bench corner
+        set folder [file join $work ${bench}_$corner]
+        set command [list signoff sim $config $bench --corner $corner -j 1 --out $folder]
+        set chan [open "|[join $command] 2>@1" r]
+        fconfigure $chan -blocking 0
+        dict set outputs $job ""
+        fileevent $chan readable [list collect $chan $job]
+        incr running
+    }
+    if {$running == 0} { set ::done 1 }
+}
+
+proc collect {chan job} {
+    global running outputs
+    dict append outputs $job [read $chan]
+    if {![eof $chan]} { return }
+    fconfigure $chan -blocking 1
+    # signoff sim exits non-zero on a missed row, which is read from its output below
+    catch {close $chan}
+    incr running -1
+    puts "crossings: [join $job { at }] done"
+    launch
+}
+
+set start [clock seconds]
+cd $root
+launch
+if {$running > 0} { vwait done }
+set minutes [expr {([clock seconds] - $start) / 60.0}]
+
+# figures and verdicts from each call's output
+proc parse_figures {payload} {
+    set values [dict create]
+    foreach item [split $payload ,] {
+        if {![regexp {^\s*(\w+)=(\S+)\s*$} $item -> key value]} { return "" }
+        dict set values $key $value
+    }
+    return $values
+}
+
+set failed 0
+set unjudged 0
+set results [dict create]
+foreach job [dict keys $outputs] {
+    lassign $job bench corner
+    set runs {}
+    set rows {}
+    set reasons {}
+    foreach line [split [dict get $outputs $job] \n] {
+        if {[regexp "^$bench ${corner}(\[^:\]*): (.*)$" $line -> at payload]} {
+            set values [parse_figures $payload]
+            if {$values eq ""} {
+                lappend reasons $payload
+            } else {
+                lappend runs [string trim $at] $values
+            }
+        } elseif {[regexp {^row (\w+), ([^:]+): (.*)$} $line -> row status detail]} {
+            lappend rows [list $row $status $detail]
+            if {![regexp {^(met|missed) } $status]} { incr unjudged }
+        }
+    }
+    if {[llength $runs] == 0 && [llength $reasons] == 0} {
+        set lines [lrange [split [string trim [dict get $outputs $job]] \n] end-2 end]
+        lappend reasons "no figures printed: [join $lines { }]"
+    }
+    if {[llength $reasons] > 0} { incr failed }
+    dict set results $job [list $runs $rows $reasons]
+}
+
+# record
+proc cell {text} {
+    return "\"[string map {\" \"\"} $text]\""
+}
+
+set title "Corner crossings"
+set out "$title\n[string repeat = [string length $title]]\n\n"
+append out "Generated by scripts/crossings.tcl (make crossings) from ``signoff sim``, one call for each bench and crossing, with the sampler core extracted from its layout and the other blocks as schematics. Do not edit by hand.\n\n"
+append out "The locked corners pair slow devices with worst-case passives, low supplies and -40 C, and fast devices with best-case passives, high supplies and 85 C. "
+append out "The crossings below take the pairings that those corners leave out. "
+if {[llength $benches] == 1} {
+    append out "The bench $benches was run once at each crossing"
+} else {
+    append out "The benches [join [lrange $benches 0 end-1] {, }] and [lindex $benches end] were run once at each crossing"
+}
+set skipped {}
+foreach bench [dict keys $figures] {
+    if {$bench ni $benches} { lappend skipped $bench }
+}
+if {[llength $skipped] == 1} { append out ", and $skipped was not run" }
+if {[llength $skipped] > 1} { append out ", and [join [lrange $skipped 0 end-1] {, }] and [lindex $skipped end] were not run" }
+append out ". The run took [format %.1f $minutes] minutes with two simulations at a time.\n\n"
+
+append out "Crossings\n---------\n\n"
+append out ".. csv-table::\n   :header: \"Crossing\", \"Devices\", \"Temperature (C)\", \"vdd (V)\", \"vdda (V)\", \"res, cap, hbt\"\n\n"
+foreach crossing $crossings {
+    lassign $crossing name process temp vdd vdda passives
+    append out "   $name, $process, $temp, $vdd, $vdda, $passives\n"
+}
+append out "\n"
+
+append out "Rows\n----\n\n"
+append out "Every row of a bench is judged at every crossing, including those that bind at tt alone (gate_edges, power and function_tt). "
+append out "Where a bench sweeps the supply (droop), the figure is the worse of the two runs.\n\n"
+append out ".. csv-table::\n   :header: \"Bench\", \"Crossing\", \"Row\", \"Figure\", \"Limit\", \"Status\"\n\n"
+foreach bench $benches {
+    foreach crossing $crossings {
+        set corner [lindex $crossing 0]
+        lassign [dict get $results [list $bench $corner]] runs rows reasons
+        if {[llength $reasons] > 0} {
+            append out "   $bench, $corner, , , , [cell "failed: [join $reasons {; }]"]\n"
+            continue
+        }
+        foreach entry $rows {
+            lassign $entry row status detail
+            if {[regexp {^(\S+ \S+) \(([^)]*)\) at ([^;]*)} $detail -> figure limit where]} {
+                if {$where ne $corner} { append figure " ([string range $where [string length $corner]+1 end])" }
+                append out "   $bench, $corner, $row, [cell $figure], [cell $limit], [cell $status]\n"
+            } else {
+                append out "   $bench, $corner, $row, , , [cell "$status: $detail"]\n"
+            }
+        }
+    }
+}
+append out "\n"
+
+append out "Printed figures\n---------------\n"
+foreach bench $benches {
+    set names [dict get $figures $bench]
+    append out "\n$bench\n[string repeat ~ [string length $bench]]\n\n"
+    append out "[dict get $about $bench]\n\n"
+    set header "\"Crossing\""
+    foreach name $names { append header ", \"$name\"" }
+    append out ".. csv-table::\n   :header: $header\n\n"
+    foreach crossing $crossings {
+        set corner [lindex $crossing 0]
+        lassign [dict get $results [list $bench $corner]] runs rows reasons
+        if {[llength $reasons] > 0} {
+            append out "   $corner[string repeat {, failed} [llength $names]]\n"
+            continue
+        }
+        foreach {at values} $runs {
+            set line [string trim "$corner $at"]
+            foreach name $names {
+                append line ", " [expr {[dict exists $values $name] ? [dict get $values $name] : "not printed"}]
+            }
+            append out "   $line\n"
+        }
+    }
+}
+
+set fh [open $record w]
+puts -nonewline $fh $out
+close $fh
+puts "crossings: wrote $record in [format %.1f $minutes] minutes"
+if {$failed > 0 || $unjudged > 0} {
+    puts stderr "crossings: $failed bench runs failed and $unjudged rows got no value, listed in $record"
+    exit 1
+}
