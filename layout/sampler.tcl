@@ -1,12 +1,7 @@
-# sizes
-set switch_length 0.25
-set n_width 10.0
-set n_main 2
-set p_width 4.5
-set p_main 24
-set cap_side 12.8
-set cap_units 34
+# the sizes come from the block netlists, so the layout and its schematic can't drift apart
 set driver_netlist blocks/clkdrv.spice
+set switch_netlist blocks/tgate.spice
+set capacitor_netlist blocks/chold.spice
 
 # pitches and spacings (um)
 set column_pitch 2.0
@@ -137,6 +132,54 @@ proc device_cells_from_netlist {path} {
     close $channel
     return $devices
 }
+
+# one finger size a gate net, as many fingers as the netlist repeats
+proc fingers_on {devices gate} {
+    set sizes {}
+    set count 0
+    foreach device $devices {
+        lassign $device drain device_gate source model width length
+        if {$device_gate ne $gate} continue
+        incr count
+        lappend sizes [list $model $width $length]
+    }
+    if {$count == 0 || [llength [lsort -unique $sizes]] != 1} {
+        error "the fingers on $gate are missing or differ in size"
+    }
+    return [concat $count [lindex $sizes 0]]
+}
+
+set switch_devices [device_cells_from_netlist $switch_netlist]
+lassign [fingers_on $switch_devices ph1] n_main n_model n_width n_length
+lassign [fingers_on $switch_devices ph1b] p_main p_model p_width p_length
+lassign [fingers_on $switch_devices ph2] n_dummies
+lassign [fingers_on $switch_devices ph2b] p_dummies
+if {$n_model ne "sg13_lv_nmos" || $p_model ne "sg13_lv_pmos" || $n_length != $p_length
+        || $n_main % 2 || $p_main % 2 || 2 * $n_dummies != $n_main || 2 * $p_dummies != $p_main} {
+    error "the layout wants even main fingers of one length with half as many dummies"
+}
+set switch_length $n_length
+
+# capacitor units, hold side and vin side
+set units [dict create hold {} vin {}]
+set channel [open $capacitor_netlist]
+while {[gets $channel line] >= 0} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[lindex $fields 3] ne "cap_cmim" || ![regexp -nocase {^x} [lindex $fields 0]]} continue
+    if {![regexp {w=([0-9.]+)u} $line -> width] || ![regexp {l=([0-9.]+)u} $line -> length]} {
+        error "no w or l in $capacitor_netlist: $line"
+    }
+    dict lappend units [lindex $fields 1] [list $width $length]
+}
+close $channel
+set hold_units [dict get $units hold]
+set cap_units [llength $hold_units]
+if {$cap_units == 0 || $cap_units % 2 || [llength [dict get $units vin]] != $cap_units
+        || [llength [lsort -unique [concat $hold_units [dict get $units vin]]]] != 1
+        || [lindex $hold_units 0 0] != [lindex $hold_units 0 1]} {
+    error "the layout wants as many square units of one size on hold and vin, an even count"
+}
+set cap_side [lindex $hold_units 0 0]
 
 set rules $sg13g2::ruleset
 set finger_pitch [expr {$switch_length + 2 * [dict get $rules gate_to_diffcont]}]

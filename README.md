@@ -45,7 +45,7 @@ The switch couples the input into the floating hold node through its own source 
 
 ## Layout
 
-The sampler core (tgate, clkdrv and chold) is drawn by layout/sampler.tcl, a Magic Tcl script that places the kit's device generators and wires them, and is built by `make layout` into build/layout/sampler.gds, with the switch alone in build/layout/tgate.gds.
+The sampler core (tgate, clkdrv and chold) is drawn by layout/sampler.tcl, a Magic Tcl script that places the kit's device generators and wires them, and is built by `make layout` into build/layout/sampler.gds, with the switch alone in build/layout/tgate.gds. The script takes the finger and capacitor counts and sizes from blocks/tgate.spice and blocks/chold.spice, and the clock drivers from blocks/clkdrv.spice, so a resize is made in the schematic alone. It stops unless the main fingers are even in number with exactly half as many dummies.
 
 ![sampler core](doc/sampler_layout.png)
 
