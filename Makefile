@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all check layout layout-plot dummies feedthrough-floor screen cin-record crossings seeds clean
+.PHONY: all check layout layout-plot dummies feedthrough-floor screen cin-record crossings seeds spectrum plots clean
 
 all: layout
 	$(SIGNOFF) sim signoff/quellis.toml function --corner tt
@@ -11,6 +11,8 @@ all: layout
 check:
 	@status=0; \
 	tclsh tests/measure.tcl || status=1; \
+	tclsh tests/model_measure.tcl || status=1; \
+	tclsh tests/model.tcl || status=1; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -47,6 +49,20 @@ crossings: layout
 
 seeds: layout
 	tclsh scripts/seeds.tcl
+
+spectrum: layout
+	tclsh scripts/spectrum.tcl
+
+# make attempt-N records doc/records/attempts/sfdr_N.patch
+attempt-%: layout
+	tclsh scripts/sfdr_attempt.tcl $*
+
+# needs gnuplot (Debian package gnuplot-nox). CI draws no plots, because the PNGs are
+# committed with their generator
+plots:
+	@command -v gnuplot > /dev/null || { echo "plots: needs gnuplot (Debian package gnuplot-nox), which is not installed"; exit 1; }
+	$(MAKE) layout
+	tclsh scripts/plots.tcl
 
 clean:
 	rm -rf build

@@ -45,6 +45,7 @@ foreach tag 0v2 0v6 1v0
   echo "a0_db_$tag = $&a0"
   echo "gbw_mhz_$tag = $&gbw"
   echo "pm_deg_$tag = $&margin"
+  wrdata loop_gain_$tag gain_db phase
   let k = k + 1
 end
 echo "pm_deg = $&least"

@@ -299,72 +299,7 @@ proc track_record {table c_hold points bin {refine 1}} {
     return $samples
 }
 
-# magnitudes of bins 0 to points/2 by a radix-2 fft
-proc spectrum {samples} {
-    global pi
-    set points [llength $samples]
-    set bits 0
-    while {(1 << $bits) < $points} { incr bits }
-    if {(1 << $bits) != $points} {
-        puts stderr "screen: record of $points points is not a power of two"
-        exit 1
-    }
-    set real {}
-    for {set i 0} {$i < $points} {incr i} {
-        set reversed 0
-        for {set b 0} {$b < $bits} {incr b} { set reversed [expr {($reversed << 1) | (($i >> $b) & 1)}] }
-        lappend real [lindex $samples $reversed]
-    }
-    set imag [lrepeat $points 0.0]
-    for {set size 2} {$size <= $points} {set size [expr {2 * $size}]} {
-        set half [expr {$size / 2}]
-        for {set j 0} {$j < $half} {incr j} {
-            set wr [expr {cos(-2 * $pi * $j / $size)}]
-            set wi [expr {sin(-2 * $pi * $j / $size)}]
-            for {set p $j} {$p < $points} {incr p $size} {
-                set q [expr {$p + $half}]
-                set xr [lindex $real $q]
-                set xi [lindex $imag $q]
-                set tr [expr {$wr * $xr - $wi * $xi}]
-                set ti [expr {$wr * $xi + $wi * $xr}]
-                set ur [lindex $real $p]
-                set ui [lindex $imag $p]
-                lset real $p [expr {$ur + $tr}]
-                lset imag $p [expr {$ui + $ti}]
-                lset real $q [expr {$ur - $tr}]
-                lset imag $q [expr {$ui - $ti}]
-            }
-        }
-    }
-    set magnitudes {}
-    for {set b 0} {$b <= $points / 2} {incr b} { lappend magnitudes [expr {hypot([lindex $real $b], [lindex $imag $b])}] }
-    return $magnitudes
-}
-
-# largest bin other than dc and the tone, in dBc, and the harmonic that folds onto it
-proc largest_spur {samples bin} {
-    set points [llength $samples]
-    set magnitudes [spectrum $samples]
-    set tone [lindex $magnitudes $bin]
-    set worst 0.0
-    set worst_bin 0
-    for {set b 1} {$b <= $points / 2} {incr b} {
-        if {$b != $bin && [lindex $magnitudes $b] > $worst} {
-            set worst [lindex $magnitudes $b]
-            set worst_bin $b
-        }
-    }
-    set harmonic 0
-    for {set n 2} {$n <= $points / 2} {incr n} {
-        set folded [expr {($n * $bin) % $points}]
-        if {$folded == $worst_bin || $points - $folded == $worst_bin} {
-            set harmonic $n
-            break
-        }
-    }
-    set dbc [expr {$worst > 0 ? 20 * log10($worst / $tone) : -400.0}]
-    return [list $dbc $harmonic]
-}
+source [file join $root model measure.tcl]
 
 proc tracking_spur {table c_hold {points 1024} {bin 509} {refine 1}} {
     return [largest_spur [track_record $table $c_hold $points $bin $refine] $bin]
