@@ -1,0 +1,315 @@
+#!/usr/bin/env tclsh
+# generator of the committed doc/plots/*.png (make plots)
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root model measure.tcl]
+cd $root
+
+set work build/plots
+set data [file join $work data]
+set target doc/plots
+set corners {tt ss_cold ff_hot}
+set colors {tt "#1f5fa8" ss_cold "#2a8a3a" ff_hot "#c0392b"}
+set spectrum_points 1024
+set spectrum_bin 509
+set sample_rate 1e6
+set fresh_levels {0.3 0.5 0.7 0.9}
+set droop_inputs {0.2 1.0}
+set loop_levels {0v2 0v6 1v0}
+set floor_dbc -160.0
+
+proc fail {message} {
+    puts stderr "plots: $message"
+    exit 1
+}
+
+foreach tool {gnuplot signoff} {
+    if {[auto_execok $tool] eq ""} { fail "$tool is not installed" }
+}
+
+# simulations, two at a time
+file delete -force $work
+file mkdir $data
+set runs {}
+foreach corner $corners { lappend runs [list model_$corner model $corner] }
+lappend runs {loop_tt loop tt}
+
+set running 0
+proc finished {channel log name} {
+    global running status
+    puts -nonewline $log [read $channel]
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        set status($name) [catch {close $channel}]
+        close $log
+        incr running -1
+    }
+}
+foreach run $runs {
+    while {$running >= 2} { vwait running }
+    lassign $run name bench corner
+    set log [open [file join $work $name.log] w]
+    set channel [open "|signoff sim signoff/quellis.toml $bench --corner $corner -j 1 --out [file join $work $name] 2>@1" r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list finished $channel $log $name]
+    incr running
+    puts "plots: $bench at $corner started"
+}
+while {$running > 0} { vwait running }
+
+# signoff sim also exits non-zero where a row is missed (sfdr at ss_cold), so the runs'
+# own outputs below decide, and each is read in full
+foreach run $runs {
+    set name [lindex $run 0]
+    if {$status($name)} { puts "plots: signoff sim for $name exited non-zero, see [file join $work $name.log]" }
+}
+
+# readers
+proc read_text {path} {
+    if {![file isfile $path]} { fail "$path is missing" }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    if {[string trim $text] eq ""} { fail "$path is empty" }
+    return $text
+}
+
+proc number {value where} {
+    if {![string is double -strict $value] || [catch {expr {abs(double($value)) <= 1e308}} finite] || !$finite} {
+        fail "$where holds '$value', not a finite number"
+    }
+    return [expr {double($value)}]
+}
+
+proc read_params {path} {
+    set params [dict create]
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        set words [regexp -all -inline {\S+} $line]
+        set values [lrange $words 2 end]
+        lassign $words name count
+        if {![string is integer -strict $count] || $count != [llength $values]} {
+            fail "$path line $number: '$line' is not a name, a count and that many values"
+        }
+        if {[dict exists $params $name]} { fail "$path line $number: $name is given twice" }
+        set numbers {}
+        foreach value $values { lappend numbers [number $value "$path line $number"] }
+        dict set params $name $numbers
+    }
+    return $params
+}
+
+proc param {params name path {count ""}} {
+    if {![dict exists $params $name]} { fail "$path has no $name" }
+    set values [dict get $params $name]
+    if {$count ne "" && [llength $values] != $count} { fail "$path: $name has [llength $values] values, expected $count" }
+    return $values
+}
+
+proc figure {text path name} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value]} { fail "$path prints no $name" }
+    return [number $value "$path ($name)"]
+}
+
+proc tag {level} {
+    return [string map {. v} $level]
+}
+
+# equal columns, one row a line
+proc write_data {name args} {
+    global data
+    set length [llength [lindex $args 0]]
+    if {$length < 2} { fail "$name: fewer than two points to draw" }
+    foreach column $args {
+        if {[llength $column] != $length} { fail "$name: columns of unequal length" }
+    }
+    set path [file join $data $name.dat]
+    set fh [open $path w]
+    for {set k 0} {$k < $length} {incr k} {
+        set row {}
+        foreach column $args { lappend row [lindex $column $k] }
+        puts $fh [join $row " "]
+    }
+    close $fh
+    return $path
+}
+
+# gnuplot reports a bad file or command on stderr, so any output at all fails
+proc draw {name size commands} {
+    global work
+    set png [file join $work $name.png]
+    set script [file join $work $name.gp]
+    set fh [open $script w]
+    puts $fh "set terminal pngcairo noenhanced size $size font 'Sans,9'"
+    puts $fh "set output '$png'"
+    puts $fh "set grid lc rgb '#d0d0d0'"
+    puts $fh $commands
+    close $fh
+    if {[catch {exec gnuplot $script 2>@1} message] || $message ne ""} {
+        fail "gnuplot on $script: $message"
+    }
+    if {![file isfile $png] || [file size $png] == 0} { fail "gnuplot wrote no $png" }
+    return $png
+}
+
+proc model_folder {corner} {
+    global work
+    return [file join $work model_$corner spec model $corner]
+}
+
+# model runs
+foreach corner $corners {
+    set folder [model_folder $corner]
+    set path [file join $folder quellis_th.params]
+    set params($corner) [read_params $path]
+    set log [file join $folder command.log]
+    set text [read_text $log]
+    foreach name {sfdr_db sfdr_harmonic sfdr_tracking_db sfdr_tracking_harmonic ron_peak_ohm ron_peak_at_v ron_least_ohm ped_err_mv c_in_pf c_hold_pf} {
+        set figures($corner,$name) [figure $text $log $name]
+    }
+    foreach level $fresh_levels {
+        set fresh($corner,$level) [figure $text $log ped_transistor_mv_[tag $level]]
+        set model($corner,$level) [figure $text $log ped_model_mv_[tag $level]]
+    }
+}
+
+# on-resistance
+set commands "set xlabel 'Input (V)'\nset ylabel 'On-resistance (Ohm)'\nset key top right\nplot"
+foreach corner $corners {
+    set path [file join [model_folder $corner] quellis_th.params]
+    set inputs [param $params($corner) ron_input_volt $path]
+    set ohms [param $params($corner) ron_ohm $path [llength $inputs]]
+    set file [write_data ron_$corner $inputs $ohms]
+    append commands " '$file' using 1:2 with lines lw 2 lc rgb '[dict get $colors $corner]' title '$corner',"
+}
+set pngs(ron) [draw ron 640,400 [string trimright $commands ,]]
+
+# pedestal
+set commands "set xlabel 'Input (V)'\nset ylabel 'Pedestal (mV)'\nset offsets 0, 0, graph 0.35, 0\nset key top right maxrows 3\nplot"
+foreach {style title} {
+    "linespoints lw 2 pt 7 ps 0.8" "hold node, model table"
+    "points pt 5 ps 1.2" "output, transistors"
+    "points pt 4 ps 1.2" "output, model"
+} {
+    append commands " NaN with $style lc rgb 'black' title '$title',"
+}
+foreach corner $corners {
+    set path [file join [model_folder $corner] quellis_th.params]
+    set levels [param $params($corner) pedestal_input_volt $path]
+    set millivolts {}
+    foreach value [param $params($corner) pedestal_volt $path [llength $levels]] { lappend millivolts [expr {$value * 1e3}] }
+    set table [write_data pedestal_hold_$corner $levels $millivolts]
+    set outputs {}
+    foreach level $fresh_levels { lappend outputs $fresh($corner,$level) }
+    set models {}
+    foreach level $fresh_levels { lappend models $model($corner,$level) }
+    set points [write_data pedestal_output_$corner $fresh_levels $outputs $models]
+    set color [dict get $colors $corner]
+    append commands " '$table' using 1:2 with linespoints lw 2 pt 7 ps 0.8 lc rgb '$color' title '$corner',"
+    append commands " '$points' using 1:2 with points pt 5 ps 1.2 lc rgb '$color' notitle,"
+    append commands " '$points' using 1:3 with points pt 4 ps 1.2 lc rgb '$color' notitle,"
+}
+set pngs(pedestal) [draw pedestal 640,400 [string trimright $commands ,]]
+
+# droop over 600 ns
+set commands "set xlabel 'Held value (V)'\nset ylabel 'Droop over 600 ns (mV)'\nset key top right\nplot"
+foreach corner $corners {
+    set path [file join [model_folder $corner] quellis_th.params]
+    set holds [param $params($corner) droop_hold_volt $path]
+    set inputs [param $params($corner) droop_input_volt $path]
+    set rates [param $params($corner) droop_volt_per_second $path [expr {[llength $holds] * [llength $inputs]}]]
+    foreach input $droop_inputs dash {1 2} {
+        set column -1
+        foreach value $inputs k [lsearch -all $inputs *] {
+            if {abs($value - $input) < 1e-6} { set column $k }
+        }
+        if {$column < 0} { fail "$path: droop_input_volt holds no $input V" }
+        set millivolts {}
+        foreach k [lsearch -all $holds *] {
+            lappend millivolts [expr {[lindex $rates [expr {$k * [llength $inputs] + $column}]] * 600e-9 * 1e3}]
+        }
+        set file [write_data droop_${corner}_[tag $input] $holds $millivolts]
+        append commands " '$file' using 1:2 with linespoints lw 2 dt $dash pt 7 ps 0.7 lc rgb '[dict get $colors $corner]' title '$corner, input $input V',"
+    }
+}
+set pngs(droop) [draw droop 640,400 [string trimright $commands ,]]
+
+# model spectra without dc; the nyquist bin reads twice a tone's amplitude, so it is halved
+foreach corner {tt ss_cold} {
+    set path [file join [model_folder $corner] spectrum_$spectrum_points.txt]
+    if {[catch {read_samples $path} samples]} { fail $samples }
+    if {[llength $samples] != $spectrum_points} { fail "$path holds [llength $samples] samples, expected $spectrum_points" }
+    if {[catch {spectrum $samples} magnitudes]} { fail "$path: $magnitudes" }
+    if {[catch {largest_spur $samples $spectrum_bin} spur]} { fail "$path: $spur" }
+    lassign $spur spur_dbc harmonic
+    if {abs(-$spur_dbc - $figures($corner,sfdr_db)) > 0.01} {
+        fail "$path gives [format %.2f [expr {-$spur_dbc}]] dB, but its run printed $figures($corner,sfdr_db) dB"
+    }
+    lset magnitudes end [expr {[lindex $magnitudes end] / 2}]
+    set tone [lindex $magnitudes $spectrum_bin]
+    set kilohertz {}
+    set levels {}
+    for {set bin 1} {$bin <= $spectrum_points / 2} {incr bin} {
+        set magnitude [lindex $magnitudes $bin]
+        lappend kilohertz [expr {$bin * $sample_rate / $spectrum_points / 1e3}]
+        lappend levels [expr {$magnitude > 0 ? max(20 * log10($magnitude / $tone), $floor_dbc) : $floor_dbc}]
+    }
+    set file [write_data spectrum_$corner $kilohertz $levels]
+    set label [format "largest spur %.1f dBc (H%d)" $spur_dbc $harmonic]
+    set commands "set xlabel 'Frequency (kHz)'\nset ylabel 'Level (dBc)'\nset xrange \[0:[expr {$sample_rate / 2e3}]\]\n"
+    append commands "set yrange \[$floor_dbc:10\]\nset key off\nset label 1 '$corner, $spectrum_points points, $label' at graph 0.02, graph 0.94\n"
+    append commands "plot '$file' using 1:($floor_dbc):(0):(\$2 - $floor_dbc) with vectors nohead lw 1.5 lc rgb '[dict get $colors $corner]'"
+    set pngs(spectrum_$corner) [draw spectrum_$corner 640,400 $commands]
+}
+
+# buffer loop gain at tt
+set folder [file join $work loop_tt spec loop tt]
+set log [file join $folder run.log]
+set text [read_text $log]
+set top "set multiplot layout 2,1\nset logscale x\nset format x '%.0s%c'\nset key top right\n"
+append top "set ylabel 'Loop gain (dB)'\nset xlabel ''\nplot"
+set bottom "set ylabel 'Phase (deg)'\nset xlabel 'Frequency (Hz)'\nset key bottom left\nplot"
+foreach level $loop_levels color {"#1f5fa8" "#2a8a3a" "#c0392b"} {
+    set path [file join $folder loop_gain_$level]
+    set frequencies {}
+    set gains {}
+    set phases {}
+    set number 0
+    foreach line [split [string trim [read_text $path]] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 4} { fail "$path line $number holds [llength $words] values, expected 4" }
+        lassign $words frequency gain frequency_again phase
+        foreach value $words { number $value "$path line $number" }
+        if {$frequency != $frequency_again} { fail "$path line $number: the two frequency columns differ" }
+        if {[llength $frequencies] > 0 && $frequency <= [lindex $frequencies end]} { fail "$path line $number: frequency does not rise" }
+        lappend frequencies $frequency
+        lappend gains $gain
+        lappend phases $phase
+    }
+    set margin [figure $text $log pm_deg_$level]
+    set file [write_data loop_gain_$level $frequencies $gains $phases]
+    set title "[string map {v .} $level] V out, margin [format %.1f $margin] deg"
+    append top " '$file' using 1:2 with lines lw 2 lc rgb '$color' title '$title',"
+    append bottom " '$file' using 1:3 with lines lw 2 lc rgb '$color' notitle,"
+}
+set pngs(loop_gain) [draw loop_gain 640,480 "[string trimright $top ,]\n[string trimright $bottom ,]\nunset multiplot"]
+
+# copied only once every plot is drawn, so a failed run leaves the committed set whole
+file mkdir $target
+foreach name [lsort [array names pngs]] {
+    file copy -force $pngs($name) [file join $target $name.png]
+    puts "plots: [file join $target $name.png]"
+}
+
+# figures for the datasheet
+foreach corner $corners {
+    puts [format "%s: sfdr %.2f dB (H%d), tracking alone %.2f dB (H%d), r_on peak %.1f Ohm at %.2f V, least %.1f Ohm, model pedestal error %.5f mV, c_in %.3f pF, c_hold %.3f pF" \
+        $corner $figures($corner,sfdr_db) [expr {int($figures($corner,sfdr_harmonic))}] \
+        $figures($corner,sfdr_tracking_db) [expr {int($figures($corner,sfdr_tracking_harmonic))}] $figures($corner,ron_peak_ohm) \
+        $figures($corner,ron_peak_at_v) $figures($corner,ron_least_ohm) $figures($corner,ped_err_mv) \
+        $figures($corner,c_in_pf) $figures($corner,c_hold_pf)]
+}
