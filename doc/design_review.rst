@@ -41,8 +41,8 @@ The plan was reviewed before design by reading and hand arithmetic, and a second
      - The SFDR budget did not add up to 62 dB once spurs of one harmonic are added as amplitudes and the droop's share is counted.
      - risks sfdr
      - Budget re-allocated. The model reads each sample at the end of hold.
-     - sfdr row of the model
-     - coming with the model
+     - sfdr row of the model; the model bench prints the tracking network's spur alone (sfdr_tracking_db) beside the whole model's
+     - run. The tracking network gives all but 0.03 dB of the model's spur at every corner, so pedestal shape, droop and buffer stay well inside their shares
    * - 6
      - At ss_cold and 1.14 V both switch devices may sit below threshold near mid-rail, and hand estimates of the width needed differ by ten times.
      - risks sfdr, function, droop
@@ -95,8 +95,8 @@ The plan was reviewed before design by reading and hand arithmetic, and a second
      - The tracking spur and the droop trade at a nearly fixed product, because the dummies' gate tunnelling grows with the gate area that closes the dead zone, so no gate reaches 62 dB at ss_cold within the droop row.
      - sfdr out of reach at ss_cold
      - The droop row keeps its margin and the switch takes the best tracking spur left. With C_H scaled to 0.45 mV of droop, every NMOS option at its best PMOS option lies between -56.0 and -58.1 dBc at ss_cold, which is the analysis of the SFDR row.
-     - switch screen record; droop row on the extracted core; sfdr row, whose three attempts come with the model
-     - screen run; droop met extracted; sfdr pending
+     - switch screen record; droop row on the extracted core; sfdr row and its three recorded attempts (doc/records/attempts)
+     - screen run; droop met extracted; sfdr pending at ss_cold, with the attempts recorded
    * - 15
      - A rule script of the project's own for LU.b and the wide-line spacing rules would repeat rules that the kit's DRC deck already holds.
      - minor
@@ -112,6 +112,6 @@ The plan was reviewed before design by reading and hand arithmetic, and a second
    * - 17
      - A planted switch fault aimed at the SFDR row catches nothing while that row already fails at ss_cold.
      - blocks the model fault
-     - The switch fault is aimed at a row on the model's SFDR at tt and ff_hot, where the design meets 62 dB.
-     - the model's fault entry
-     - coming with the model
+     - The switch fault is aimed at the project's row sfdr_typical_fast, the model's SFDR at tt and ff_hot, where the design meets 62 dB. The fault leaves every second main PMOS finger out of the layout, which takes the model to 57.8 dB at tt.
+     - fault sampler_p_main_finger_left_out of the quellis configuration
+     - run

@@ -67,3 +67,33 @@ Start-up deck on the extracted core
 -----------------------------------
 
 With the extracted core in the whole circuit, the start-up deck stopped with a time step too small on the reference node at ss_cold, 62 us into the 100 us ramp, although the schematic ran. Shunt resistors of 1 TOhm on every node (rshunt) let it run at the three corners, and the planted start-up fault still fails the start-up rows at tt and ss_cold. The corner crossings then stopped the same way with ss devices and bcs passives, and the slow ramp's largest step was cut from 100 ns to 20 ns, which runs at every corner and crossing.
+
+Model input held flat at its own time steps
+-------------------------------------------
+
+The first real-number model advanced its state on a 5 ns tick of its own as well as on each move of the input. Where the tick came first at an instant at which the input also moved, the input was taken as flat over that step and then jumped, so the model saw a staircase in place of the straight lines between input events. With a test table of R_on, the 64-point SFDR moved by 0.2 dB between input updates every 1 ns and every 5 ns. The clock edges now wait for the input's next event and are placed on its straight line, and the tick acts only after 20 ns without an input event. The two update rates then agree within 0.001 dB.
+
+Model run time
+--------------
+
+The first model integrated the tracking network by the trapezoidal rule in steps of 0.25 ns. Icarus took 9 s for 66 periods, which is about 140 s for each corner's 1024-point record. Each step is now solved exactly for a straight-line source, with R_on held at the mean node voltage expected at mid-step, so the step can be 5 ns in track. The 1024-point record takes about 11 s, and steps of 0.5 ns and 8 ns give the same SFDR within 0.005 dB.
+
+Model against the transistor spectrum at tt
+-------------------------------------------
+
+The first model took C_in and C_H as single values from a 1 MHz AC run at 0.6 V. The 64-point spectrum of the whole circuit on transistors (extracted core, spectrum record) gave 64.73 dB at tt against the model's 66.39 dB. The transistors' third harmonic was 21 % larger with the same phase, and their second harmonic had the opposite phase to the model's. The cause is the on switch's channel charge, which moves with the input as the NMOS turns off and the PMOS turns on, and is drawn through the 1 kOhm source. It adds about 0.21 pF of swing to the two node capacitances over the input range at tt. The model bench now measures C_in and C_H at 17 input levels, with vin and hold moved together at 1 MHz, and the model takes both at the mean node voltage of each step. The model then gives 65.04 dB at tt, within 0.31 dB of the transistors (spectrum record), and both harmonics agree in size and phase.
+
+Nyquist bin and infinite samples in the spectrum code
+-----------------------------------------------------
+
+The known-answer cases of model/measure.tcl found two faults. A real tone at bin N/2 reads twice its amplitude there, so a spur at the Nyquist bin was reported 6.02 dB high, and a record line of Infinity or 1e400 was read as a sample. The Nyquist bin is now halved before the search, and any value beyond 1e308 is refused.
+
+Model pedestal taken as a unit slip
+-----------------------------------
+
+At ss_cold the model's pedestal agreed with the transistors within 0.007 mV, under a thirtieth of the 0.3 mV limit, and the sign-off took the figure as printed in the wrong unit and gave the row no value. The model bench names ped_err_mv in its as_printed list, because the figure is right in mV.
+
+Switch fault too small once the model carried the channel charge
+----------------------------------------------------------------
+
+The first switch fault left one of the two main NMOS fingers out of the layout. With C_in and C_H as single values it took the model's SFDR at tt from 66.2 dB to 60.4 dB, but once the model carried the capacitances against input it gave 62.6 dB against a design figure of 64.8 dB, so the row at tt and ff_hot no longer caught it. Leaving out both main NMOS fingers left the low inputs untracked, and the model bench stopped on a node far from its level, which is a crash and not a catch. The fault now leaves out every second main PMOS finger, with the twelve P dummies still in place. The swing of R_on grows and the over-cancelled p channel charge bends the pedestal from -2.5 mV at 0.2 V to -5.6 mV at 1.0 V, which gives 57.8 dB at tt.

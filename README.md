@@ -53,6 +53,44 @@ The switch fingers lie in two rows, NMOS and PMOS, each in one orientation, with
 
 The kit's LU.b and wide-line spacing rules are judged by the sign-off's DRC, which runs the kit's deck with them. No second check of them is written, because the project writes none of the checks that `signoff` makes. The extracted netlist keeps all 13 dummy fingers (`make dummies`, which counts the devices with both source and drain on hold). LVS also reports a missing dummy finger, by the merged width of the dummies, as the two layout faults show.
 
+## Model
+
+model/quellis_th.sv is a real-number SystemVerilog model of the whole track-and-hold. Its input is the signal source behind the 1 kOhm series resistance (vsource), its clock is clk, and its output is vout.
+
+| Port | Type | Meaning |
+|---|---|---|
+| vsource | real input | the source voltage; the model carries the 1 kOhm source resistance, so the IP's vin pin is its internal C_in node |
+| clk | logic input | high to track, low to hold, as the IP's clk |
+| vout | real output | the held value through the buffer's static transfer; NaN until clk first rises, and while clk is unknown |
+
+In track the model integrates the source into C_in, and R_on(v) between C_in and C_H. Each step of at most 5 ns is solved exactly for a source that moves in a straight line, with R_on, C_in and C_H taken at the mean node voltage expected at mid-step. The two capacitances are tables against input, because the on switch's channel charge moves with the input and is drawn through the source. As clk falls, the held value steps by the pedestal at that value. In hold, C_in keeps following the source, and the held value droops at the rate tabulated against held value and input and follows the moves of the C_in node by the feedthrough ratio. The input is taken as a straight line between its events where they are less than 20 ns apart, and as constant after a longer gap.
+
+The model reads its parameters from quellis_th.params, one table a line (name, count, values), with one set for each corner. A missing, repeated, unknown or garbled parameter stops it with a fatal error. The testbench model/quellis_th_tb.sv writes a coherent spectrum record (+mode=spectrum), the output step of each sampling edge (+mode=pedestal) or the output around a reset (+mode=reset).
+
+The model bench (model/bench.tcl, bench model of signoff/quellis.toml) runs at every corner on the netlists that the sign-off gives it, so the sampler core is its extracted layout.
+
+| Run | Circuit and stimulus | Parameters taken |
+|---|---|---|
+| track | clk high, DC sweep 0.2 to 1.0 V in 10 mV steps with 1 mV across the gate; AC at 1 MHz with vin and hold moved together at 17 levels | R_on, buffer transfer, C_in and C_H against input |
+| hold | clk low, DC over held value and input, 0.2 to 1.0 V in 0.2 V steps; AC at 1 MHz on hold | leakage into the held node, divided by its capacitance for the droop rate |
+| edges | the whole circuit, five sampling edges at 0.2 to 1.0 V, the input stepping 5 ns into each hold | pedestal at the hold node, feedthrough ratio |
+| fresh | the whole circuit, sampling edges at 0.3, 0.5, 0.7 and 0.9 V | the output step from 1 ns before each edge to 100 ns after it, set against the model's |
+
+It then runs the model for a 1024-point record of a 509/1024 MHz (497 kHz) tone, 0.8 Vpp about 0.6 V, each sample read as the hold ends, and prints sfdr_db. It also prints sfdr64_db for 64 points of a 31/64 MHz tone, sfdr_tracking_db for the tracking network alone (no pedestal, droop or feedthrough, and a straight buffer), and ped_err_mv, the largest difference between the model's output step and the transistors' at the four fresh levels. It exits non-zero when a simulation, a parse or the model fails. The spectrum and worst-of code (model/measure.tcl) has its own known-answer cases (tests/model_measure.tcl), and so has the model (tests/model.tcl), both run by `make check`.
+
+| Model bench figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| sfdr_db, 1024 points | 55.3 dB (H3) | 64.8 dB (H3) | 71.8 dB (H3) |
+| sfdr_tracking_db, tracking network alone | 55.3 dB | 64.8 dB | 71.8 dB |
+| sfdr64_db, 64 points | 55.6 dB | 65.0 dB | 72.0 dB |
+| ped_err_mv | 0.010 mV | 0.013 mV | 0.015 mV |
+| R_on peak | 260 Ohm at 0.58 V | 113 Ohm at 0.57 V | 82 Ohm at 0.47 V |
+| swing of C_in plus C_H over the input | 0.21 pF | 0.21 pF | 0.23 pF |
+
+These figures are from the model bench runs of `signoff sim` on this tree, which the CI run repeats. The tracking network sets the SFDR at every corner, and pedestal shape, droop, feedthrough and the buffer's transfer move it by 0.03 dB or less.
+
+The model follows the transistors. The spectrum record (doc/records/spectrum.rst, made by `make spectrum`) runs a 64-sample coherent spectrum of the whole circuit on transistors, with the core extracted, at tt and ss_cold, and sets it beside the model's sfdr64_db. The transistors give 64.73 dB at tt and 55.47 dB at ss_cold, both third harmonics, within 0.31 dB and 0.07 dB of the model (65.04 dB and 55.54 dB for the same 64-point record).
+
 ## Results
 
 Each figure below is the worst over the corners, from `signoff run signoff/quellis.toml` and `signoff run signoff/sampler.toml` on the tree of this commit. Extracted means the sampler core simulated from its extracted layout (Magic, capacitance only), with the nonoverlap, buffer and bias blocks as schematics. Schematic means a bench in which no drawn block takes part.
@@ -71,10 +109,12 @@ Each figure below is the worst over the corners, from `signoff run signoff/quell
 | startup_current | 1 uA | 3.83 uA | ss_cold | startup | extracted |
 | noise | 150 uVrms | 130 uVrms (estimate from .noise) | ff_hot | noise | extracted |
 | power | 480 uW | 336 uW | tt | function | extracted |
-| sfdr | 62 dB | not built (model) | | | |
-| model_pedestal | 0.3 mV | not built (model) | | | |
+| sfdr | 62 dB | 55.3 dB, unmet (pending) | ss_cold | model | model |
+| model_pedestal | 0.3 mV | 0.015 mV | ff_hot | model | model against extracted |
 
-The project adds its own rows. On the extracted core the feedthrough is 1.42 mV at ff_hot against 1.94 mV. The phase timing is measured at the switch gates with the switch as their load (bench phases): sampling instant 0.48 ns at ss_cold (1 ns), non-overlap 1.76 to 1.79 ns over the corners (1 to 3 ns), ph1 against ph1b crossing 7.2 ps at ss_cold (20 ps) and gate edges 78 ps at tt (150 ps). The corner crossings are recorded in doc/records/crossings.rst and a 300-seed pedestal record in doc/records/seeds.rst. What is not met or not built yet is listed in signoff/pending, which CI prints.
+The SFDR row is met at tt (64.8 dB) and ff_hot (71.8 dB) and missed at ss_cold, where the on-resistance dead zone of the 1.14 V switch at -40 C leaves 55.3 dB against 62 dB. The switch screen's bound and three recorded attempts (doc/records/attempts/sfdr_1.rst to sfdr_3.rst, made by `make attempt-N`) show the row out of reach there, and it stands in signoff/pending with its best figure. The 68 dB stretch row is met at ff_hot only.
+
+The project adds its own rows. The model's SFDR at tt and ff_hot, where the switch meets 62 dB, is held by the row sfdr_typical_fast, which the switch fault is aimed at. On the extracted core the feedthrough is 1.42 mV at ff_hot against 1.94 mV. The phase timing is measured at the switch gates with the switch as their load (bench phases): sampling instant 0.48 ns at ss_cold (1 ns), non-overlap 1.76 to 1.79 ns over the corners (1 to 3 ns), ph1 against ph1b crossing 7.2 ps at ss_cold (20 ps) and gate edges 78 ps at tt (150 ps). The corner crossings are recorded in doc/records/crossings.rst and a 300-seed pedestal record in doc/records/seeds.rst. What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Phase timing
 
@@ -94,7 +134,7 @@ The sign-off tool `signoff` must be installed on the machine, together with ngsp
 |---|---|
 | `make` | builds the layout and runs the whole circuit at tt, printing its figures |
 | `make layout` | draws the sampler core into build/layout/ |
-| `make check` | runs the known-answer cases of the benches' own measurement scripts (tests/measure.tcl), then `signoff run` on each configuration in signoff/. This is the test command, which CI runs after `make layout` |
+| `make check` | runs the known-answer cases of the benches' own measurement scripts (tests/measure.tcl), of the model's spectrum and worst-of code (tests/model_measure.tcl) and of the model itself (tests/model.tcl), then `signoff run` on each configuration in signoff/. This is the test command, which CI runs after `make layout` |
 | `make screen` | the switch screen, written to doc/records/switch_screen.rst |
 | `make feedthrough-floor` | the droop bench with the extracted switch alone, written to doc/records/feedthrough_floor.rst |
 | `make dummies` | counts the dummy fingers in the extracted core against the switch schematic |
@@ -102,10 +142,13 @@ The sign-off tool `signoff` must be installed on the machine, together with ngsp
 | `make seeds` | pedestal_3sigma with 300 seeds at ss_cold and ff_hot, written to doc/records/seeds.rst |
 | `make cin-record` | the pedestal at ff_hot with and without C_in on the schematic, written to doc/records/pedestal_c_in.rst |
 | `make layout-plot` | redraws doc/sampler_layout.png with KLayout (needs PYTHON_EXE, a Python with the klayout module) |
+| `make spectrum` | a 64-sample spectrum of the whole circuit on transistors at tt and ss_cold beside the model's, written to doc/records/spectrum.rst |
+| `make attempt-N` | applies doc/records/attempts/sfdr_N.patch to a copy, draws it and runs the model, droop and pedestal benches, written to doc/records/attempts/sfdr_N.rst |
+| `make plots` | runs the model and loop benches and draws the datasheet's plots into doc/plots/ (needs gnuplot, the Debian package gnuplot-nox) |
 
 The records are generated files, committed with the scripts that write them. None of these targets but `make check` runs in CI.
 
-There are two sign-off configurations. signoff/quellis.toml includes signoff/quellis.limits.toml, an equal copy of the locked limits, and names the cells, benches, the project's own rows and a planted fault. Its sampler cell has its layout key, so every whole-circuit bench simulates the extracted core. signoff/sampler.toml includes signoff/sampler.limits.toml, also an equal copy of the locked file, and signs off the drawn core alone: DRC, LVS, extraction and the core_pedestal row on bench core, in which the clock generator drives the core and the buffer loads its hold node.
+There are two sign-off configurations. signoff/quellis.toml includes signoff/quellis.limits.toml, an equal copy of the locked limits, and names the cells, benches, the project's own rows and two planted faults. Its sampler cell has its layout key, so every whole-circuit bench simulates the extracted core. signoff/sampler.toml includes signoff/sampler.limits.toml, also an equal copy of the locked file, and signs off the drawn core alone: DRC, LVS, extraction and the core_pedestal row on bench core, in which the clock generator drives the core and the buffer loads its hold node.
 
 Each planted fault is a patch that the sign-off applies to a copy of the project.
 
@@ -114,3 +157,4 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 | tests/faults/bias_startup_kick_on_vss.patch | the start-up device of the bias tied to the wrong rail | startup_current |
 | tests/faults/sampler_n_dummy_left_out.patch | the layout loop that places the N dummy starts one group late, so the dummy is missing | core_pedestal (2.0 to 3.3 mV) |
 | tests/faults/sampler_p_dummy_left_out.patch | the same slip in the P dummy loop, one of twelve P dummies missing | LVS, since the core pedestal stays near 1 mV |
+| tests/faults/sampler_p_main_finger_left_out.patch | the layout loop that places the main PMOS fingers places one of each pair, so the main PMOS is half its width while its dummies stay whole | sfdr_typical_fast, the model's SFDR at tt (57.8 dB) |
