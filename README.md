@@ -82,7 +82,7 @@ It then runs the model for a 1024-point record of a 509/1024 MHz (497 kHz) tone,
 |---|---|---|---|
 | sfdr_db, 1024 points | 55.3 dB (H3) | 64.8 dB (H3) | 71.8 dB (H3) |
 | sfdr_tracking_db, tracking network alone | 55.3 dB | 64.8 dB | 71.8 dB |
-| sfdr64_db, 64 points | 55.6 dB | 65.0 dB | 72.0 dB |
+| sfdr64_db, 64 points | 55.5 dB | 65.0 dB | 72.0 dB |
 | ped_err_mv | 0.010 mV | 0.013 mV | 0.015 mV |
 | R_on peak | 260 Ohm at 0.58 V | 113 Ohm at 0.57 V | 82 Ohm at 0.47 V |
 | swing of C_in plus C_H over the input | 0.21 pF | 0.21 pF | 0.23 pF |
