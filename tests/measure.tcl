@@ -12,8 +12,7 @@ foreach deck [lsort [glob tests/cases/measure_*.sp]] {
     set text [read $fh]
     close $fh
     if {![regexp -line {^\* expect: (\S+)(?: (\S+))?$} $text -> expected tolerance]} {
-        puts "FAIL $name: no expect line"
-        incr failed
+        judge $name 0 "an expect line" "none"
         continue
     }
 

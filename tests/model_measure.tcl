@@ -106,16 +106,14 @@ foreach path [lsort [glob -nocomplain tests/cases/model_measure_*.case]] {
         set case [read_case $path]
         set command [command_of $case]
     } problem]} {
-        puts "FAIL $name: $problem"
-        incr failed
+        judge $name 0 "a readable case" $problem
         continue
     }
     set expected [dict get $case expect]
     set tolerance 1e-9
     if {[dict exists $case tolerance]} { set tolerance [dict get $case tolerance] }
     if {![string is double -strict $tolerance] || $tolerance < 0} {
-        puts "FAIL $name: tolerance '$tolerance' is not a number"
-        incr failed
+        judge $name 0 "a numeric tolerance" $tolerance
         continue
     }
 
