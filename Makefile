@@ -8,7 +8,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 all: layout
 	$(SIGNOFF) sim signoff/quellis.toml function --corner tt
 
-check:
+# the sampler core's layout is built from its script before the sign-off reads it
+check: layout
 	@status=0; \
 	tclsh tests/measure.tcl || status=1; \
 	tclsh tests/model_measure.tcl || status=1; \
@@ -57,11 +58,9 @@ spectrum: layout
 attempt-%: layout
 	tclsh scripts/sfdr_attempt.tcl $*
 
-# needs gnuplot (Debian package gnuplot-nox). CI draws no plots, because the PNGs are
-# committed with their generator
-plots:
-	@command -v gnuplot > /dev/null || { echo "plots: needs gnuplot (Debian package gnuplot-nox), which is not installed"; exit 1; }
-	$(MAKE) layout
+# needs gnuplot (Debian package gnuplot-nox), and stops without it. CI draws no plots,
+# because the PNGs are committed with their generator
+plots: layout
 	tclsh scripts/plots.tcl
 
 clean:

@@ -97,3 +97,8 @@ Switch fault too small once the model carried the channel charge
 ----------------------------------------------------------------
 
 The first switch fault left one of the two main NMOS fingers out of the layout. With C_in and C_H as single values it took the model's SFDR at tt from 66.2 dB to 60.4 dB, but once the model carried the capacitances against input it gave 62.6 dB against a design figure of 64.8 dB, so the row at tt and ff_hot no longer caught it. Leaving out both main NMOS fingers left the low inputs untracked, and the model bench stopped on a node far from its level, which is a crash and not a catch. The fault now leaves out every second main PMOS finger, with the twelve P dummies still in place. The swing of R_on grows and the over-cancelled p channel charge bends the pedestal from -2.5 mV at 0.2 V to -5.6 mV at 1.0 V, which gives 57.8 dB at tt.
+
+Unreadable test cases passed uncounted
+--------------------------------------
+
+When the three case runners were given one shared count (tests/tally.tcl), the paths that reject an unreadable case still printed FAIL but added to a counter that no longer fed the verdict, so a runner with a garbled case file exited 0. A case with an unknown key, tried in place, showed it. Those paths now go through the shared count as failures.

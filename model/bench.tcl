@@ -221,7 +221,9 @@ foreach row [columns leak.txt 1 [expr {$leak_count * $leak_count}]] {
 set pedestals {}
 set ratios {}
 set droop_check {}
-foreach level $pedestal_levels target $feedthrough_targets k [lsearch -all $pedestal_levels *] {
+for {set k 0} {$k < [llength $pedestal_levels]} {incr k} {
+    set level [lindex $pedestal_levels $k]
+    set target [lindex $feedthrough_targets $k]
     foreach label {before edge settled late} { set $label [near_level $edges_log ${label}_$k] }
     set rate [expr {($late - $settled) / 225e-9}]
     lappend pedestals [expr {$edge - $before}]
@@ -284,7 +286,9 @@ set fresh_log [simulate fresh]
 set model_lines [split [string trim [read_file model_pedestal.txt]] \n]
 if {[llength $model_lines] != [llength $fresh_levels]} { fail "model_pedestal.txt has [llength $model_lines] lines" }
 set errors {}
-foreach level $fresh_levels k [lsearch -all $fresh_levels *] model_line $model_lines {
+for {set k 0} {$k < [llength $fresh_levels]} {incr k} {
+    set level [lindex $fresh_levels $k]
+    set model_line [lindex $model_lines $k]
     set transistor [expr {([near_level $fresh_log after_$k] - [near_level $fresh_log before_$k]) * 1e3}]
     lassign $model_line model_level model_step
     if {abs($model_level - $level) > 1e-9 || ![string is double -strict $model_step]} { fail "model_pedestal.txt: '$model_line'" }

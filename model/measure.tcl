@@ -65,35 +65,49 @@ proc spectrum {samples} {
     return $magnitudes
 }
 
-# largest bin other than dc and the tone, in dBc, and the harmonic that folds onto it
-# (0 where no harmonic up to points/2 lands there)
-proc largest_spur {samples bin} {
+# level of bins 0 to points/2 in dB against the tone at bin, -400 for an empty bin;
+# a real tone at the nyquist bin reads twice its amplitude there, so that bin is halved
+proc levels_dbc {samples bin} {
     set points [llength $samples]
     if {![string is integer -strict $bin] || $bin < 1 || $bin >= $points / 2} {
         error "tone bin $bin lies outside 1 to [expr {$points / 2 - 1}]"
     }
-    # a real tone at the nyquist bin reads twice its amplitude there
     set magnitudes [spectrum $samples]
     lset magnitudes end [expr {[lindex $magnitudes end] / 2}]
     set tone [lindex $magnitudes $bin]
     if {$tone <= 0} { error "the record holds no tone at bin $bin" }
-    set worst 0.0
-    set worst_bin 0
-    for {set b 1} {$b <= $points / 2} {incr b} {
-        if {$b != $bin && [lindex $magnitudes $b] > $worst} {
-            set worst [lindex $magnitudes $b]
-            set worst_bin $b
-        }
-    }
-    set harmonic 0
+    return [lmap magnitude $magnitudes {expr {$magnitude > 0 ? 20 * log10($magnitude / $tone) : -400.0}}]
+}
+
+# lowest harmonic of the tone at bin that folds onto spur, 0 where none up to points/2 does
+proc harmonic_at {points bin spur} {
     for {set n 2} {$n <= $points / 2} {incr n} {
         set folded [expr {($n * $bin) % $points}]
-        if {$folded == $worst_bin || $points - $folded == $worst_bin} {
-            set harmonic $n
-            break
-        }
+        if {$folded == $spur || $points - $folded == $spur} { return $n }
     }
-    set dbc [expr {$worst > 0 ? 20 * log10($worst / $tone) : -400.0}]
+    return 0
+}
+
+# the count largest bins other than dc and the tone as {bin harmonic dBc}, largest
+# first; of equal levels the lower bin comes first
+proc spurs {samples bin count} {
+    set points [llength $samples]
+    set levels [levels_dbc $samples $bin]
+    set found {}
+    for {set b 1} {$b <= $points / 2} {incr b} {
+        if {$b != $bin} { lappend found [list $b [lindex $levels $b]] }
+    }
+    set largest {}
+    foreach spur [lrange [lsort -real -decreasing -index 1 $found] 0 [expr {$count - 1}]] {
+        lassign $spur spur_bin dbc
+        lappend largest [list $spur_bin [harmonic_at $points $bin $spur_bin] $dbc]
+    }
+    return $largest
+}
+
+# largest bin other than dc and the tone, in dBc, and its harmonic
+proc largest_spur {samples bin} {
+    lassign [lindex [spurs $samples $bin 1] 0] spur_bin harmonic dbc
     return [list $dbc $harmonic]
 }
 

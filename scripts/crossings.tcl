@@ -65,41 +65,13 @@ foreach bench {function pedestal settle droop startup phases loop} {
         lappend queue [list $bench [lindex $crossing 0]]
     }
 }
-set running 0
-set outputs [dict create]
-
-proc launch {} {
-    global queue running config work outputs
-    while {$running < $::parallel && [llength $queue] > 0} {
-        set queue [lassign $queue job]
-        lassign $job bench corner
-        set folder [file join $work ${bench}_$corner]
-        set command [list signoff sim $config $bench --corner $corner -j 1 --out $folder]
-        set chan [open "|[join $command] 2>@1" r]
-        fconfigure $chan -blocking 0
-        dict set outputs $job ""
-        fileevent $chan readable [list collect $chan $job]
-        incr running
-    }
-    if {$running == 0} { set ::done 1 }
-}
-
-proc collect {chan job} {
-    global running outputs
-    dict append outputs $job [read $chan]
-    if {![eof $chan]} { return }
-    fconfigure $chan -blocking 1
-    # signoff sim exits non-zero on a missed row, which is read from its output below
-    catch {close $chan}
-    incr running -1
-    puts "crossings: [join $job { at }] done"
-    launch
-}
-
+source [file join $root scripts jobs.tcl]
 set start [clock seconds]
-cd $root
-launch
-if {$running > 0} { vwait done }
+set jobs [lmap job $queue {
+    lassign $job bench corner
+    list $job $root "signoff sim $config $bench --corner $corner -j 1 --out [file join $work ${bench}_$corner]"
+}]
+set outputs [dict map {job result} [run_jobs $jobs $parallel crossings] {dict get $result output}]
 set minutes [expr {([clock seconds] - $start) / 60.0}]
 
 # figures and verdicts from each call's output

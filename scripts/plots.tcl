@@ -23,9 +23,8 @@ proc fail {message} {
     exit 1
 }
 
-foreach tool {gnuplot signoff} {
-    if {[auto_execok $tool] eq ""} { fail "$tool is not installed" }
-}
+if {[auto_execok gnuplot] eq ""} { fail "gnuplot is not installed (Debian package gnuplot-nox)" }
+if {[auto_execok signoff] eq ""} { fail "signoff is not installed" }
 
 # simulations, two at a time
 file delete -force $work
@@ -34,34 +33,18 @@ set runs {}
 foreach corner $corners { lappend runs [list model_$corner model $corner] }
 lappend runs {loop_tt loop tt}
 
-set running 0
-proc finished {channel log name} {
-    global running status
-    puts -nonewline $log [read $channel]
-    if {[eof $channel]} {
-        fconfigure $channel -blocking 1
-        set status($name) [catch {close $channel}]
-        close $log
-        incr running -1
-    }
-}
-foreach run $runs {
-    while {$running >= 2} { vwait running }
+source [file join $root scripts jobs.tcl]
+set jobs [lmap run $runs {
     lassign $run name bench corner
-    set log [open [file join $work $name.log] w]
-    set channel [open "|signoff sim signoff/quellis.toml $bench --corner $corner -j 1 --out [file join $work $name] 2>@1" r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list finished $channel $log $name]
-    incr running
-    puts "plots: $bench at $corner started"
-}
-while {$running > 0} { vwait running }
+    list $name $root "signoff sim signoff/quellis.toml $bench --corner $corner -j 1 --out [file join $work $name]"
+}]
+set results [run_jobs $jobs 2 plots]
+write_logs $results $work
 
 # signoff sim also exits non-zero where a row is missed (sfdr at ss_cold), so the runs'
 # own outputs below decide, and each is read in full
-foreach run $runs {
-    set name [lindex $run 0]
-    if {$status($name)} { puts "plots: signoff sim for $name exited non-zero, see [file join $work $name.log]" }
+dict for {name result} $results {
+    if {[dict get $result status]} { puts "plots: signoff sim for $name exited non-zero, see [file join $work $name.log]" }
 }
 
 # readers
@@ -237,25 +220,22 @@ foreach corner $corners {
 }
 set pngs(droop) [draw droop 640,400 [string trimright $commands ,]]
 
-# model spectra without dc; the nyquist bin reads twice a tone's amplitude, so it is halved
+# model spectra without dc
 foreach corner {tt ss_cold} {
     set path [file join [model_folder $corner] spectrum_$spectrum_points.txt]
     if {[catch {read_samples $path} samples]} { fail $samples }
     if {[llength $samples] != $spectrum_points} { fail "$path holds [llength $samples] samples, expected $spectrum_points" }
-    if {[catch {spectrum $samples} magnitudes]} { fail "$path: $magnitudes" }
+    if {[catch {levels_dbc $samples $spectrum_bin} all_levels]} { fail "$path: $all_levels" }
     if {[catch {largest_spur $samples $spectrum_bin} spur]} { fail "$path: $spur" }
     lassign $spur spur_dbc harmonic
     if {abs(-$spur_dbc - $figures($corner,sfdr_db)) > 0.01} {
         fail "$path gives [format %.2f [expr {-$spur_dbc}]] dB, but its run printed $figures($corner,sfdr_db) dB"
     }
-    lset magnitudes end [expr {[lindex $magnitudes end] / 2}]
-    set tone [lindex $magnitudes $spectrum_bin]
     set kilohertz {}
     set levels {}
     for {set bin 1} {$bin <= $spectrum_points / 2} {incr bin} {
-        set magnitude [lindex $magnitudes $bin]
         lappend kilohertz [expr {$bin * $sample_rate / $spectrum_points / 1e3}]
-        lappend levels [expr {$magnitude > 0 ? max(20 * log10($magnitude / $tone), $floor_dbc) : $floor_dbc}]
+        lappend levels [expr {max([lindex $all_levels $bin], $floor_dbc)}]
     }
     set file [write_data spectrum_$corner $kilohertz $levels]
     set label [format "largest spur %.1f dBc (H%d)" $spur_dbc $harmonic]

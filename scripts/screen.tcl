@@ -137,31 +137,10 @@ foreach cap {typ bcs wcs} {
 }
 
 # run the decks, two ngspice processes at a time
-proc drain {channel log} {
-    global running
-    puts -nonewline $log [read $channel]
-    if {[eof $channel]} {
-        fconfigure $channel -blocking 1
-        # ngspice exits non-zero on some warnings, so the figures read afterwards decide
-        catch {close $channel}
-        close $log
-        incr running -1
-    }
-}
-
-set running 0
-set queue {ron_ss_cold ron_tt leak_1.14 leak_1.26 ron_ff_hot cell_typ cell_bcs cell_wcs}
+source [file join $root scripts jobs.tcl]
 file delete {*}[glob -nocomplain *.txt *.log]
-while {[llength $queue] > 0 || $running > 0} {
-    while {$running < 2 && [llength $queue] > 0} {
-        set queue [lassign $queue name]
-        set channel [open "|ngspice -b $name.sp 2>@1" r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list drain $channel [open $name.log w]]
-        incr running
-    }
-    vwait running
-}
+set decks {ron_ss_cold ron_tt leak_1.14 leak_1.26 ron_ff_hot cell_typ cell_bcs cell_wcs}
+write_logs [run_jobs [lmap name $decks {list $name $work "ngspice -b $name.sp"}] 2 screen] $work
 set simulated [clock milliseconds]
 
 # results

@@ -31,30 +31,15 @@ if {[catch {exec patch -p1 -i $patch 2>@1} message]} { fail "the patch does not 
 if {[catch {exec make layout > layout.log 2>@1}]} { fail "make layout failed, see [file join $work layout.log]" }
 
 # four runs at once, one core each
+source [file join $root scripts jobs.tcl]
 set runs {}
 foreach corner $corners { lappend runs [list model_$corner model --corner $corner] }
 lappend runs {droop droop --corner ff_hot} {pedestal pedestal --corner ff_hot}
-set running 0
-proc finished {channel log} {
-    global running
-    puts -nonewline $log [read $channel]
-    if {[eof $channel]} {
-        fconfigure $channel -blocking 1
-        # signoff sim exits non-zero on a missed row, so the figures read afterwards decide
-        catch {close $channel}
-        close $log
-        incr running -1
-    }
-}
-foreach run $runs {
-    while {$running >= 4} { vwait running }
+set jobs [lmap run $runs {
     set name [lindex $run 0]
-    set channel [open "|signoff sim signoff/quellis.toml [lrange $run 1 end] -j 1 --out build/$name 2>@1" r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list finished $channel [open $name.log w]]
-    incr running
-}
-while {$running > 0} { vwait running }
+    list $name $work "signoff sim signoff/quellis.toml [lrange $run 1 end] -j 1 --out build/$name"
+}]
+write_logs [run_jobs $jobs 4 sfdr_attempt] $work
 
 proc figure {path name} {
     if {![file exists $path]} { fail "$path is missing" }

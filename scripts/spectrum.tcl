@@ -38,55 +38,36 @@ proc copy_project {target} {
 }
 
 # one signoff sim call per corner, both corners at once
+source [file join $root scripts jobs.tcl]
 proc run_all {bench out} {
-    global corners work jobs
-    set jobs [dict create]
-    foreach corner $corners {
-        set folder [file join $work $corner]
-        set command "signoff sim signoff/quellis.toml $bench --corner $corner -j 1 --out $out"
-        set chan [open |[list sh -c "cd $folder && exec $command 2>&1"] r]
-        fconfigure $chan -blocking 0
-        dict set jobs $corner [dict create command $command output "" start [clock seconds]]
-        fileevent $chan readable [list collect $chan $corner]
-        puts "spectrum: $command (in build/spectrum/$corner)"
-    }
-    set running [llength $corners]
-    while {$running > 0} {
-        vwait jobs
-        set running 0
-        dict for {corner job} $jobs {
-            if {![dict exists $job seconds]} { incr running }
-        }
-    }
-    return $jobs
-}
-
-proc collect {chan corner} {
-    global jobs
-    dict with jobs $corner { append output [read $chan] }
-    if {![eof $chan]} { return }
-    fconfigure $chan -blocking 1
-    # signoff sim exits non-zero when a row is missed, so its output and logs are read instead
-    catch {close $chan}
-    dict set jobs $corner seconds [expr {[clock seconds] - [dict get $jobs $corner start]}]
-    puts "spectrum: [lindex [dict get $jobs $corner command] 3] at $corner done"
+    global corners work
+    set jobs [lmap corner $corners {
+        list $corner [file join $work $corner] "signoff sim signoff/quellis.toml $bench --corner $corner -j 1 --out $out"
+    }]
+    return [run_jobs $jobs 2 "spectrum $bench"]
 }
 
 proc last_lines {text} {
     return [join [lrange [split [string trim $text] \n] end-2 end] { }]
 }
 
+# the log of the one run of a bench, as a path and its text
+proc run_log {folder out bench name output} {
+    set runs [glob -nocomplain -type d -directory [file join $folder $out spec $bench] *]
+    if {[llength $runs] != 1} {
+        error "found [llength $runs] $bench run folders. signoff sim said: [last_lines $output]"
+    }
+    set log [file join [lindex $runs 0] $name]
+    if {[catch {open $log} fh]} { error "no $name in [lindex $runs 0]. signoff sim said: [last_lines $output]" }
+    set text [read $fh]
+    close $fh
+    return [list $log $text]
+}
+
 # samples from the run log, each index once and each a held voltage
 proc parse_samples {folder output} {
     global points
-    set runs [glob -nocomplain -type d -directory [file join $folder build transistors spec spectrum] *]
-    if {[llength $runs] != 1} {
-        error "found [llength $runs] spectrum run folders. signoff sim said: [last_lines $output]"
-    }
-    set log [file join [lindex $runs 0] run.log]
-    if {[catch {open $log} fh]} { error "no run log in [lindex $runs 0]. signoff sim said: [last_lines $output]" }
-    set text [read $fh]
-    close $fh
+    lassign [run_log $folder build/transistors spectrum run.log $output] log text
     set values [dict create]
     foreach line [split $text \n] {
         if {![string match sample_* $line]} { continue }
@@ -110,14 +91,7 @@ proc parse_samples {folder output} {
 
 # sfdr64_db and its harmonic from the model's run log, since signoff sim shortens its figure line
 proc model_figures {folder output} {
-    set runs [glob -nocomplain -type d -directory [file join $folder build model spec model] *]
-    if {[llength $runs] != 1} {
-        error "found [llength $runs] model run folders. signoff sim said: [last_lines $output]"
-    }
-    set log [file join [lindex $runs 0] command.log]
-    if {[catch {open $log} fh]} { error "no command log in [lindex $runs 0]. signoff sim said: [last_lines $output]" }
-    set text [read $fh]
-    close $fh
+    lassign [run_log $folder build/model model command.log $output] log text
     if {![regexp -line {^sfdr64_db = (\S+)\s*$} $text -> value] || ![string is double -strict $value] || $value != $value} {
         error "no sfdr64_db in $log. signoff sim said: [last_lines $output]"
     }
@@ -125,30 +99,6 @@ proc model_figures {folder output} {
         error "no sfdr64_harmonic in $log"
     }
     return [list $value $harmonic]
-}
-
-# lowest harmonic whose alias falls in a bin
-proc harmonic_at {spur} {
-    global points bin
-    for {set n 2} {$n <= $points / 2} {incr n} {
-        set folded [expr {($n * $bin) % $points}]
-        if {$folded == $spur || $points - $folded == $spur} { return $n }
-    }
-    return 0
-}
-
-proc largest_spurs {samples} {
-    global points bin listed
-    set magnitudes [spectrum $samples]
-    set tone [lindex $magnitudes $bin]
-    set spurs {}
-    for {set b 1} {$b <= $points / 2} {incr b} {
-        if {$b == $bin} { continue }
-        set magnitude [lindex $magnitudes $b]
-        set dbc [expr {$magnitude > 0 ? 20 * log10($magnitude / $tone) : -400.0}]
-        lappend spurs [list $b [harmonic_at $b] $dbc]
-    }
-    return [lrange [lsort -real -decreasing -index 2 $spurs] 0 $listed-1]
 }
 
 set results [dict create]
@@ -180,7 +130,7 @@ foreach corner $corners {
     lassign [largest_spur $samples $bin] dbc harmonic
     dict set results $corner sfdr [expr {-$dbc}]
     dict set results $corner harmonic $harmonic
-    dict set results $corner spurs [largest_spurs $samples]
+    dict set results $corner spurs [spurs $samples $bin $listed]
     puts [format "spectrum: %s transistors SFDR %.2f dB (H%d), samples in %s" $corner [expr {-$dbc}] $harmonic $path]
 }
 
@@ -253,7 +203,7 @@ foreach corner $corners {
     if {[dict exists $results $corner delta]} {
         set delta [dict get $results $corner delta]
         if {abs($delta) <= $agreement} {
-            append out "At $corner the transistors and the model agree within [format %.2f [expr {abs($delta)}]] dB. "
+            append out "At $corner the transistors and the model differ by [format %.2f [expr {abs($delta)}]] dB, inside the [format %g $agreement] dB. "
         } else {
             set side [expr {$delta > 0 ? "above" : "below"}]
             append out "At $corner they do not agree: the transistors' SFDR is [format %.2f [expr {abs($delta)}]] dB $side the model's. "

@@ -20,7 +20,7 @@ proc read_case {path} {
         set key [lindex $words 0]
         set rest [lrange $words 1 end]
         switch -- $key {
-            proc - file - points - offset - bin - tolerance {
+            proc - file - points - offset - bin - count - tolerance {
                 if {[llength $rest] != 1} { error "'$key' takes one word" }
                 dict set case $key [lindex $rest 0]
             }
@@ -87,6 +87,18 @@ proc command_of {case} {
         largest_spur {
             if {![dict exists $case bin]} { error "largest_spur needs a bin line" }
             return "largest_spur \[[load_command $case]\] [list [dict get $case bin]]"
+        }
+        levels_dbc {
+            if {![dict exists $case bin]} { error "levels_dbc needs a bin line" }
+            return "levels_dbc \[[load_command $case]\] [list [dict get $case bin]]"
+        }
+        spurs {
+            if {![dict exists $case bin] || ![dict exists $case count]} { error "spurs needs a bin and a count line" }
+            return "concat {*}\[spurs \[[load_command $case]\] [list [dict get $case bin]] [list [dict get $case count]]\]"
+        }
+        harmonic_at {
+            if {![dict exists $case values]} { error "harmonic_at needs a values line" }
+            return [list harmonic_at {*}[dict get $case values]]
         }
         largest_magnitude {
             if {![dict exists $case values]} { error "largest_magnitude needs a values line" }

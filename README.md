@@ -134,7 +134,7 @@ The sign-off tool `signoff` must be installed on the machine, together with ngsp
 |---|---|
 | `make` | builds the layout and runs the whole circuit at tt, printing its figures |
 | `make layout` | draws the sampler core into build/layout/ |
-| `make check` | runs the known-answer cases of the benches' own measurement scripts (tests/measure.tcl), of the model's spectrum and worst-of code (tests/model_measure.tcl) and of the model itself (tests/model.tcl), then `signoff run` on each configuration in signoff/. This is the test command, which CI runs after `make layout` |
+| `make check` | runs the known-answer cases of the benches' own measurement scripts (tests/measure.tcl), of the model's spectrum and worst-of code (tests/model_measure.tcl) and of the model itself (tests/model.tcl), then `signoff run` on each configuration in signoff/. It builds the layout first. This is the test command, which CI runs |
 | `make screen` | the switch screen, written to doc/records/switch_screen.rst |
 | `make feedthrough-floor` | the droop bench with the extracted switch alone, written to doc/records/feedthrough_floor.rst |
 | `make dummies` | counts the dummy fingers in the extracted core against the switch schematic |
