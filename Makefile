@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all check layout layout-plot dummies feedthrough-floor screen cin-record crossings seeds spectrum plots clean
+.PHONY: all check layout layout-plot dummies feedthrough-floor screen cin-record crossings seeds off-state-seeds spectrum plots clean
 
 all: layout
 	$(SIGNOFF) sim signoff/quellis.toml function --corner tt
@@ -50,6 +50,9 @@ crossings: layout
 
 seeds: layout
 	tclsh scripts/seeds.tcl
+
+off-state-seeds: layout
+	tclsh scripts/off_state_seeds.tcl
 
 spectrum: layout
 	tclsh scripts/spectrum.tcl

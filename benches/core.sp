@@ -20,8 +20,8 @@ rsrc src vin 1k
 xcore vin hold p1 p2 vdd 0 sampler
 
 * the buffer as the hold node's load, in its loop with the next stage
-xbias vbp vdda 0 bias
-xbuf hold vout vout vbp vdda 0 buffer
+xbias vbp vdda 0 vdda 0 bias
+xbuf hold vout vout vbp 0 vdda 0 buffer
 cwire_vbp vbp 0 20f
 cwire_vout vout 0 20f
 xload vout 0 cap_cmim w=25.8u l=25.8u

@@ -4,7 +4,7 @@ vdda vdda 0 {vdda}
 * the switch supply is not used by the buffer; it is here so the corner's vdd reaches the deck
 vdd vdd 0 {vdd}
 
-xbias vbp vdda 0 bias
+xbias vbp vdda 0 vdda 0 bias
 cwire vbp 0 20f
 
 * input level through the 1 kOhm source
@@ -12,7 +12,7 @@ vin src 0 dc 0.6
 rsrc src inp 1k
 
 * injection between out and inn: v(inn) = v(out) + vinj
-xdut inp inn out vbp vdda 0 buffer
+xdut inp inn out vbp 0 vdda 0 buffer
 vinj inn out dc 0 ac 1
 xload out 0 cap_cmim w=25.8u l=25.8u
 

@@ -13,7 +13,7 @@ xclk clk clkin vdd 0 sg13g2_inv_1
 vsrc src 0 dc 0.6 ac 1
 rsrc src vin 1k
 
-xdut vin clk vout vdd vdda 0 quellis_th
+xdut vin clk vdd vout vdd vdda 0 quellis_th
 xload vout 0 cap_cmim w=25.8u l=25.8u
 
 .control

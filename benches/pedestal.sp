@@ -12,7 +12,7 @@ vsrc src 0 pwl(0 0.2 1.700u 0.2 1.701u 0.4 2.700u 0.4 2.701u 0.6 3.700u 0.6 3.70
 + 4.700u 0.8 4.701u 1.0)
 rsrc src vin 1k
 
-xdut vin clk vout vdd vdda 0 quellis_th
+xdut vin clk vdd vout vdd vdda 0 quellis_th
 xload vout 0 cap_cmim w=25.8u l=25.8u
 
 .options method=gear reltol=1e-4

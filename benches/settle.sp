@@ -11,7 +11,7 @@ xclk clk clkin vdd 0 sg13g2_inv_1
 vsrc src 0 pwl(0 0.2 1u 0.2 1.001u 1.0 3u 1.0 3.001u 0.2)
 rsrc src vin 1k
 
-xdut vin clk vout vdd vdda 0 quellis_th
+xdut vin clk vdd vout vdd vdda 0 quellis_th
 xload vout 0 cap_cmim w=25.8u l=25.8u
 
 .options method=gear reltol=1e-4

@@ -1,4 +1,4 @@
-.subckt bias vbp vdda vss
+.subckt bias vbp on off vdda vss
 
 * pmos mirror
 xpb vbp vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1    ; unit of the buffer's current sources
@@ -20,5 +20,13 @@ xpd1 pull1 vss kick vdda sg13_hv_pmos w=0.3u l=50u ng=1  ; four in series, 0.15 
 xpd2 pull2 vss pull1 vdda sg13_hv_pmos w=0.3u l=50u ng=1
 xpd3 pull3 vss pull2 vdda sg13_hv_pmos w=0.3u l=50u ng=1
 xpd4 vss vss pull3 vdda sg13_hv_pmos w=0.3u l=50u ng=1
-xkick vbn kick vdda vdda sg13_hv_pmos w=1u l=1u ng=1     ; a few uA peak into vbn, off at kick near vdda
+xkick vbn kick kick_source vdda sg13_hv_pmos w=1u l=1u ng=1   ; a few uA peak into vbn, off at kick near vdda
+xkick_open kick_source off vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1   ; four times xkick's w/l, so the kick is not starved
+
+* power-down
+* kick is held at vss rather than vdda, so the start-up device conducts as soon as off
+* falls and the weak pull-down stack stays out of the wake path
+xoff_vbp vbp on vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1   ; every pmos unit of bias and buffer off
+xoff_vbn vbn off vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xoff_kick kick off vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 .ends

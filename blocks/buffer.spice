@@ -1,4 +1,4 @@
-.subckt buffer inp inn out vbp vdda vss
+.subckt buffer inp inn out vbp off vdda vss
 
 * tail, eight bias units: 40 uA, for the input pair's noise at gbw near 13 MHz
 xtail1 tail vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
@@ -40,4 +40,8 @@ xsource10 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
 * miller compensation, about 1.6 kohm and 3 pF
 xzero n1 nz vss rppd w=1u l=6u
 xmiller nz out cap_cmim w=44.7u l=44.7u
+
+* power-down, with vbp at vdda: second stage off and the output at vss
+xoff_gate n1 off vss vss sg13_hv_nmos w=1u l=0.5u ng=1   ; small, to keep its drain off the miller node
+xoff_out out off vss vss sg13_hv_nmos w=2u l=0.5u ng=1     ; empties the 1 pF next stage in about 100 ns
 .ends

@@ -1,8 +1,9 @@
-.subckt quellis_th vin clk vout vdd vdda vss
+.subckt quellis_th vin clk en vout vdd vdda vss
 xphase clk p1 p2 vdd vss nonoverlap
 xcore vin hold p1 p2 vdd vss sampler
-xbias vbp vdda vss bias
-xbuf hold vout vout vbp vdda vss buffer
+xenable en on off vdd vdda vss enable
+xbias vbp on off vdda vss bias
+xbuf hold vout vout vbp off vdda vss buffer
 
 * wire load estimates
 cwire_vout vout vss 20f

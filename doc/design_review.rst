@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand arithmetic, and a second reading of the plan added two cases. The first circuit was then reviewed on its netlists and simulations, which added rows 13 to 17. Each row below is a fault shown with a concrete failing case, the fix taken into the design, and the run or row that covers it. Status says what has been run on the first-cut transistors, and "coming with its part" marks a check whose part is not built yet.
+The plan was reviewed before design by reading and hand arithmetic, and a second reading of the plan added two cases. The first circuit was then reviewed on its netlists and simulations, which added rows 13 to 17, and the plan for power-down and the whole macro was reviewed on the landed netlists, which added rows 18 to 23. Each row below is a fault shown with a concrete failing case, the fix taken into the design, and the run or row that covers it. Status says what has been run on the first-cut transistors, and "coming with its part" marks a check whose part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +115,39 @@ The plan was reviewed before design by reading and hand arithmetic, and a second
      - The switch fault is aimed at the project's row sfdr_typical_fast, the model's SFDR at tt and ff_hot, where the design meets 62 dB. The fault leaves every second main PMOS finger out of the layout, which takes the model to 57.8 dB at tt.
      - fault sampler_p_main_finger_left_out of the quellis configuration
      - run
+   * - 18
+     - The clock generator is transistor logic that acts in every run, and no planted fault covered it.
+     - minor
+     - A planted slip in its cross-coupling: the track side's NOR takes the hold side's output directly instead of its delayed copy, so the gap at the start of track collapses.
+     - fault nonoverlap_nor_undelayed of the quellis configuration, on the nonoverlap_min row
+     - run
+   * - 19
+     - With vdda up and vdd not yet up, en and its complement are both low, both pull-downs of the level shifter are off, and the cross-coupled pair settles by mismatch and leakage. A die that settles on draws about 95 uA from vdda.
+     - risks pd_current at power-up
+     - A vdd-present detector in the enable block, an sg13_hv NMOS gated by vdd against a long PMOS load, forces off high until vdd is up. Its load current is counted in the power-down current.
+     - vdda_only_current row on the startup bench at both ramps; off-state record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst)
+     - run
+   * - 20
+     - Holding the start-up device off with its gate at vdda would put the weak pull-down stack in the wake path, 2.2 to 2.5 us at ss_cold against 2 us.
+     - risks wake_time
+     - In power-down kick is pulled to vss and the start-up device's source is opened by a series sg13_hv PMOS gated by off, so the start-up device conducts as soon as off falls and the stack carries no current.
+     - wake_time row on the powerdown bench
+     - run
+   * - 21
+     - en rising during hold wakes the buffer's input pair with the hold node floating, and its gate overlap moves the held value by several mV, so a model that is valid after the wake time alone reports that sample as good.
+     - minor
+     - The first valid sample is the one whose track began after the wake time. The model's output stays unknown until that track has ended, and the datasheet states the rule.
+     - en_hold_shift_mv printed by the powerdown bench; model case model_case_wake_hold
+     - run
+   * - 22
+     - The top cell's schematic holds the inter-block wire-load estimates, plain capacitors that a drawn macro has no device for, so its LVS would fail.
+     - blocks the macro's row
+     - The estimates move into a netlist of another name that only the leaf-cell benches include, when the macro is drawn.
+     - the macro's LVS
+     - coming with its part
+   * - 23
+     - A loop bandwidth cut can't bring the output noise to 105 uV within the settling and power rows, because the Miller zero resistor and the output device act on the output node.
+     - risks settling and power
+     - Capacitance on the output node, with the output source units, Cc and the tail scaled to keep the slew and phase margin.
+     - a stretch row on the noise bench
+     - coming with its part

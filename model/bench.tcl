@@ -108,8 +108,8 @@ vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}
 xphase clk p1 p2 vdd 0 nonoverlap
 xcore vin hold p1 p2 vdd 0 sampler
-xbias vbp vdda 0 bias
-xbuf hold vout vout vbp vdda 0 buffer
+xbias vbp vdda 0 vdda 0 bias
+xbuf hold vout vout vbp 0 vdda 0 buffer
 xload vout 0 cap_cmim w=25.8u l=25.8u
 }
 
@@ -163,7 +163,7 @@ proc edge_deck {name title levels targets readout} {
     append text ".include $cells\nvdd vdd 0 {vdd}\nvdda vdda 0 {vdda}\n"
     append text "vclkin clkin 0 pulse(0 {vdd} 1.4u 0.5n 0.5n 599.5n 1u)\nxclk clk clkin vdd 0 sg13g2_inv_1\n"
     append text "vsrc src 0 pwl($wave)\nrsrc src vin 1k\n"
-    append text "xdut vin clk vout vdd vdda 0 quellis_th\nxload vout 0 cap_cmim w=25.8u l=25.8u\n"
+    append text "xdut vin clk vdd vout vdd vdda 0 quellis_th\nxload vout 0 cap_cmim w=25.8u l=25.8u\n"
     append text ".options method=gear reltol=1e-4\n.control\nsave v(xdut.hold) v(vout)\n"
     append text [format "tran 0.2n %.4fu\n" [expr {1.4 + $count - 1 + 0.31}]]
     for {set k 0} {$k < $count} {incr k} {
@@ -185,10 +185,30 @@ edge_deck edges "quellis model: pedestal and feedthrough at the held node" $pede
 edge_deck fresh "quellis model: pedestal at the output between the table points" $fresh_levels "" \
     {before v(vout) -1 after v(vout) 100}
 
+# wake: en low for 3 us with clk held high, then rising, at both ends of the input range.
+# The wake ends at the last moment vout lies more than 0.5 mV from its final value
+set text [deck_head "quellis model: wake from power-down in track"]
+append text ".include $cells\n.param vlevel=0.2\nvdd vdd 0 {vdd}\nvdda vdda 0 {vdda}\nvdrive drive 0 {vdd}\n"
+append text "ven_in en_in 0 pwl(0 0 0.5u 0 0.5005u {vdd} 3.5u {vdd} 3.5005u 0)\nxen en en_in drive 0 sg13g2_inv_1\n"
+append text "vclkin clkin 0 0\nxclk clk clkin drive 0 sg13g2_inv_1\nvsrc src 0 {vlevel}\nrsrc src vin 1k\n"
+append text "xdut vin clk en vout vdd vdda 0 quellis_th\nxload vout 0 cap_cmim w=25.8u l=25.8u\n"
+append text ".options method=gear reltol=1e-4\n.control\nsave v(vout) v(en) v(drive)\n"
+foreach level {0.2 1.0} tag {low high} {
+    if {$tag eq "high"} { append text "alterparam vlevel=$level\nreset\n" }
+    append text "tran 1n 7.5u 0 5n\nlet half = 0.5 * v(drive)\[0\]\nlet t_en = -1\n"
+    append text "meas tran t_en when v(en)=\$&half rise=1 td=3u\nlet final = -1e3\nmeas tran final find v(vout) at=7.45u\n"
+    append text "let outside = (abs(v(vout) - final) gt 0.5m) * (time gt t_en) * (time lt 7.45u)\n"
+    append text "let wake_$tag = vecmax(time * outside) - t_en\nlet final_$tag = final - $level\n"
+    append text "echo \"wake_$tag = \$&wake_$tag\"\necho \"final_$tag = \$&final_$tag\"\n"
+}
+append text ".endc\n.end\n"
+write_file wake.sp $text
+
 # transistors
 set track_log [simulate track]
 set leak_log [simulate leak]
 set edges_log [simulate edges]
+set wake_log [simulate wake]
 
 set inputs [grid {*}$sweep]
 set ron {}
@@ -231,6 +251,15 @@ for {set k 0} {$k < [llength $pedestal_levels]} {incr k} {
     lappend droop_check [list $level $target $rate]
 }
 
+set wakes {}
+foreach tag {low high} {
+    near_level $wake_log final_$tag
+    set wake [printed $wake_log wake_$tag]
+    if {$wake <= 0 || $wake > 4e-6} { fail "wake_$tag is $wake s, outside the 4 us after en rises" }
+    lappend wakes $wake
+}
+set wake_time [tcl::mathfunc::max {*}$wakes]
+
 # parameters, in the order the model reads them
 proc write_parameters {path title tables} {
     set text "# quellis_th model parameters at $::corner$title, written by model/bench.tcl from transistor runs\n"
@@ -244,7 +273,7 @@ set measured [list source_ohm $source_ohm cap_input_volt $cap_levels c_in_farad 
     ron_input_volt $inputs ron_ohm $ron pedestal_input_volt $pedestal_levels pedestal_volt $pedestals \
     droop_hold_volt $leak_levels droop_input_volt $leak_levels droop_volt_per_second $rates \
     feedthrough_hold_volt $pedestal_levels feedthrough_ratio $ratios \
-    buffer_input_volt $inputs buffer_output_volt $buffer_out]
+    buffer_input_volt $inputs buffer_output_volt $buffer_out wake_time_second $wake_time]
 write_parameters quellis_th.params "" $measured
 
 # the tracking alone: no pedestal, droop or feedthrough, and a straight buffer
@@ -320,6 +349,7 @@ foreach check $droop_check {
     set tag "[string map {. v} $level]_[string map {. v} $target]"
     puts [format "droop_transient_600ns_mv_%s = %.4f" $tag [expr {$rate * 600e-9 * 1e3}]]
 }
+puts [format "wake_us = %.4f" [expr {$wake_time * 1e6}]]
 puts [format "sfdr_tracking_db = %.2f" $sfdr_tracking_db]
 puts "sfdr_tracking_harmonic = $harmonic_tracking"
 puts [format "sfdr64_db = %.2f" $sfdr64_db]

@@ -10,6 +10,7 @@ module quellis_th #(
 ) (
     input  real  vsource,
     input  logic clk,
+    input  logic en,
     output real  vout
 );
 
@@ -32,6 +33,7 @@ module quellis_th #(
     real droop_rate [MAX_POINTS][MAX_POINTS];
     int  droop_hold_points;
     int  droop_input_points;
+    real wake_ns;
 
     // state
     real a;
@@ -41,9 +43,14 @@ module quellis_th #(
     bit  loaded;
     bit  tracking;
     bit  valid;
+    logic enabled;
+    bit  awake;
+    real wake_end;
+    real track_begin;
     localparam int MAX_EDGES = 8;
     real pending_time [MAX_EDGES];
     logic pending_level [MAX_EDGES];
+    bit  pending_enable [MAX_EDGES];
     int  pending_count;
 
     function real not_a_number();
@@ -98,7 +105,7 @@ module quellis_th #(
     endfunction
 
     // parameter file
-    localparam int NAMES = 15;
+    localparam int NAMES = 16;
     string NAME [NAMES];
     real values [MAX_POINTS * MAX_POINTS];
     bit  seen [NAMES];
@@ -135,7 +142,8 @@ module quellis_th #(
 
         NAME = '{"source_ohm", "c_in_farad", "c_hold_farad", "ron_input_volt", "ron_ohm",
                  "pedestal_input_volt", "pedestal_volt", "droop_hold_volt", "droop_input_volt", "droop_volt_per_second",
-                 "feedthrough_hold_volt", "feedthrough_ratio", "buffer_input_volt", "buffer_output_volt", "cap_input_volt"};
+                 "feedthrough_hold_volt", "feedthrough_ratio", "buffer_input_volt", "buffer_output_volt", "cap_input_volt",
+                 "wake_time_second"};
         fd = $fopen(PARAMETERS, "r");
         if (fd == 0) fail("cannot be opened");
         for (int k = 0; k < NAMES; k++) seen[k] = 0;
@@ -191,6 +199,9 @@ module quellis_th #(
                         droop_rate[i][j] = values[i * droop_input_points + j];
             end else if (index == 10 || index == 11) begin
                 store_table(FEEDTHROUGH, name, count, index == 10);
+            end else if (index == 15) begin
+                if (count != 1 || values[0] <= 0) fail($sformatf("%s must be one positive number", name));
+                wake_ns = 1.0e9 * values[0];
             end else begin
                 store_table(BUFFER, name, count, index == 12);
             end
@@ -270,13 +281,18 @@ module quellis_th #(
         end
     endtask
 
-    // the pedestal lands on the held value as the main switch opens
-    task apply_edge(input logic level);
+    // the pedestal lands on the held value as the main switch opens. After en rises,
+    // the output is unknown until the end of the first track begun once the wake time
+    // has passed. An earlier track does not count, because the buffer's input pair
+    // waking with the hold node floating moves the held value by several mV
+    task apply_edge(input logic level, input real now);
         if (level === 1'b1) begin
             tracking = 1;
             valid = 1;
+            track_begin = now;
         end else if (level === 1'b0) begin
             if (tracking) h = h + interpolate(PEDESTAL, h);
+            if (tracking && enabled === 1'b1 && track_begin >= wake_end) awake = 1;
             tracking = 0;
         end else begin
             tracking = 0;
@@ -284,8 +300,27 @@ module quellis_th #(
         end
     endtask
 
-    // clock edges wait here until the input's next event, so the input at the edge is
-    // read off its straight line rather than taken as it stood before the edge
+    // en already high at time zero is taken as powered up before it
+    task apply_enable(input logic level, input real now);
+        if (level === 1'b1 && enabled !== 1'b1) begin
+            wake_end = now + wake_ns;
+            awake = now == 0.0;
+        end else if (level !== 1'b1) begin
+            awake = 0;
+        end
+        enabled = level;
+    endtask
+
+    task queue_edge(input bit is_enable, input logic level);
+        if (pending_count == MAX_EDGES) fail("more clock and enable edges than it keeps between two input events");
+        pending_time[pending_count] = $realtime;
+        pending_level[pending_count] = level;
+        pending_enable[pending_count] = is_enable;
+        pending_count = pending_count + 1;
+    endtask
+
+    // clock and enable edges wait here until the input's next event, so the input at
+    // the edge is read off its straight line rather than taken as it stood before it
     task advance_to(input real now);
         real vs_now, vs_edge;
         vs_now = vsource;
@@ -294,7 +329,8 @@ module quellis_th #(
                 vs_edge = now > last_time
                         ? vs_last + (vs_now - vs_last) * (pending_time[e] - last_time) / (now - last_time) : vs_now;
                 integrate(pending_time[e] - last_time, vs_last, vs_edge);
-                apply_edge(pending_level[e]);
+                if (pending_enable[e]) apply_enable(pending_level[e], pending_time[e]);
+                else apply_edge(pending_level[e], pending_time[e]);
                 last_time = pending_time[e];
                 vs_last = vs_edge;
             end
@@ -303,13 +339,19 @@ module quellis_th #(
         end
         last_time = now;
         vs_last = vs_now;
-        vout = (loaded && valid && is_number(vs_now)) ? interpolate(BUFFER, h) : not_a_number();
+        vout = !loaded ? not_a_number()
+             : enabled === 1'b0 ? 0.0
+             : enabled === 1'b1 && awake && valid && is_number(vs_now) ? interpolate(BUFFER, h) : not_a_number();
     endtask
 
     initial begin
         loaded = 0;
         valid = 0;
         tracking = 0;
+        enabled = 1'bx;
+        awake = 0;
+        wake_end = 0.0;
+        track_begin = 0.0;
         pending_count = 0;
         a = 0.0;
         h = 0.0;
@@ -322,12 +364,8 @@ module quellis_th #(
 
     always @(vsource) advance_to($realtime);
 
-    always @(clk) begin
-        if (pending_count == MAX_EDGES) fail("more clock edges than it keeps between two input events");
-        pending_time[pending_count] = $realtime;
-        pending_level[pending_count] = clk;
-        pending_count = pending_count + 1;
-    end
+    always @(clk) queue_edge(0, clk);
+    always @(en) queue_edge(1, en);
 
     // an input that stays put still droops and settles; the input is taken as a straight
     // line between events less than TICK_NS apart, and as constant after a longer gap

@@ -4,12 +4,16 @@
 // +mode=reset writes the output before any clock, after one hold and under an unknown clock
 // +mode=pedestal reads levels from +levels=FILE and writes the output step of each
 // sampling edge, from 1 ns before it to 100 ns after, as the pedestal benches read it
+// +mode=wake drives en from +enable=FILE and writes the output, with its instant, at
+// each instant of +reads=FILE
+// en is high from time zero in every mode but wake
 module quellis_th_tb;
 
     localparam real PI = 3.141592653589793;
     localparam real PERIOD_NS = 1000.0;
     localparam real TRACK_NS = 400.0;
     localparam real SOURCE_STEP_NS = 10.0;
+    localparam real WAKE_RUN_NS = 9000.0;
 
     // outputs are read just after a source or tick event, at which the model brings
     // them up to date; a read at the rising clock gives the held value at the end of hold
@@ -18,10 +22,11 @@ module quellis_th_tb;
     real vsource;
     real vout;
     logic clk;
+    logic en;
 
-    quellis_th dut (.vsource(vsource), .clk(clk), .vout(vout));
+    quellis_th dut (.vsource(vsource), .clk(clk), .en(en), .vout(vout));
 
-    string mode, out_path, levels_path;
+    string mode, out_path, levels_path, enable_path, reads_path;
     int points, bin, out;
 
     task automatic fail(input string message);
@@ -42,6 +47,7 @@ module quellis_th_tb;
         frequency = real'(bin) / points / PERIOD_NS;
         vsource = 0.6;
         clk = 1'b0;
+        en = 1'b1;
         fork
             begin
                 #(SOURCE_STEP_NS);
@@ -81,6 +87,7 @@ module quellis_th_tb;
         if (count == 0) fail($sformatf("%s holds no levels", levels_path));
 
         clk = 1'b0;
+        en = 1'b1;
         vsource = levels[0];
         #10;
         clk = 1'b1;
@@ -105,6 +112,7 @@ module quellis_th_tb;
     task automatic run_reset();
         vsource = 0.5;
         clk = 1'b0;
+        en = 1'b1;
         #(50 + READ_DELAY_NS);
         $fdisplay(out, "%.12e", vout);
         clk = 1'b1;
@@ -115,6 +123,71 @@ module quellis_th_tb;
         clk = 1'bx;
         #(40);
         $fdisplay(out, "%.12e", vout);
+    endtask
+
+    // a track of 400 ns each us from 1 to 8 us, at 0.3 V for the first and 0.1 V more
+    // for each next, each level arriving 300 ns into the hold before its track.
+    // +enable=FILE holds an instant in ns and a level (0, 1, x or z) a line, en being
+    // low before its first instant. The model brings its output up to date only at
+    // source events and at ticks every 20 ns, so reads are placed on a multiple of 20 ns
+    task automatic run_wake();
+        real enable_instant [64];
+        logic enable_level [64];
+        real read_instant [64];
+        real instant;
+        string level;
+        int fd, enable_count, read_count;
+
+        fd = $fopen(enable_path, "r");
+        if (fd == 0) fail($sformatf("%s cannot be opened", enable_path));
+        enable_count = 0;
+        while (enable_count < 64 && $fscanf(fd, "%f %s", instant, level) == 2) begin
+            if (instant < 0 || instant > WAKE_RUN_NS || enable_count > 0 && instant <= enable_instant[enable_count - 1])
+                fail($sformatf("en changes at %0.3f ns out of order or outside the run", instant));
+            if (level == "0") enable_level[enable_count] = 1'b0;
+            else if (level == "1") enable_level[enable_count] = 1'b1;
+            else if (level == "x") enable_level[enable_count] = 1'bx;
+            else if (level == "z") enable_level[enable_count] = 1'bz;
+            else fail($sformatf("en level %s", level));
+            enable_instant[enable_count] = instant;
+            enable_count = enable_count + 1;
+        end
+        $fclose(fd);
+
+        fd = $fopen(reads_path, "r");
+        if (fd == 0) fail($sformatf("%s cannot be opened", reads_path));
+        read_count = 0;
+        while (read_count < 64 && $fscanf(fd, "%f", instant) == 1) begin
+            if (instant <= 0 || instant > WAKE_RUN_NS || read_count > 0 && instant <= read_instant[read_count - 1])
+                fail($sformatf("a read at %0.3f ns out of order or outside the run", instant));
+            read_instant[read_count] = instant;
+            read_count = read_count + 1;
+        end
+        $fclose(fd);
+
+        vsource = 0.3;
+        clk = 1'b0;
+        en = enable_count > 0 && enable_instant[0] == 0.0 ? enable_level[0] : 1'b0;
+        fork
+            for (int k = 0; k < enable_count; k++) begin
+                #(enable_instant[k] - $realtime);
+                en = enable_level[k];
+            end
+            for (int k = 1; k <= 8; k++) begin
+                #(PERIOD_NS * k - $realtime);
+                clk = 1'b1;
+                #(TRACK_NS);
+                clk = 1'b0;
+            end
+            for (int k = 2; k <= 8; k++) begin
+                #(PERIOD_NS * k - 300.0 - $realtime);
+                vsource = 0.2 + 0.1 * k;
+            end
+            for (int k = 0; k < read_count; k++) begin
+                #(read_instant[k] + READ_DELAY_NS - $realtime);
+                $fdisplay(out, "%0.3f %.12e", read_instant[k], vout);
+            end
+        join
     endtask
 
     initial begin
@@ -131,6 +204,9 @@ module quellis_th_tb;
             run_pedestal();
         end else if (mode == "reset") begin
             run_reset();
+        end else if (mode == "wake") begin
+            if (!$value$plusargs("enable=%s", enable_path) || !$value$plusargs("reads=%s", reads_path)) fail("wake needs +enable and +reads");
+            run_wake();
         end else begin
             fail($sformatf("unknown mode %s", mode));
         end

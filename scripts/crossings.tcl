@@ -5,7 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build crossings]
 set config [file join $work crossings.toml]
 set record [file join $root doc records crossings.rst]
-set parallel 2
+set parallel 3
 
 # name process temp vdd vdda passives
 set crossings {
@@ -20,20 +20,22 @@ set crossings {
 set figures {
     phases {t_sample_ns nov_min_ns nov_max_ns skew_ps edge_ps}
     loop {pm_deg_0v2 pm_deg_0v6 pm_deg_1v0 a0_db_0v2 a0_db_0v6 a0_db_1v0 gbw_mhz_0v2 gbw_mhz_1v0}
-    startup {t_start_fast_us t_start_slow_us iref_fast_ua iref_slow_ua i_vdd_off_ua vout_err_mv}
+    startup {t_start_fast_us t_start_slow_us iref_fast_ua iref_slow_ua i_vdd_off_ua vdda_off_ua off_fast_v off_slow_v vout_err_mv}
     pedestal {ped_0 ped_1 ped_2 ped_3 ped_4 ped_abs_mv}
     droop {droop_low_mv droop_high_mv feedthrough_low_mv feedthrough_high_mv}
     settle {err_rise_mv err_fall_mv err_mv}
     function {err_mv edge_step_mv p_vdd_uw p_vdda_uw p_uw}
+    powerdown {pd_track_ua pd_hold_ua pd_vdd_hold_ua pd_vdda_hold_ua vout_pd_mv wake_us vout_final_err_mv en_hold_shift_mv}
 }
 set about {
     phases "The phases bench runs nonoverlap and clkdrv with the switch gates as their load."
     loop "The loop bench gives the buffer's open-loop gain and phase margin with the 1 pF load at output levels of 0.2, 0.6 and 1.0 V."
-    startup "The startup bench ramps vdda from zero and follows the bias current."
+    startup "The startup bench ramps vdda from zero and follows the bias current, then ramps vdd 2 us after vdda with en tied to vdd. vdda_off_ua is the vdda current in the microsecond before vdd rises, and off_fast_v and off_slow_v the enable block's off output then (V)."
     pedestal "The pedestal bench gives the sampler's pedestal (mV) at input levels of 0.2, 0.4, 0.6, 0.8 and 1.0 V."
     droop "The droop bench holds for 600 ns with the input at either end of its range, at vdd 1.14 and 1.26 V."
     settle "The settle bench steps the input by 0.8 V in track and reads the buffered output 250 ns later."
     function "The function bench holds nine levels with the whole circuit at 1 MS/s."
+    powerdown "The powerdown bench holds en low with clk held high and then low, raises en in hold and then in track, at input levels of 0.2 and 1.0 V. Currents are of vdd and vdda together unless named."
 }
 
 # benches named on the command line, else all of them
@@ -57,9 +59,9 @@ set fh [open $config w]
 puts -nonewline $fh $text
 close $fh
 
-# one signoff sim call per bench and crossing, two at a time, so that each row's verdict is per crossing
+# one signoff sim call per bench and crossing, three at a time, so that each row's verdict is per crossing
 set queue {}
-foreach bench {function pedestal settle droop startup phases loop} {
+foreach bench {function powerdown pedestal settle droop startup phases loop} {
     if {$bench ni $benches} { continue }
     foreach crossing $crossings {
         lappend queue [list $bench [lindex $crossing 0]]
@@ -134,7 +136,7 @@ foreach bench [dict keys $figures] {
 }
 if {[llength $skipped] == 1} { append out ", and $skipped was not run" }
 if {[llength $skipped] > 1} { append out ", and [join [lrange $skipped 0 end-1] {, }] and [lindex $skipped end] were not run" }
-append out ". The run took [format %.1f $minutes] minutes with two simulations at a time.\n\n"
+append out ". The run took [format %.1f $minutes] minutes with three simulations at a time.\n\n"
 
 append out "Crossings\n---------\n\n"
 append out ".. csv-table::\n   :header: \"Crossing\", \"Devices\", \"Temperature (C)\", \"vdd (V)\", \"vdda (V)\", \"res, cap, hbt\"\n\n"
@@ -146,7 +148,7 @@ append out "\n"
 
 append out "Rows\n----\n\n"
 append out "Every row of a bench is judged at every crossing, including those that bind at tt alone (gate_edges, power and function_tt). "
-append out "Where a bench sweeps the supply (droop), the figure is the worse of the two runs.\n\n"
+append out "Where a bench sweeps the supply (droop) or the input level (powerdown), the figure is the worst of its runs.\n\n"
 append out ".. csv-table::\n   :header: \"Bench\", \"Crossing\", \"Row\", \"Figure\", \"Limit\", \"Status\"\n\n"
 foreach bench $benches {
     foreach crossing $crossings {

@@ -59,6 +59,19 @@ foreach path [lsort [glob -nocomplain tests/cases/model_case_*.params]] {
         close $fh
         lappend arguments +levels=levels.txt
     }
+    # en changes come in pairs on the mode line, and the output is read at the instant
+    # that begins each expect line
+    if {$mode eq "wake"} {
+        set fh [open [file join $folder enable.txt] w]
+        foreach {instant level} [lrange [dict get $case mode] 1 end] { puts $fh "$instant $level" }
+        close $fh
+        set fh [open [file join $folder reads.txt] w]
+        foreach expect [dict get $case expect] {
+            if {$expect ne "fail"} { puts $fh [lindex $expect 0] }
+        }
+        close $fh
+        lappend arguments +enable=enable.txt +reads=reads.txt
+    }
     set status [catch {exec sh -c "cd $folder && vvp -n [file join $work model.vvp] [join $arguments]" 2>@1} log]
     set expected [dict get $case expect]
 
