@@ -54,13 +54,16 @@ let half = 0.5 * v(drive)[0]
 meas tran t_en when v(en)=$&half rise=1 td=11u
 meas tran final find v(vout) at=15.95u
 meas tran level find v(src) at=15.95u
-let outside = (abs(v(vout) - final) gt 0.5m) * (time gt t_en) * (time lt 15.95u)
-let last_outside = vecmax(time * outside)
 let final_mv = (final - level) * 1e3
 
 * an output that never comes within 10 mV of its level has not woken, and takes the whole window
-let woke = abs(final_mv) lt 10
-let wake_us = (woke * last_outside + (1 - woke) * 15.95u - t_en) * 1e6
+let signal = v(vout)
+let start = t_en
+let stop = 15.95u
+let band = 0.5m
+let woke_band = 10m
+source benches/measure/wake.ctl
+let wake_us = wake * 1e6
 echo "vout_final_err_mv = $&final_mv"
 echo "wake_us = $&wake_us"
 

@@ -1,9 +1,9 @@
 Quellis track-and-hold
 ======================
 
-Quellis is a buffered track-and-hold for the input of a microcontroller's 10-bit, 1 MS/s SAR ADC on IHP SG13G2. A dummy-compensated CMOS transmission gate on sg13_lv devices samples the input onto a cap_cmim hold capacitor C_H. A matched cap_cmim C_in on the input side of the gate makes the channel charge of the switch split evenly, so half-width dummies cancel it. A two-stage Miller op-amp on sg13_hv devices, in unity gain from the 3.3 V supply, drives the converter's 1 pF sampling capacitor. A non-overlapping clock generator derives the switch and dummy phases from the converter's sample clock, and a beta-multiplier biases the buffer. There is no trim, so every figure below is untrimmed.
+Quellis is a buffered track-and-hold for the input of a microcontroller's 10-bit, 1 MS/s SAR ADC on IHP SG13G2. A dummy-compensated CMOS transmission gate on sg13_lv devices samples the input onto a cap_cmim hold capacitor C_H. A matched cap_cmim C_in on the input side of the gate makes the channel charge of the switch split evenly, so half-width dummies cancel it. A two-stage Miller op-amp on sg13_hv devices, in unity gain from the 3.3 V supply, drives the converter's 1 pF sampling capacitor. A non-overlapping clock generator derives the switch and dummy phases from the converter's sample clock, and a beta-multiplier biases the buffer. An enable block shifts the power-down input en into the 3.3 V domain, and with en low the IP draws only leakage. There is no trim, so every figure below is untrimmed.
 
-The sampler core (switch, dummies, clock drivers, C_H and C_in) is drawn and every whole-circuit figure simulates its extracted layout. The clock generator, buffer and bias are simulated as schematics.
+The sampler core (switch, dummies, clock drivers, C_H and C_in) is drawn and every whole-circuit figure simulates its extracted layout. The clock generator, enable block, buffer and bias are simulated as schematics.
 
 Ports
 -----
@@ -21,9 +21,12 @@ Ports
    * - clk
      - digital input
      - Sample clock from the converter's controller, 0 to vdd. High is track and low is hold. The sample is taken on the falling edge.
+   * - en
+     - digital input
+     - Enable from the converter's controller, 0 to vdd. High for operation, low for power-down.
    * - vout
      - analog output
-     - Held value through the buffer. It drives the next stage's 1 pF sampling capacitor.
+     - Held value through the buffer. It drives the next stage's 1 pF sampling capacitor. At vss in power-down.
    * - vdd
      - supply
      - Switch and clock supply, 1.14 to 1.26 V.
@@ -108,7 +111,79 @@ The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on onl
 
 The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from the signoff run in CI on commit 2fcee6a.
 
-vdd must come up before any input is applied, and the input must stay below vdd + 0.3 V. An input present while vdd is off forward-biases the drains of the switch PMOS into their n-well. With 1.0 V through 1 kOhm and vdd held at zero, the startup bench of the same run measures a peak of 135 uA into vdd at ss_cold, 203 uA at tt and 295 uA at ff_hot (extracted). vdda may come up before or after vdd.
+vdd must come up before any input is applied, and the input must stay below vdd + 0.3 V. An input present while vdd is off forward-biases the drains of the switch PMOS into their n-well. With 1.0 V through 1 kOhm and vdd held at zero, the startup bench of the same run measures a peak of 135 uA into vdd at ss_cold, 203 uA at tt and 295 uA at ff_hot (extracted). vdda comes up first (Power-down below).
+
+Power-down
+----------
+
+With en low the bias and the buffer carry no current and vout is pulled to vss. Bias pulls vbp to vdda, which turns off every PMOS current source of bias and buffer, and holds vbn and the start-up node at vss, with the start-up device's source opened by a series switch. The buffer's second-stage gate and its output go to vss. The clock may keep running: the sampler still tracks and holds, and with clk stopped it draws only leakage. When en rises, the beta-multiplier starts as at power-up, because its start-up device is already on, and the buffer slews from 0 V to the held value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Block
+     - en high
+     - en low
+   * - enable
+     - on at vdda, off at vss
+     - on at vss, off at vdda
+   * - bias
+     - about 5 uA reference
+     - vbp at vdda, vbn and kick at vss, no current
+   * - buffer
+     - follows the hold node
+     - second stage off, vout at vss
+   * - nonoverlap, sampler
+     - track and hold with clk
+     - the same, leakage only with clk stopped
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure (powerdown and startup benches, worse of 0.2 and 1.0 V in)
+     - Limit
+     - ss_cold
+     - tt
+     - ff_hot
+     - Unit
+   * - Current of vdd and vdda together with en low, clk held high or low (pd_current)
+     - 1
+     - 0.059
+     - 0.070
+     - 0.272
+     - uA
+   * - Wake, en rising in track to vout within 0.5 mV of its final value (wake_time)
+     - 2
+     - 0.303
+     - 0.211
+     - 0.140
+     - us
+   * - Held value's shift when en rises in hold
+     - none
+     - 2.7
+     - 3.2
+     - 4.0
+     - mV
+   * - vdda current with vdd absent, after a 1 us and a 100 us vdda ramp (vdda_only_current)
+     - 1
+     - 0.019
+     - 0.026
+     - 0.035
+     - uA
+   * - Power of both supplies at 1 MS/s with en high, for comparison
+     -
+     -
+     - 336
+     -
+     - uW
+
+These figures are from ``signoff sim`` of the powerdown and startup benches at each corner on the circuit of this release, with the sampler core extracted and the other blocks as schematics, and the CI run repeats them. At ff_hot 0.21 uA of the power-down current is the switch's gate tunnelling and the clock drivers' leakage on vdd. The enable block's vdd detector draws 32 to 82 nA from vdda over the corners, in operation and in power-down.
+
+The first valid sample after en rises is the one whose track phase begins after the wake time. When en rises during hold, the buffer's input pair wakes with the hold node floating, and its gate overlap moves the held value by 2 to 4 mV, as the table shows, so that sample must be discarded. The model keeps its output unknown until the first track that begins after the wake time has ended.
+
+Power up vdda first, then vdd, then the input. While vdda is up and vdd is not, en and its complement are both low, and a vdd-present detector in the enable block holds the IP in power-down. After a 1 us vdda ramp the detector draws up to 1.1 uA from vdda for about 10 us while it charges (ff_hot), and then the settled figure of the table. The startup bench runs this order at both ramps with en tied to vdd, and a record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, ``make off-state-seeds``) shows the off state in every seed.
 
 Electrical characteristics
 --------------------------

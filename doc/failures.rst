@@ -102,3 +102,28 @@ Unreadable test cases passed uncounted
 --------------------------------------
 
 When the three case runners were given one shared count (tests/tally.tcl), the paths that reject an unreadable case still printed FAIL but added to a counter that no longer fed the verdict, so a runner with a garbled case file exited 0. A case with an unknown key, tried in place, showed it. Those paths now go through the shared count as failures.
+
+Power-down bench without an operating point at ss_cold
+-------------------------------------------------------
+
+The first powerdown deck started with clk low, so the operating point had a floating hold node, and at ss_cold gmin and source stepping both failed. The deck now starts in track with en high, and powers down 1 us into the run.
+
+Wake time counted for an output that never woke
+-----------------------------------------------
+
+The first powerdown deck took the wake time against vout's own final value. With the enable fault planted, the bias never started again after power-down, vout stayed at 0 V, and the deck reported a wake time of 0.002 us, a pass. An output that ends more than 10 mV from the input level now takes the whole 3.95 us window as its wake time, which fails the row.
+
+Level shifter floating on a fast vdda ramp
+------------------------------------------
+
+The enable block's vdd detector charges its twelve-device load stack for about 10 us after vdda comes up. With a 1 us ramp and vdd absent, the latch node offb floated near 1.8 V for that time, and on and off were both low together at tt and ss_cold until the detector took over. A 55 fF cap_cmim from offb to vss now holds it at vss through the ramp, so off reaches vdda within 0.2 us at every corner. It slows en rising to off falling from about 2 ns to 6 ns.
+
+vdda current read while the detector charged
+--------------------------------------------
+
+The startup deck first read the vdda current in the microsecond before vdd rose, 2 us after a 1 us ramp. At ff_hot that gave 1.08 uA against the 1 uA row, which was the detector's load stack still charging, since the 100 us ramp gave 0.024 uA. vdd now stays off for 20 us after the ramp, and the row reads the current once the stack has charged (0.035 uA at ff_hot). The early figure is still printed as vdda_early_ua.
+
+Start-up deck stalled on the vdd ramp
+-------------------------------------
+
+With a first-cut enable block, the startup deck stopped with a timestep too small on node clk while vdd ramped through 0.8 V at ss_cold and ff_hot, where the level shifter flipped as en followed vdd. A 1 ns largest step with maxord=2 got through in a trial run, and the final enable block, with weaker pull-downs and the hold capacitor on offb, runs at the deck's 5 ns step at every corner.

@@ -185,8 +185,8 @@ edge_deck edges "quellis model: pedestal and feedthrough at the held node" $pede
 edge_deck fresh "quellis model: pedestal at the output between the table points" $fresh_levels "" \
     {before v(vout) -1 after v(vout) 100}
 
-# wake: en low for 3 us with clk held high, then rising, at both ends of the input range.
-# The wake ends at the last moment vout lies more than 0.5 mV from its final value
+# wake: en low for 3 us with clk held high, then rising, at both ends of the input range,
+# measured as the powerdown bench measures it
 set text [deck_head "quellis model: wake from power-down in track"]
 append text ".include $cells\n.param vlevel=0.2\nvdd vdd 0 {vdd}\nvdda vdda 0 {vdda}\nvdrive drive 0 {vdd}\n"
 append text "ven_in en_in 0 pwl(0 0 0.5u 0 0.5005u {vdd} 3.5u {vdd} 3.5005u 0)\nxen en en_in drive 0 sg13g2_inv_1\n"
@@ -197,8 +197,8 @@ foreach level {0.2 1.0} tag {low high} {
     if {$tag eq "high"} { append text "alterparam vlevel=$level\nreset\n" }
     append text "tran 1n 7.5u 0 5n\nlet half = 0.5 * v(drive)\[0\]\nlet t_en = -1\n"
     append text "meas tran t_en when v(en)=\$&half rise=1 td=3u\nlet final = -1e3\nmeas tran final find v(vout) at=7.45u\n"
-    append text "let outside = (abs(v(vout) - final) gt 0.5m) * (time gt t_en) * (time lt 7.45u)\n"
-    append text "let wake_$tag = vecmax(time * outside) - t_en\nlet final_$tag = final - $level\n"
+    append text "let signal = v(vout)\nlet level = $level\nlet start = t_en\nlet stop = 7.45u\nlet band = 0.5m\nlet woke_band = 10m\n"
+    append text "source [file join $root benches measure wake.ctl]\nlet wake_$tag = wake\nlet final_$tag = final - $level\n"
     append text "echo \"wake_$tag = \$&wake_$tag\"\necho \"final_$tag = \$&final_$tag\"\n"
 }
 append text ".endc\n.end\n"
@@ -255,7 +255,7 @@ set wakes {}
 foreach tag {low high} {
     near_level $wake_log final_$tag
     set wake [printed $wake_log wake_$tag]
-    if {$wake <= 0 || $wake > 4e-6} { fail "wake_$tag is $wake s, outside the 4 us after en rises" }
+    if {$wake <= 0 || $wake > 3.5e-6} { fail "wake_$tag is $wake s, too close to the 3.95 us window to be read" }
     lappend wakes $wake
 }
 set wake_time [tcl::mathfunc::max {*}$wakes]

@@ -1,16 +1,18 @@
 # Quellis
 
-Quellis is a buffered track-and-hold for the input of a microcontroller's 10-bit, 1 MS/s SAR ADC on IHP SG13G2. A dummy-compensated CMOS transmission gate on sg13_lv devices samples the input onto a cap_cmim hold capacitor C_H. A matched cap_cmim C_in on the input side of the gate makes the switch's channel charge split evenly, so the half-width dummies cancel it whatever the edge rate. A two-stage Miller op-amp on sg13_hv devices, in unity gain from the 3.3 V supply, drives the converter's 1 pF sampling capacitor. A non-overlapping clock generator turns the converter's sample clock into the switch and dummy phases, and a beta-multiplier biases the buffer. The pedestal is untrimmed. The sampler core (switch, clock drivers and both capacitors) is drawn and signed off from its extracted layout.
+Quellis is a buffered track-and-hold for the input of a microcontroller's 10-bit, 1 MS/s SAR ADC on IHP SG13G2. A dummy-compensated CMOS transmission gate on sg13_lv devices samples the input onto a cap_cmim hold capacitor C_H. A matched cap_cmim C_in on the input side of the gate makes the switch's channel charge split evenly, so the half-width dummies cancel it whatever the edge rate. A two-stage Miller op-amp on sg13_hv devices, in unity gain from the 3.3 V supply, drives the converter's 1 pF sampling capacitor. A non-overlapping clock generator turns the converter's sample clock into the switch and dummy phases, and a beta-multiplier biases the buffer. An enable pin (en) shifts a power-down request into the 3.3 V domain, so that the IP draws only leakage while the converter is idle. The pedestal is untrimmed. The sampler core (switch, clock drivers and both capacitors) is drawn and signed off from its extracted layout.
 
 ## Block diagram
 
 ```
-               vdd 1.2 V                                                vdda 3.3 V
-                  |                                                          |
-clk ->[nonoverlap]-p1,p2->+---------------- sampler ----------------+  [bias]-vbp-+
-                          |  [clkdrv]-ph1 ph1b ph2 ph2b-+            |             |
-vin --------------------------------------------[tgate]-+-- hold ----+->[buffer +]-+-> vout -> 1 pF
-                          |                             |            |   (- tied to vout)
+               vdd 1.2 V                                                 vdda 3.3 V
+                  |                                                           |
+en  ->[enable]-- on, off (vdda) -------------------------------------+---->[bias]-vbp-+
+                                                                     |                |
+clk ->[nonoverlap]-p1,p2->+---------------- sampler ----------------+|off             |
+                          |  [clkdrv]-ph1 ph1b ph2 ph2b-+            ||                |
+vin --------------------------------------------[tgate]-+-- hold ----+-->[buffer +]----+-> vout -> 1 pF
+                          |                             |            |    (- tied to vout)
                           |            [chold: C_in | C_H]           |
                           +------------------------------------------+
 ```
@@ -22,9 +24,10 @@ vin --------------------------------------------[tgate]-+-- hold ----+->[buffer 
 | tgate | blocks/tgate.spice | sg13_lv | vin hold ph1 ph1b ph2 ph2b vdd vss |
 | chold | blocks/chold.spice | cap_cmim | vin hold vss |
 | sampler | blocks/sampler.spice | the three above | vin hold p1 p2 vdd vss |
-| buffer | blocks/buffer.spice | sg13_hv, cap_cmim, rppd | inp inn out vbp vdda vss |
-| bias | blocks/bias.spice | sg13_hv, rppd | vbp vdda vss |
-| quellis_th | blocks/quellis_th.spice | the blocks | vin clk vout vdd vdda vss |
+| enable | blocks/enable.spice | sg13_lv, sg13_hv, cap_cmim | en on off vdd vdda vss |
+| buffer | blocks/buffer.spice | sg13_hv, cap_cmim, rppd | inp inn out vbp off vdda vss |
+| bias | blocks/bias.spice | sg13_hv, rppd | vbp on off vdda vss |
+| quellis_th | blocks/quellis_th.spice | the blocks | vin clk en vout vdd vdda vss |
 
 ## Switch and hold capacitor
 
@@ -61,11 +64,12 @@ model/quellis_th.sv is a real-number SystemVerilog model of the whole track-and-
 |---|---|---|
 | vsource | real input | the source voltage; the model carries the 1 kOhm source resistance, so the IP's vin pin is its internal C_in node |
 | clk | logic input | high to track, low to hold, as the IP's clk |
-| vout | real output | the held value through the buffer's static transfer; NaN until clk first rises, and while clk is unknown |
+| en | logic input | high for operation, as the IP's en |
+| vout | real output | the held value through the buffer's static transfer; 0 V while en is low; NaN until clk first rises, while clk or en is unknown, and from en rising until the end of the first track that begins once the wake time has passed |
 
 In track the model integrates the source into C_in, and R_on(v) between C_in and C_H. Each step of at most 5 ns is solved exactly for a source that moves in a straight line, with R_on, C_in and C_H taken at the mean node voltage expected at mid-step. The two capacitances are tables against input, because the on switch's channel charge moves with the input and is drawn through the source. As clk falls, the held value steps by the pedestal at that value. In hold, C_in keeps following the source, and the held value droops at the rate tabulated against held value and input and follows the moves of the C_in node by the feedthrough ratio. The input is taken as a straight line between its events where they are less than 20 ns apart, and as constant after a longer gap.
 
-The model reads its parameters from quellis_th.params, one table a line (name, count, values), with one set for each corner. A missing, repeated, unknown or garbled parameter stops it with a fatal error. The testbench model/quellis_th_tb.sv writes a coherent spectrum record (+mode=spectrum), the output step of each sampling edge (+mode=pedestal) or the output around a reset (+mode=reset).
+The model reads its parameters from quellis_th.params, one table a line (name, count, values), with one set for each corner. A missing, repeated, unknown or garbled parameter stops it with a fatal error. The wake time (wake_time_second) is one of them. The testbench model/quellis_th_tb.sv writes a coherent spectrum record (+mode=spectrum), the output step of each sampling edge (+mode=pedestal), the output around a reset (+mode=reset), or the output at given instants while en follows a given list of changes (+mode=wake). en is high from time zero in every mode but wake.
 
 The model bench (model/bench.tcl, bench model of signoff/quellis.toml) runs at every corner on the netlists that the sign-off gives it, so the sampler core is its extracted layout.
 
@@ -75,6 +79,7 @@ The model bench (model/bench.tcl, bench model of signoff/quellis.toml) runs at e
 | hold | clk low, DC over held value and input, 0.2 to 1.0 V in 0.2 V steps; AC at 1 MHz on hold | leakage into the held node, divided by its capacitance for the droop rate |
 | edges | the whole circuit, five sampling edges at 0.2 to 1.0 V, the input stepping 5 ns into each hold | pedestal at the hold node, feedthrough ratio |
 | fresh | the whole circuit, sampling edges at 0.3, 0.5, 0.7 and 0.9 V | the output step from 1 ns before each edge to 100 ns after it, set against the model's |
+| wake | the whole circuit, en low for 3 us with clk held high and then rising, at 0.2 and 1.0 V | the wake time, the later of the two, measured as the powerdown bench measures it |
 
 It then runs the model for a 1024-point record of a 509/1024 MHz (497 kHz) tone, 0.8 Vpp about 0.6 V, each sample read as the hold ends, and prints sfdr_db. It also prints sfdr64_db for 64 points of a 31/64 MHz tone, sfdr_tracking_db for the tracking network alone (no pedestal, droop or feedthrough, and a straight buffer), and ped_err_mv, the largest difference between the model's output step and the transistors' at the four fresh levels. It exits non-zero when a simulation, a parse or the model fails. The spectrum and worst-of code (model/measure.tcl) has its own known-answer cases (tests/model_measure.tcl), and so has the model (tests/model.tcl), both run by `make check`.
 
@@ -124,7 +129,34 @@ The project adds its own rows. The model's SFDR at tt and ff_hot, where the swit
 | Sampling instant | ph1 falling at the main gates, 1 ns or less after clk falls |
 | Non-overlap | a dummy turns on 1 to 3 ns after its main device turns off, and off 1 to 3 ns before it turns on |
 | Output valid | vout is valid from 100 ns into hold until clk rises. The next stage's sampling switch must be fully open before that edge at every corner, because C_in and C_H share charge when the main switch closes and vout moves by tens of mV within 5 ns (function bench, edge_step_mv) |
-| Power-up | vdd must come up before any input, and the input must stay below vdd + 0.3 V, or it forward-biases the switch PMOS drains into their n-well (0.29 mA into vdd at ff_hot with 1.0 V through 1 kOhm, startup bench). vdda may come up in either order |
+| Power-up | vdd must come up before any input, and the input must stay below vdd + 0.3 V, or it forward-biases the switch PMOS drains into their n-well (0.29 mA into vdd at ff_hot with 1.0 V through 1 kOhm, startup bench). vdda comes up first (Power-down) |
+
+## Power-down
+
+en is a vdd-domain input from the converter's controller, high for operation. The enable block inverts it on vdd and shifts it to vdda with a cross-coupled sg13_hv PMOS pair and sg13_hv NMOS pull-downs, and buffers the result as on (high in operation) and off. With en low, bias pulls vbp to vdda, so every PMOS current source of bias and buffer is off, and holds vbn and the start-up node kick at vss. The start-up device's source is opened by a series PMOS gated by off, so no path from vdda to vss is left. The buffer's second-stage gate and its output are pulled to vss. When en rises, the pull-ups release and the start-up device conducts at once, because its gate is already low, so the beta-multiplier starts as it does at power-up and the buffer then slews from 0 V to the held value.
+
+| Block | en high | en low |
+|---|---|---|
+| enable | on at vdda, off at vss | on at vss, off at vdda |
+| bias | about 5 uA reference | vbp at vdda, vbn and kick at vss, no current |
+| buffer | follows the hold node | second stage off, vout at vss |
+| nonoverlap, sampler | track and hold with clk | the same. With clk stopped they draw only leakage |
+
+While vdda is up and vdd is not, en and its complement are both low and the level shifter alone has no defined state. A vdd-present detector in the enable block (an sg13_hv NMOS gated by vdd against twelve long sg13_hv PMOS in series, 32 to 82 nA) then holds off high, so the IP stays powered down until vdd is up. A 55 fF cap_cmim holds the latch through a fast vdda ramp while the detector's stack charges, which takes about 10 us.
+
+The powerdown bench (benches/powerdown.sp) drives en from a pulse through a kit inverter on a supply of its own. It holds en low with clk held high and then low, raises en in hold, powers down again, and raises en in track, at input levels of 0.2 and 1.0 V. The figures below are the worse of the two levels, from `signoff sim signoff/quellis.toml powerdown --corner C` on this tree, and the vdda-only current from the startup bench in the same way.
+
+| Figure | Limit | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| pd_ua, vdd and vdda together, clk held high or low (row pd_current) | 1 uA | 0.059 uA | 0.070 uA | 0.272 uA |
+| of which vdd, clk held low | | 0.0004 uA | 0.006 uA | 0.211 uA |
+| wake_us, en rising in track to vout within 0.5 mV of its final value (row wake_time) | 2 us | 0.303 us | 0.211 us | 0.140 us |
+| held value's shift when en rises in hold | printed | 2.7 mV | 3.2 mV | 4.0 mV |
+| vdda current with vdd absent, settled after a 1 us or 100 us ramp (row vdda_only_current) | 1 uA | 0.019 uA | 0.026 uA | 0.035 uA |
+
+At ff_hot most of the power-down current is the switch's gate tunnelling and the clock drivers' leakage on vdd. After a 1 us vdda ramp the detector's stack draws up to 1.08 uA from vdda while it charges (vdda_early_ua at ff_hot, 1 to 2 us after the ramp). An off-state record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, made by `make off-state-seeds`) shows off high before vdd rises in every seed, after both ramps.
+
+When en rises during hold, the buffer's input pair wakes with the hold node floating, and its gate overlap moves the held value by several mV. The first valid sample after en rises is therefore the one whose track phase begins after the wake time, and the model keeps its output unknown until that track has ended. The clock may keep running in power-down: the sampler tracks and holds, and only the output is dead. Power up vdda first, then vdd, then the input. This is the order that the startup bench runs with the whole circuit after both ramps, with en tied to vdd, so the IP is held off until vdd is up and then starts. The input must never come before vdd (Phase timing).
 
 ## Use
 
@@ -140,6 +172,7 @@ The sign-off tool `signoff` must be installed on the machine, together with ngsp
 | `make dummies` | counts the dummy fingers in the extracted core against the switch schematic |
 | `make crossings` | each block's shortest benches at the corner crossings, written to doc/records/crossings.rst |
 | `make seeds` | pedestal_3sigma with 300 seeds at ss_cold and ff_hot, written to doc/records/seeds.rst |
+| `make off-state-seeds` | the startup bench over 20 mismatch seeds at tt and ff_hot, showing the enable block's off state while vdd is absent, written to doc/records/off_state_seeds.rst |
 | `make cin-record` | the pedestal at ff_hot with and without C_in on the schematic, written to doc/records/pedestal_c_in.rst |
 | `make layout-plot` | redraws doc/sampler_layout.png with KLayout (needs PYTHON_EXE, a Python with the klayout module) |
 | `make spectrum` | a 64-sample spectrum of the whole circuit on transistors at tt and ss_cold beside the model's, written to doc/records/spectrum.rst |
@@ -148,13 +181,15 @@ The sign-off tool `signoff` must be installed on the machine, together with ngsp
 
 The records are generated files, committed with the scripts that write them. None of these targets but `make check` runs in CI.
 
-There are two sign-off configurations. signoff/quellis.toml includes signoff/quellis.limits.toml, an equal copy of the locked limits, and names the cells, benches, the project's own rows and two planted faults. Its sampler cell has its layout key, so every whole-circuit bench simulates the extracted core. signoff/sampler.toml includes signoff/sampler.limits.toml, also an equal copy of the locked file, and signs off the drawn core alone: DRC, LVS, extraction and the core_pedestal row on bench core, in which the clock generator drives the core and the buffer loads its hold node.
+There are two sign-off configurations. signoff/quellis.toml includes signoff/quellis.limits.toml, an equal copy of the locked limits, and names the cells, benches, the project's own rows and four planted faults. Its sampler cell has its layout key, so every whole-circuit bench simulates the extracted core. signoff/sampler.toml includes signoff/sampler.limits.toml, also an equal copy of the locked file, and signs off the drawn core alone: DRC, LVS, extraction and the core_pedestal row on bench core, in which the clock generator drives the core and the buffer loads its hold node.
 
 Each planted fault is a patch that the sign-off applies to a copy of the project.
 
 | Fault | Slip | Row that must fail |
 |---|---|---|
 | tests/faults/bias_startup_kick_on_vss.patch | the start-up device of the bias tied to the wrong rail | startup_current |
+| tests/faults/bias_kick_switch_on_enable.patch | the start-up device's power-down switch gated by on instead of off, so it conducts in power-down while kick is held at vss | pd_current |
+| tests/faults/nonoverlap_nor_undelayed.patch | the clock generator's track-side NOR fed from the hold side's output instead of its delayed copy | nonoverlap_min |
 | tests/faults/sampler_n_dummy_left_out.patch | the layout loop that places the N dummy starts one group late, so the dummy is missing | core_pedestal (2.0 to 3.3 mV) |
 | tests/faults/sampler_p_dummy_left_out.patch | the same slip in the P dummy loop, one of twelve P dummies missing | LVS, since the core pedestal stays near 1 mV |
 | tests/faults/sampler_p_main_finger_left_out.patch | the layout loop that places the main PMOS fingers places one of each pair, so the main PMOS is half its width while its dummies stay whole | sfdr_typical_fast, the model's SFDR at tt (57.8 dB) |
