@@ -52,3 +52,18 @@ proc write_logs {results folder} {
         close $fh
     }
 }
+
+# -samples N and -j N from the command line into the caller's samples and jobs
+proc sample_options {arguments label} {
+    upvar samples samples jobs jobs
+    foreach {option value} $arguments {
+        switch -- $option {
+            -samples { set samples $value }
+            -j { set jobs $value }
+            default {
+                puts stderr "$label: unknown option $option"
+                exit 1
+            }
+        }
+    }
+}

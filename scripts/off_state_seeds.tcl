@@ -13,16 +13,8 @@ set off_fraction 0.9
 # -samples N and -j N from the command line
 set samples 20
 set jobs 3
-foreach {option value} $argv {
-    switch -- $option {
-        -samples { set samples $value }
-        -j { set jobs $value }
-        default {
-            puts stderr "off_state_seeds: unknown option $option"
-            exit 1
-        }
-    }
-}
+source [file join $root scripts jobs.tcl]
+sample_options $argv off_state_seeds
 
 proc printed {text name} {
     if {[regexp -line "^$name = (\\S+)\\s*$" $text -> value] && [string is double -strict $value] && $value == $value} {

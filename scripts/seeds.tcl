@@ -13,16 +13,8 @@ set limit 3.0
 # -samples N and -j N from the command line
 set samples 300
 set jobs 2
-foreach {option value} $argv {
-    switch -- $option {
-        -samples { set samples $value }
-        -j { set jobs $value }
-        default {
-            puts stderr "seeds: unknown option $option"
-            exit 1
-        }
-    }
-}
+source [file join $root scripts jobs.tcl]
+sample_options $argv seeds
 
 proc statistics {pairs} {
     set count [llength $pairs]
