@@ -87,13 +87,13 @@ The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on onl
    * - Crossing of ph1 and ph1b
      - at most 20
      - 2.58
-     - 3.01
+     - 2.94
      - 7.19
      - ps
    * - Slowest switch gate edge, 10 to 90 %, at tt
      - at most 150
      -
-     - 77.6
+     - 77.5
      -
      - ps
    * - Output valid
@@ -104,14 +104,14 @@ The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on onl
      -
    * - vout step in the 5 ns after clk rises
      - not to be sampled
-     - 14.0
+     - 13.9
      - 20.0
      - 28.7
      - mV
 
-The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from the signoff run in CI on commit 2fcee6a.
+The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from the signoff run in CI on commit 9452ee0.
 
-vdd must come up before any input is applied, and the input must stay below vdd + 0.3 V. An input present while vdd is off forward-biases the drains of the switch PMOS into their n-well. With 1.0 V through 1 kOhm and vdd held at zero, the startup bench of the same run measures a peak of 135 uA into vdd at ss_cold, 203 uA at tt and 295 uA at ff_hot (extracted). vdda comes up first (Power-down below).
+vdd must come up before any input is applied, and the input must stay below vdd + 0.3 V. An input present while vdd is off forward-biases the drains of the switch PMOS into their n-well. With 1.0 V through 1 kOhm and vdd held at zero, the startup bench of the same run measures a peak of 137 uA into vdd at ss_cold, 203 uA at tt and 295 uA at ff_hot (extracted). vdda comes up first (Power-down below).
 
 Power-down
 ----------
@@ -179,7 +179,7 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
      -
      - uW
 
-These figures are from ``signoff sim`` of the powerdown and startup benches at each corner on the circuit of this release, with the sampler core extracted and the other blocks as schematics, and the CI run repeats them. At ff_hot 0.21 uA of the power-down current is the switch's gate tunnelling and the clock drivers' leakage on vdd. The enable block's vdd detector draws 32 to 82 nA from vdda over the corners, in operation and in power-down.
+These figures are from ``signoff sim`` of the powerdown and startup benches at each corner, with the sampler core extracted and the other blocks as schematics, and the signoff run in CI on commit 9452ee0 gave the same figures. The model bench of that run measures the wake time on the same circuit as 0.304 us at ss_cold, 0.212 us at tt and 0.142 us at ff_hot. At ff_hot 0.21 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The enable block's vdd detector draws 32 to 82 nA from vdda over the corners, in operation and in power-down.
 
 The first valid sample after en rises is the one whose track phase begins after the wake time. When en rises during hold, the buffer's input pair wakes with the hold node floating, and its gate overlap moves the held value by 2 to 4 mV, as the table shows, so that sample must be discarded. The model keeps its output unknown until the first track that begins after the wake time has ended.
 
@@ -188,7 +188,7 @@ Power up vdda first, then vdd, then the input. While vdda is up and vdd is not, 
 Electrical characteristics
 --------------------------
 
-Min and Max are the least and greatest figure over the three corners and, where a row asks for them, over both ends of the switch supply and the input levels. Typ is the figure at tt. Each row names its source. Extracted means the whole circuit with the sampler core from its extracted layout (Magic, capacitance only) and the other blocks as schematics. Schematic means a testbench in which no drawn block takes part. Model means the real-number SystemVerilog model, whose parameters come from runs of the same extracted circuit at the same corner. The runs are the signoff run of the configurations quellis and sampler in CI on commit 2fcee6a, and the model runs of ``make plots`` on the same circuit.
+Min and Max are the least and greatest figure over the three corners and, where a row asks for them, over both ends of the switch supply and the input levels. Typ is the figure at tt. Each row names its source. Extracted means the whole circuit with the sampler core from its extracted layout (Magic, capacitance only) and the other blocks as schematics. Schematic means a testbench in which no drawn block takes part. Model means the real-number SystemVerilog model, whose parameters come from runs of the same extracted circuit at the same corner. The runs are the signoff run of the configurations quellis and sampler in CI on commit 9452ee0, with the enable block and the power-down devices in place.
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +209,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.109
      - mV
      - extracted
-     - signoff run, CI on 2fcee6a
+     - signoff run, CI on 9452ee0
    * - Pedestal at the hold node of the core alone (sampler configuration)
      - 1.5
      - 0.0441
@@ -217,7 +217,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.114
      - mV
      - extracted
-     - signoff run, CI on 2fcee6a
+     - signoff run, CI on 9452ee0
    * - Pedestal mean plus and minus three sigma, 40 seeds at vdd 1.14 V, at 0.2, 0.6 and 1.0 V
      - -3 to 3
      - -0.117
@@ -225,15 +225,15 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.173
      - mV
      - extracted
-     - signoff run, CI on 2fcee6a
+     - signoff run, CI on 9452ee0
    * - Settling 250 ns after a 0.8 V step in track
      - 0.5
      - 0.0097
      - 0.0413
-     - 0.0857
+     - 0.0859
      - mV
      - extracted
-     - signoff run, CI on 2fcee6a
+     - signoff run, CI on 9452ee0
    * - Droop over 600 ns, input at the far end of the range, vdd 1.14 and 1.26 V
      - 0.5
      - 0.0088
@@ -241,7 +241,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.411
      - mV
      - extracted
-     - signoff run, CI on 2fcee6a
+     - signoff run, CI on 9452ee0
    * - Held value moved by a 0.8 V input step 5 ns into hold (project row feedthrough)
      - 1.94
      - 1.17
@@ -249,7 +249,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 1.42
      - mV
      - extracted
-     - signoff run, CI on 2fcee6a
+     - signoff run, CI on 9452ee0
    * - Buffer phase margin with 1 pF, worst of 0.2, 0.6 and 1.0 V out
      - at least 55
      - 79.9
@@ -257,15 +257,15 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 84.4
      - deg
      - schematic
-     - signoff run, CI on 2fcee6a
+     - signoff run, CI on 9452ee0
    * - Bias start-up time after the supply reaches 90 %
      - 10
-     - 0.097
-     - 0.280
-     - 0.454
+     - 0.096
+     - 0.273
+     - 0.446
      - us
      - extracted
-     - signoff run, CI on 2fcee6a
+     - signoff run, CI on 9452ee0
    * - Bias reference current at the end of start-up
      - at least 1
      - 3.83
@@ -273,7 +273,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 6.77
      - uA
      - extracted
-     - signoff run, CI on 2fcee6a
+     - signoff run, CI on 9452ee0
    * - Output noise, sampled kT/C and buffer, estimate from .noise
      - 150
      - 96.6
@@ -281,7 +281,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 130
      - uVrms
      - extracted
-     - signoff run, CI on 2fcee6a
+     - signoff run, CI on 9452ee0
    * - SFDR, 497 kHz, 0.8 Vpp, 1024 points
      - at least 62 (stretch 68)
      - 55.3
@@ -289,7 +289,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 71.8
      - dB
      - model
-     - make plots model runs
+     - signoff run, CI on 9452ee0
    * - SFDR at tt and ff_hot (project row sfdr_typical_fast)
      - at least 62
      - 64.8
@@ -297,7 +297,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 71.8
      - dB
      - model
-     - make plots model runs
+     - signoff run, CI on 9452ee0
    * - Power of both supplies at 1 MS/s, tt
      - 480
      -
@@ -305,7 +305,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      -
      - uW
      - extracted
-     - signoff run, CI on 2fcee6a
+     - signoff run, CI on 9452ee0
    * - Model pedestal against a fresh transistor run at 0.3, 0.5, 0.7 and 0.9 V
      - 0.3
      - 0.0104
@@ -313,7 +313,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.0153
      - mV
      - model against extracted
-     - make plots model runs
+     - signoff run, CI on 9452ee0
    * - Held output against input, nine levels, tt (function_tt)
      - 3
      -
@@ -321,7 +321,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      -
      - mV
      - extracted
-     - signoff run, CI on 2fcee6a
+     - signoff run, CI on 9452ee0
    * - Held output against input, nine levels, every corner
      - 3
      - 1.07
@@ -329,7 +329,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 1.73
      - mV
      - extracted
-     - signoff run, CI on 2fcee6a
+     - signoff run, CI on 9452ee0
 
 A limit without "at least" is a maximum. The phase timing rows of the project are given in the phase timing table above.
 
@@ -465,7 +465,7 @@ This table is taken from the record of the pedestal with and without C_in, made 
 Hold capacitor
 ~~~~~~~~~~~~~~
 
-C_H is 34 cap_cmim cells of 12.8 um square, 8.43 pF at typical. It is sized against the droop row. The switch screen scales it so that the worst hold leakage at ff_hot, 5.67 nA with the hold at 0.2 V and vdd at 1.26 V, gives 0.45 mV over 600 ns with the cells at their bcs value. The tracking spur scales with C_H and the droop with its inverse, so C_H moves the design along the same trade as the switch width. Thirty cells in place of 34 gain about 1 dB at ss_cold and raise the droop to 0.46 mV (first SFDR attempt), which the design does not take. A larger C_H would lower the sampled kT/C noise, but that part of the noise row is already small. The noise bench gives it at the hold node in track as 20.0 uVrms at ss_cold, 22.4 uVrms at tt and 24.8 uVrms at ff_hot (extracted, signoff run in CI on 2fcee6a), and the buffer in hold gives the rest.
+C_H is 34 cap_cmim cells of 12.8 um square, 8.43 pF at typical. It is sized against the droop row. The switch screen scales it so that the worst hold leakage at ff_hot, 5.67 nA with the hold at 0.2 V and vdd at 1.26 V, gives 0.45 mV over 600 ns with the cells at their bcs value. The tracking spur scales with C_H and the droop with its inverse, so C_H moves the design along the same trade as the switch width. Thirty cells in place of 34 gain about 1 dB at ss_cold and raise the droop to 0.46 mV (first SFDR attempt), which the design does not take. A larger C_H would lower the sampled kT/C noise, but that part of the noise row is already small. The noise bench gives it at the hold node in track as 20.0 uVrms at ss_cold, 22.4 uVrms at tt and 24.8 uVrms at ff_hot (extracted, signoff run in CI on 9452ee0), and the buffer in hold gives the rest.
 
 .. list-table::
    :header-rows: 1

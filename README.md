@@ -98,7 +98,7 @@ The model follows the transistors. The spectrum record (doc/records/spectrum.rst
 
 ## Results
 
-Each figure below is the worst over the corners, from `signoff run signoff/quellis.toml` and `signoff run signoff/sampler.toml` on the tree of this commit. Extracted means the sampler core simulated from its extracted layout (Magic, capacitance only), with the nonoverlap, buffer and bias blocks as schematics. Schematic means a bench in which no drawn block takes part.
+Each figure below is the worst over the corners, from `signoff run signoff/quellis.toml` and `signoff run signoff/sampler.toml` in the CI run of commit 9452ee0. Extracted means the sampler core simulated from its extracted layout (Magic, capacitance only), with the nonoverlap, enable, buffer and bias blocks as schematics. Schematic means a bench in which no drawn block takes part.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -114,8 +114,11 @@ Each figure below is the worst over the corners, from `signoff run signoff/quell
 | startup_current | 1 uA | 3.83 uA | ss_cold | startup | extracted |
 | noise | 150 uVrms | 130 uVrms (estimate from .noise) | ff_hot | noise | extracted |
 | power | 480 uW | 336 uW | tt | function | extracted |
-| sfdr | 62 dB | 55.3 dB, unmet (pending) | ss_cold | model | model |
+| sfdr | 62 dB | 55.3 dB, unmet, out of reach (pending) | ss_cold | model | model |
 | model_pedestal | 0.3 mV | 0.015 mV | ff_hot | model | model against extracted |
+| pd_current (project) | 1 uA | 0.272 uA | ff_hot, 0.2 V in | powerdown | extracted |
+| wake_time (project) | 2 us | 0.303 us | ss_cold, 1.0 V in | powerdown | extracted |
+| vdda_only_current (project) | 1 uA | 0.035 uA | ff_hot | startup | extracted |
 
 The SFDR row is met at tt (64.8 dB) and ff_hot (71.8 dB) and missed at ss_cold, where the on-resistance dead zone of the 1.14 V switch at -40 C leaves 55.3 dB against 62 dB. The switch screen's bound and three recorded attempts (doc/records/attempts/sfdr_1.rst to sfdr_3.rst, made by `make attempt-N`) show the row out of reach there, and it stands in signoff/pending with its best figure. The 68 dB stretch row is met at ff_hot only.
 
@@ -144,7 +147,7 @@ en is a vdd-domain input from the converter's controller, high for operation. Th
 
 While vdda is up and vdd is not, en and its complement are both low and the level shifter alone has no defined state. A vdd-present detector in the enable block (an sg13_hv NMOS gated by vdd against twelve long sg13_hv PMOS in series, 32 to 82 nA) then holds off high, so the IP stays powered down until vdd is up. A 55 fF cap_cmim holds the latch through a fast vdda ramp while the detector's stack charges, which takes about 10 us.
 
-The powerdown bench (benches/powerdown.sp) drives en from a pulse through a kit inverter on a supply of its own. It holds en low with clk held high and then low, raises en in hold, powers down again, and raises en in track, at input levels of 0.2 and 1.0 V. The figures below are the worse of the two levels, from `signoff sim signoff/quellis.toml powerdown --corner C` on this tree, and the vdda-only current from the startup bench in the same way.
+The powerdown bench (benches/powerdown.sp) drives en from a pulse through a kit inverter on a supply of its own. It holds en low with clk held high and then low, raises en in hold, powers down again, and raises en in track, at input levels of 0.2 and 1.0 V. The figures below are the worse of the two levels, from `signoff sim signoff/quellis.toml powerdown --corner C`, and the vdda-only current from the startup bench in the same way. The CI run of commit 9452ee0 gave the same figures.
 
 | Figure | Limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
@@ -154,7 +157,7 @@ The powerdown bench (benches/powerdown.sp) drives en from a pulse through a kit 
 | held value's shift when en rises in hold | printed | 2.7 mV | 3.2 mV | 4.0 mV |
 | vdda current with vdd absent, settled after a 1 us or 100 us ramp (row vdda_only_current) | 1 uA | 0.019 uA | 0.026 uA | 0.035 uA |
 
-At ff_hot most of the power-down current is the switch's gate tunnelling and the clock drivers' leakage on vdd. After a 1 us vdda ramp the detector's stack draws up to 1.08 uA from vdda while it charges (vdda_early_ua at ff_hot, 1 to 2 us after the ramp). An off-state record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, made by `make off-state-seeds`) shows off high before vdd rises in every seed, after both ramps.
+At ff_hot most of the power-down current, 0.21 uA, is drawn from vdd by the sampler and its clock logic, which stay powered. After a 1 us vdda ramp the detector's stack draws up to 1.08 uA from vdda while it charges (vdda_early_ua at ff_hot, 1 to 2 us after the ramp). An off-state record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, made by `make off-state-seeds`) shows off high before vdd rises in every seed, after both ramps.
 
 When en rises during hold, the buffer's input pair wakes with the hold node floating, and its gate overlap moves the held value by several mV. The first valid sample after en rises is therefore the one whose track phase begins after the wake time, and the model keeps its output unknown until that track has ended. The clock may keep running in power-down: the sampler tracks and holds, and only the output is dead. Power up vdda first, then vdd, then the input. This is the order that the startup bench runs with the whole circuit after both ramps, with en tied to vdd, so the IP is held off until vdd is up and then starts. The input must never come before vdd (Phase timing).
 
