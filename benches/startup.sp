@@ -43,13 +43,16 @@ let final_ua = 1e6 * final
 set fast_start = $&start_us
 set fast_final = $&final_ua
 
-* vdda current with vdd still absent, which the enable block's off state holds to leakage
+* vdda current with vdd still absent, which the enable block's off state holds to leakage.
+* Both runs use the same names, so each is set to a failing value before its measure
 meas tran vdda_early_avg avg i(vdda_whole) from=2u to=3u
 let vdda_early_ua = -1e6 * vdda_early_avg
 echo "vdda_early_ua = $&vdda_early_ua"
+let vdda_off_avg = -1
 meas tran vdda_off_avg avg i(vdda_whole) from=20u to=21u
 let vdda_off_fast_ua = -1e6 * vdda_off_avg
 set vdda_off_fast = $&vdda_off_fast_ua
+let off_before_vdd = -1
 meas tran off_before_vdd find v(xdut.off) at=20.9u
 let off_fast_v = off_before_vdd
 set off_fast = $&off_fast_v
@@ -73,8 +76,10 @@ let band = 0.05
 source benches/measure/settled.ctl
 let start_us = 1e6 * (settled - 0.9 * ramp)
 let final_ua = 1e6 * final
+let vdda_off_avg = -1
 meas tran vdda_off_avg avg i(vdda_whole) from=119u to=120u
 let vdda_off_slow_ua = -1e6 * vdda_off_avg
+let off_before_vdd = -1
 meas tran off_before_vdd find v(xdut.off) at=119.9u
 let off_slow_v = off_before_vdd
 

@@ -21,7 +21,7 @@ xpd2 pull2 vss pull1 vdda sg13_hv_pmos w=0.3u l=50u ng=1
 xpd3 pull3 vss pull2 vdda sg13_hv_pmos w=0.3u l=50u ng=1
 xpd4 vss vss pull3 vdda sg13_hv_pmos w=0.3u l=50u ng=1
 xkick vbn kick kick_source vdda sg13_hv_pmos w=1u l=1u ng=1   ; a few uA peak into vbn, off at kick near vdda
-xkick_open kick_source off vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1   ; four times xkick's w/l, so the kick is not starved
+xkick_open kick_source off vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1   ; eight times xkick's w/l, so the kick is not starved
 
 * power-down
 * kick is held at vss rather than vdda, so the start-up device conducts as soon as off

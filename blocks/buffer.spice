@@ -43,5 +43,5 @@ xmiller nz out cap_cmim w=44.7u l=44.7u
 
 * power-down, with vbp at vdda: second stage off and the output at vss
 xoff_gate n1 off vss vss sg13_hv_nmos w=1u l=0.5u ng=1   ; small, to keep its drain off the miller node
-xoff_out out off vss vss sg13_hv_nmos w=2u l=0.5u ng=1     ; empties the 1 pF next stage in about 100 ns
+xoff_out out off vss vss sg13_hv_nmos w=2u l=0.5u ng=1     ; pulls the 1 pF next stage to vss
 .ends

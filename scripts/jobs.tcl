@@ -67,3 +67,25 @@ proc sample_options {arguments label} {
         }
     }
 }
+
+# a sample run's seed and the figures it printed under names, or an empty list where the
+# seed or any figure is missing or not a number
+proc sample_figures {run names} {
+    set seed ""
+    set values {}
+    if {![catch {open [file join $run run.sp]} fh]} {
+        regexp -line {^\.option seed=(\d+)} [read $fh] -> seed
+        close $fh
+    }
+    if {[catch {open [file join $run run.log]} fh]} { return {} }
+    set text [read $fh]
+    close $fh
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value] || $value != $value} {
+            return {}
+        }
+        lappend values $value
+    }
+    if {$seed eq ""} { return {} }
+    return [list $seed {*}$values]
+}

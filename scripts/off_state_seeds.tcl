@@ -16,13 +16,6 @@ set jobs 3
 source [file join $root scripts jobs.tcl]
 sample_options $argv off_state_seeds
 
-proc printed {text name} {
-    if {[regexp -line "^$name = (\\S+)\\s*$" $text -> value] && [string is double -strict $value] && $value == $value} {
-        return $value
-    }
-    return ""
-}
-
 set names {vdda_off_fast_ua vdda_off_slow_ua off_fast_v off_slow_v}
 set failed 0
 set results [dict create]
@@ -41,21 +34,11 @@ foreach corner $corners {
     set rows {}
     set problems {}
     foreach run [lsort -dictionary [glob -nocomplain -directory [file join $folder spec startup] ${corner}*sample_*]] {
-        set seed ""
-        set values {}
-        if {![catch {open [file join $run run.sp]} fh]} {
-            regexp -line {^\.option seed=(\d+)} [read $fh] -> seed
-            close $fh
-        }
-        if {![catch {open [file join $run run.log]} fh]} {
-            set text [read $fh]
-            close $fh
-            set values [lmap name $names {printed $text $name}]
-        }
-        if {$seed eq "" || [llength $values] != [llength $names] || "" in $values} {
+        set row [sample_figures $run $names]
+        if {$row eq ""} {
             lappend problems [file tail $run]
         } else {
-            lappend rows [list $seed {*}$values]
+            lappend rows $row
         }
     }
     set rows [lsort -integer -index 0 $rows]

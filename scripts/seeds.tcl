@@ -54,20 +54,11 @@ foreach corner $corners {
         set runs [glob -nocomplain -directory [file join $folder spec pedestal_mc] \
             ${corner}_*vlevel_${level}_sample_*]
         foreach run $runs {
-            set seed ""
-            set value ""
-            if {![catch {open [file join $run run.sp]} fh]} {
-                regexp -line {^\.option seed=(\d+)} [read $fh] -> seed
-                close $fh
-            }
-            if {![catch {open [file join $run run.log]} fh]} {
-                regexp -line {^ped_mv = ([-+0-9.eE]+)\s*$} [read $fh] -> value
-                close $fh
-            }
-            if {$seed eq "" || ![string is double -strict $value]} {
+            set pair [sample_figures $run ped_mv]
+            if {$pair eq ""} {
                 lappend problems [file tail $run]
             } else {
-                lappend pairs [list $seed $value]
+                lappend pairs $pair
             }
         }
         set pairs [lsort -integer -index 0 $pairs]
