@@ -14,6 +14,7 @@ check: layout
 	tclsh tests/measure.tcl || status=1; \
 	tclsh tests/model_measure.tcl || status=1; \
 	tclsh tests/model.tcl || status=1; \
+	tclsh tests/noise_parts.tcl || status=1; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \

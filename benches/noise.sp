@@ -17,15 +17,18 @@ xdut vin clk vdd vout vdd vdda 0 quellis_th
 xload vout 0 cap_cmim w=25.8u l=25.8u
 
 .control
-noise v(xdut.hold) vsrc dec 20 1k 1g
+* the summary flag keeps each device's integrated noise for noise_parts.tcl
+noise v(xdut.hold) vsrc dec 20 1k 1g 1
 setplot noise2
+print all > noise_track.txt
 let track = sqrt(onoise_total^2) * 1e6
 echo "vn_track_uvrms = $&track"
 
 alterparam clkhold = 1
 reset
-noise v(vout) vsrc dec 20 1k 1g
+noise v(vout) vsrc dec 20 1k 1g 1
 setplot noise4
+print all > noise_hold.txt
 let hold = sqrt(onoise_total^2) * 1e6
 echo "vn_hold_uvrms = $&hold"
 
