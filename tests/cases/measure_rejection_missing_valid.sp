@@ -1,0 +1,13 @@
+rejection with no mode check given
+* expect: error
+v1 a 0 dc 0 ac 1
+r1 a b 9k
+r2 b 0 1k
+.control
+ac dec 20 1k 100meg
+let transfer = v(b) / v(a)
+set figure = case
+source benches/measure/rejection.ctl
+echo "result = $&printed"
+.endc
+.end
