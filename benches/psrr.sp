@@ -58,29 +58,34 @@ set figure = hold_vdda_node
 source benches/measure/rejection.ctl
 set ratio_vdda = "$&gain_1meg"
 
-* hold node capacitance from 1 A of AC current at 1 MHz
+* hold node capacitance from 1 A of AC current, read at 1 MHz, and the supplies' coupling into it
 alterparam ripple_vdda = 0
 alterparam probe = 1
 reset
-ac dec 20 1k 100meg
-let impedance = mag(v(xdut.hold))
-let z_1meg = -1
-meas ac z_1meg find impedance at=1meg
-let c_hold = 1 / (2 * pi * 1e6 * z_1meg)
-let c_hold_pf = c_hold * 1e12
-let c_vdd_ff = $ratio_vdd * c_hold * 1e15
-let c_vdda_ff = $ratio_vdda * c_hold * 1e15
-if $hold_ok & (z_1meg gt 0)
+if $hold_ok
+  ac dec 20 1k 100meg
+  let impedance = mag(v(xdut.hold))
+  let z_hold_ohm = -1
+  meas ac z_hold_ohm find impedance at=1meg
+  let c_hold = 1 / (2 * pi * 1e6 * z_hold_ohm)
+  let c_hold_pf = c_hold * 1e12
+  let c_vdd_ff = $ratio_vdd * c_hold * 1e15
+  let c_vdda_ff = $ratio_vdda * c_hold * 1e15
+  let measured = z_hold_ohm gt 0
+else
+  let measured = 0
+end
+if measured
   echo "c_hold_pf = $&c_hold_pf"
 else
   echo "c_hold_pf = failed"
 end
-if $hold_ok & (z_1meg gt 0) & ($ratio_vdd gt 0)
+if measured & ($ratio_vdd gt 0)
   echo "c_vdd_hold_ff = $&c_vdd_ff"
 else
   echo "c_vdd_hold_ff = failed"
 end
-if $hold_ok & (z_1meg gt 0) & ($ratio_vdda gt 0)
+if measured & ($ratio_vdda gt 0)
   echo "c_vdda_hold_ff = $&c_vdda_ff"
 else
   echo "c_vdda_hold_ff = failed"
