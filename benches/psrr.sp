@@ -22,7 +22,9 @@ iprobe 0 xdut.hold dc 0 ac {probe}
 
 .control
 
-* hold: clk low and the hold node floating, so its voltage is set by leakage alone
+* hold: clk low and the hold node floating, so its voltage is set by leakage alone. Below
+* about 10 kHz the hold figures follow the leakage of a node that floats for good, which a
+* hold of 600 ns never sees
 op
 let held = v(xdut.hold)
 let p1 = v(xdut.p1)
