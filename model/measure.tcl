@@ -121,3 +121,41 @@ proc largest_magnitude {values} {
     }
     return $worst
 }
+
+# last crossing of level by a curve given as rising positive frequencies and values, read
+# linearly in value against log frequency between the two bracketing points. The result is
+# {falls F} where the curve meets the level up to F and at no point above it, {rises F} where
+# it meets the level from F to its last point, and every or none where no crossing lies
+# between the points. A point exactly at the level meets it
+proc last_crossing {frequencies values level} {
+    if {[llength $frequencies] == 0} { error "no frequencies" }
+    if {[llength $frequencies] != [llength $values]} {
+        error "[llength $frequencies] frequencies against [llength $values] values"
+    }
+    foreach value [concat $values [list $level]] {
+        if {![string is double -strict $value] || !(abs(double($value)) <= 1e308)} { error "'$value' is not a finite number" }
+    }
+    set previous ""
+    foreach frequency $frequencies {
+        if {![string is double -strict $frequency] || !($frequency > 0) || !($frequency <= 1e308)} {
+            error "frequency '$frequency' is not a finite positive number"
+        }
+        if {$previous ne "" && $frequency <= $previous} { error "frequency $frequency does not rise from $previous" }
+        set previous $frequency
+    }
+
+    set last [expr {[llength $values] - 1}]
+    set ends_met [expr {[lindex $values $last] >= $level}]
+    set k $last
+    while {$k >= 0 && ([lindex $values $k] >= $level) == $ends_met} { incr k -1 }
+    if {$k < 0} { return [expr {$ends_met ? "every" : "none"}] }
+
+    # the crossing lies between points k and k + 1, which sit on either side of the level
+    set low_frequency [lindex $frequencies $k]
+    set high_frequency [lindex $frequencies [expr {$k + 1}]]
+    set below [lindex $values $k]
+    set above [lindex $values [expr {$k + 1}]]
+    set fraction [expr {($level - $below) / double($above - $below)}]
+    set frequency [expr {$low_frequency * pow($high_frequency / double($low_frequency), $fraction)}]
+    return [list [expr {$ends_met ? "rises" : "falls"}] $frequency]
+}

@@ -20,11 +20,11 @@ proc read_case {path} {
         set key [lindex $words 0]
         set rest [lrange $words 1 end]
         switch -- $key {
-            proc - file - points - offset - bin - count - tolerance {
+            proc - file - points - offset - bin - count - tolerance - level {
                 if {[llength $rest] != 1} { error "'$key' takes one word" }
                 dict set case $key [lindex $rest 0]
             }
-            values - expect { dict set case $key $rest }
+            values - frequencies - expect { dict set case $key $rest }
             record { dict set case record [concat [dict get $case record] $rest] }
             wave {
                 if {[llength $rest] < 2 || [llength $rest] > 3} { error "'wave' takes cycles, amplitude and an optional phase" }
@@ -104,6 +104,12 @@ proc command_of {case} {
             if {![dict exists $case values]} { error "largest_magnitude needs a values line" }
             return [list largest_magnitude [dict get $case values]]
         }
+        last_crossing {
+            foreach key {frequencies values level} {
+                if {![dict exists $case $key]} { error "last_crossing needs a $key line" }
+            }
+            return [list last_crossing [dict get $case frequencies] [dict get $case values] [dict get $case level]]
+        }
         default { error "unknown proc '[dict get $case proc]'" }
     }
 }
@@ -135,8 +141,11 @@ foreach path [lsort [glob -nocomplain tests/cases/model_measure_*.case]] {
         set ok $raised
     } else {
         set ok [expr {!$raised && [llength $result] == [llength $expected]}]
+        # a word that is not a number, such as a crossing's direction, must match exactly
         foreach want $expected got [expr {$ok ? $result : {}}] {
-            if {![string is double -strict $want] || ![string is double -strict $got] || abs($got - $want) > $tolerance} {
+            if {![string is double -strict $want]} {
+                if {$got ne $want} { set ok 0 }
+            } elseif {![string is double -strict $got] || abs($got - $want) > $tolerance} {
                 set ok 0
             }
         }
