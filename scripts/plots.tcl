@@ -12,6 +12,7 @@ set corners {tt ss_cold ff_hot}
 set colors {tt "#1f5fa8" ss_cold "#2a8a3a" ff_hot "#c0392b"}
 set spectrum_points 1024
 set spectrum_bin 509
+set sfdr_bins {11 21 41 61 81 101 151 201 251 301 351 401 451 509}
 set sample_rate 1e6
 set fresh_levels {0.3 0.5 0.7 0.9}
 set droop_inputs {0.2 1.0}
@@ -23,8 +24,10 @@ proc fail {message} {
     exit 1
 }
 
+if {$spectrum_bin ni $sfdr_bins} { fail "the sfdr tones leave out the model bench's bin $spectrum_bin" }
 if {[auto_execok gnuplot] eq ""} { fail "gnuplot is not installed (Debian package gnuplot-nox)" }
 if {[auto_execok signoff] eq ""} { fail "signoff is not installed" }
+if {[auto_execok vvp] eq ""} { fail "vvp is not installed" }
 
 # simulations, two at a time
 file delete -force $work
@@ -97,6 +100,20 @@ proc figure {text path name} {
     return [number $value "$path ($name)"]
 }
 
+# lower limit of a row in the locked limits file
+proc spec_min {path name} {
+    set found {}
+    set row ""
+    foreach line [split [read_text $path] \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} { set row "" }
+        regexp {^name = "([^"]*)"$} $line -> row
+        if {$row eq $name && [regexp {^min = (\S+)$} $line -> value]} { lappend found $value }
+    }
+    if {[llength $found] != 1} { fail "$path holds [llength $found] min values for the $name row, expected one" }
+    return [number [lindex $found 0] "$path ($name min)"]
+}
+
 proc tag {level} {
     return [string map {. v} $level]
 }
@@ -158,6 +175,61 @@ foreach corner $corners {
         set model($corner,$level) [figure $text $log ped_model_mv_[tag $level]]
     }
 }
+
+# sfdr against input frequency
+# each tone runs in its corner's model folder, because the model reads quellis_th.params from there
+set sfdr_folder [file normalize [file join $work sfdr]]
+file mkdir $sfdr_folder
+set jobs {}
+foreach corner $corners {
+    set folder [file normalize [model_folder $corner]]
+    if {![file isfile [file join $folder model.vvp]]} { fail "[file join $folder model.vvp] is missing" }
+    foreach bin $sfdr_bins {
+        set out [file join $sfdr_folder ${corner}_$bin.txt]
+        lappend jobs [list sfdr_${corner}_$bin $folder \
+            "vvp -n [file join $folder model.vvp] +mode=spectrum +points=$spectrum_points +bin=$bin +out=$out"]
+    }
+}
+set results [run_jobs $jobs 2 plots]
+write_logs $results $sfdr_folder
+dict for {name result} $results {
+    if {[dict get $result status]} { fail "the model run $name failed, see [file join $sfdr_folder $name.log]" }
+}
+
+set sfdr_limit [spec_min signoff/quellis.limits.toml sfdr]
+set commands "set xlabel 'Input frequency (kHz)'\nset ylabel 'SFDR (dB)'\nset logscale x\nset xrange \[8:700\]\nset yrange \[50:100\]\n"
+append commands "set xtics (10, 20, 50, 100, 200, 500)\nset key top right\n"
+set plot "plot $sfdr_limit with lines lw 1.5 dt 2 lc rgb 'black' title '[format %g $sfdr_limit] dB limit',"
+foreach corner $corners {
+    set kilohertz {}
+    set sfdr {}
+    set harmonics {}
+    foreach bin $sfdr_bins {
+        set path [file join $sfdr_folder ${corner}_$bin.txt]
+        if {[catch {read_samples $path} samples]} { fail $samples }
+        if {[llength $samples] != $spectrum_points} { fail "$path holds [llength $samples] samples, expected $spectrum_points" }
+        if {[catch {largest_spur $samples $bin} spur]} { fail "$path: $spur" }
+        lappend kilohertz [expr {$bin * $sample_rate / $spectrum_points / 1e3}]
+        lappend sfdr [expr {-[lindex $spur 0]}]
+        lappend harmonics [lindex $spur 1]
+    }
+    set bench_tone [lindex $sfdr [lsearch -exact $sfdr_bins $spectrum_bin]]
+    if {abs($bench_tone - $figures($corner,sfdr_db)) > 0.01} {
+        fail "bin $spectrum_bin at $corner gives [format %.2f $bench_tone] dB, but the model bench printed $figures($corner,sfdr_db) dB"
+    }
+    if {[catch {last_crossing $kilohertz $sfdr $sfdr_limit} crossing]} { fail "sfdr at $corner: $crossing" }
+    set sfdr_curve($corner) [list $kilohertz $sfdr $harmonics]
+    set sfdr_crossing($corner) $crossing
+    set file [write_data sfdr_$corner $kilohertz $sfdr]
+    set color [dict get $colors $corner]
+    append plot " '$file' using 1:2 with linespoints lw 2 pt 7 ps 0.8 lc rgb '$color' title '$corner',"
+    lassign $crossing direction frequency
+    if {$direction in {falls rises}} {
+        append commands [format "set arrow from %g, graph 0 to %g, %g nohead dt 3 lc rgb '%s'\n" $frequency $frequency $sfdr_limit $color]
+        append commands [format "set label '%s %.0f kHz' at %g, %g right offset -0.5, -1 tc rgb '%s'\n" $corner $frequency $frequency $sfdr_limit $color]
+    }
+}
+set pngs(sfdr_frequency) [draw sfdr_frequency 640,400 "$commands[string trimright $plot ,]"]
 
 # on-resistance
 set commands "set xlabel 'Input (V)'\nset ylabel 'On-resistance (Ohm)'\nset key top right\nplot"
@@ -292,4 +364,19 @@ foreach corner $corners {
         $figures($corner,sfdr_tracking_db) [expr {int($figures($corner,sfdr_tracking_harmonic))}] $figures($corner,ron_peak_ohm) \
         $figures($corner,ron_peak_at_v) $figures($corner,ron_least_ohm) $figures($corner,ped_err_mv) \
         $figures($corner,c_in_pf) $figures($corner,c_hold_pf)]
+}
+
+# input frequency up to which the sfdr row is met
+foreach corner $corners {
+    lassign $sfdr_curve($corner) kilohertz sfdr harmonics
+    set range [format "%.1f to %.1f kHz" [lindex $kilohertz 0] [lindex $kilohertz end]]
+    lassign $sfdr_crossing($corner) direction frequency
+    switch -- $direction {
+        every { set reach "met at every tone from $range" }
+        none { set reach "met at no tone from $range" }
+        falls { set reach [format "met up to %.1f kHz, and at no tone above it up to %.1f kHz" $frequency [lindex $kilohertz end]] }
+        rises { set reach [format "met from %.1f kHz up to the highest tone, %.1f kHz" $frequency [lindex $kilohertz end]] }
+    }
+    puts "$corner: sfdr of [format %g $sfdr_limit] dB $reach"
+    puts "$corner: sfdr (dB) against input (kHz): [join [lmap f $kilohertz d $sfdr h $harmonics {format %.1f:%.2f(H%d) $f $d $h}]]"
 }
