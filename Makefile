@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all check layout layout-plot dummies feedthrough-floor screen cin-record crossings seeds off-state-seeds spectrum plots clean
+.PHONY: all check layout layout-plot dummies feedthrough-floor screen cin-record crossings seeds off-state-seeds spectrum overload plots clean
 
 all: layout
 	$(SIGNOFF) sim signoff/quellis.toml function --corner tt
@@ -56,6 +56,9 @@ off-state-seeds: layout
 
 spectrum: layout
 	tclsh scripts/spectrum.tcl
+
+overload: layout
+	tclsh scripts/overload.tcl
 
 # make attempt-N records doc/records/attempts/sfdr_N.patch
 attempt-%: layout
