@@ -17,7 +17,7 @@ xload vout 0 cap_cmim w=25.8u l=25.8u
 
 .options method=gear reltol=1e-4
 .control
-save v(vin) v(src) v(clk) v(vdd) v(xdut.hold)
+save v(vin) v(src) v(clk) v(vdd)
 tran 0.1n 2.45u 0 0.1n
 
 let half = 0.5 * v(vdd)[0]
@@ -26,7 +26,7 @@ let signal = v(vin)
 let band = 0.39m
 let woke_band = 10m
 
-* each track start, 1 us after the input rose and then 2 us after it fell. The shared
+* the tracks from 1 us, after the input rose, and from 2 us, after it fell. The shared
 * measures use k as their own index, so they are run after this loop
 let starts = vector(2)
 let jumps_low = vector(2)
