@@ -25,7 +25,8 @@ xmirror_o n1 nd vss vss sg13_hv_nmos w=30u l=3u ng=3
 * output stage: vdsat near 0.13 V at ff_hot, so it stays saturated at 0.2 V out
 xout out n1 vss vss sg13_hv_nmos w=640u l=0.7u ng=32
 
-* output source, ten bias units: 50 uA into the 1 pF next stage
+* output source, fourteen bias units: 70 uA. A rising output slews on this current alone
+* into the load, xcout and the miller capacitor, so it sets the settling at ss_cold
 xsource1 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
 xsource2 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
 xsource3 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
@@ -36,12 +37,22 @@ xsource7 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
 xsource8 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
 xsource9 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
 xsource10 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xsource11 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xsource12 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xsource13 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
+xsource14 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
 
-* miller compensation, about 1.6 kohm and 3 pF
-xzero n1 nz vss rppd w=1u l=6u
+* miller compensation, about 0.84 kohm and 3 pF. The zero resistor's noise reaches the
+* output as about gm2 rz times kT/C of the output node, so rz is as low as the phase
+* margin allows
+xzero n1 nz vss rppd w=1u l=3u
 xmiller nz out cap_cmim w=44.7u l=44.7u
+
+* output node, 2 pF beside the 1 pF next stage: the output device's and the zero
+* resistor's noise fall as 1/c there and not with the loop bandwidth
+xcout out vss cap_cmim w=36.4u l=36.4u
 
 * power-down, with vbp at vdda: second stage off and the output at vss
 xoff_gate n1 off vss vss sg13_hv_nmos w=1u l=0.5u ng=1   ; small, to keep its drain off the miller node
-xoff_out out off vss vss sg13_hv_nmos w=2u l=0.5u ng=1     ; pulls the 1 pF next stage to vss
+xoff_out out off vss vss sg13_hv_nmos w=2u l=0.5u ng=1     ; pulls xcout and the next stage to vss
 .ends
