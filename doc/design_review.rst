@@ -148,6 +148,6 @@ The plan was reviewed before design by reading and hand arithmetic, and a second
    * - 23
      - A loop bandwidth cut can't bring the output noise to 105 uV within the settling and power rows, because the Miller zero resistor and the output device act on the output node.
      - risks settling and power
-     - Capacitance on the output node, with the output source units, Cc and the tail scaled to keep the slew and phase margin.
-     - a stretch row on the noise bench
-     - coming with its part
+     - A 2 pF cap_cmim on the output node, fourteen output source units in place of ten to keep the rising slew at ss_cold, and the zero resistor halved. The Miller capacitor and the tail stay as they were, because raising them slowed the rising output further (design failures, Output node reworked for noise margin).
+     - noise_margin stretch row (105 uV) and the settling, phase_margin and power rows; the noise bench prints the largest contributions by device
+     - run

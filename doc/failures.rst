@@ -127,3 +127,36 @@ Start-up deck stalled on the vdd ramp
 -------------------------------------
 
 With a first-cut enable block, the startup deck stopped with a timestep too small on node clk while vdd ramped through 0.8 V at ss_cold and ff_hot, where the level shifter flipped as en followed vdd. A 1 ns largest step with maxord=2 got through in a trial run, and the final enable block, with weaker pull-downs and the hold capacitor on offb, runs at the deck's 5 ns step at every corner.
+
+Output node reworked for noise margin
+-------------------------------------
+
+The noise bench gave 129.5 uVrms at ff_hot, and its contributions by device put the buffer's output device (67 uV) and Miller zero resistor (65 uV) first, both acting on the output node. Three buffers were run toward 105 uV at every corner, each with the noise, loop and settle benches at the three corners unless named (``signoff sim``, sampler core extracted, buffer as schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Attempt
+     - Noise, tt / ss_cold / ff_hot (uVrms)
+     - Settling, tt / ss_cold / ff_hot (mV)
+     - Phase margin (deg), power at tt (uW)
+   * - 1. 2 pF on the output (two 1 pF cells), twelve output units, Miller capacitor 4 pF, eleven tail units
+     - 86.0 / 73.2 / 101.3
+     - 0.23 / 262 / 0.21
+     - 79.0 to 85.6, 419
+   * - 2. as 1, with the zero resistor halved to three squares (noise at ff_hot, loop at ff_hot and ss_cold)
+     - ff_hot 95.4
+     - 0.025 / 325 / 0.22
+     - 67.1 to 73.4
+   * - 3. 2 pF on the output, twelve output units, the zero resistor halved, Miller capacitor and tail as before
+     - 86.4 / not run / 100.6
+     - 0.046 / 7.1 / 0.011
+     - 66.0 to 69.8
+
+Each attempt missed the settling row at ss_cold, where every bias unit gives 3.8 uA. A rising output turns the output device off, n1 falls to about 0.1 V, and the output slews on the source units' current alone into the load, the added capacitor and the Miller capacitor, about 6 V/us in attempt 1. When it reaches the level, n1 must first climb back by about 0.5 V, and the output overshoots by 0.3 V at 250 ns. Raising the Miller capacitor and the tail, as first planned, makes this worse. The zero resistor's noise reaches the output as about gm2 Rz times kT/C of the output node, and halving it took its part from 49 to 39 uV at ff_hot for about 12 degrees of phase margin. The buffer taken is attempt 3 with fourteen output units (70 uA at tt), which settles to 0.080 mV at ss_cold and gives 100.8 uVrms at ff_hot. Sixteen units settled to 0.088 mV and were not needed.
+
+Bias start-up stack swinging on wake
+------------------------------------
+
+With the reworked buffer, the model bench's wake deck (1.0 V in) and the powerdown bench (0.2 V in, en rising in hold) stopped at ss_cold with a time step too small about 92 ns after en rose, naming en or clk. A run that kept every node showed the bias's pull1 at -10 V and pull2 at -3.8 V while kick rose by 2 V in 20 ns, and the landed buffer showed the same swing in a run that happened to converge. Each 50 um stack device draws its channel charge through the inner nodes, which carried nothing else. A 20 fF cap_cmim on each inner node keeps pull1 above 0.6 V, and both decks run. A largest step of 2 ns in place of 5 ns also ran the powerdown deck, with the same figures, but left the swing in place.
