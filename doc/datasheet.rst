@@ -42,7 +42,7 @@ The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (ss devices, 1.14 V, 3.0 V, -40
 Phase timing
 ------------
 
-The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on only after their main devices are off and then take their channel charge from the hold node alone. Between the main switch turning off and the dummies turning on, the hold node carries the uncancelled charge, and the pedestal is therefore measured at the output 100 ns into hold, once the buffer has recovered. When clk rises, the main switch turns on and C_in and C_H share their charge, so vout moves by tens of millivolts within 5 ns. The next stage must therefore sample vout only between 100 ns into hold and the rising edge of clk, and its sampling switch must be fully open before that edge at every corner.
+The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on only after their main devices are off and then take their channel charge from the hold node alone. Between the main switch turning off and the dummies turning on, the hold node carries the uncancelled charge, and the pedestal is therefore measured at the output 100 ns into hold, once the buffer has recovered. When clk rises, the main switch turns on and C_in and C_H share their charge, so vout moves by 5 to 13 mV within 5 ns. The next stage must therefore sample vout only between 100 ns into hold and the rising edge of clk, and its sampling switch must be fully open before that edge at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -104,14 +104,82 @@ The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on onl
      -
    * - vout step in the 5 ns after clk rises
      - not to be sampled
-     - 13.9
-     - 20.0
-     - 28.7
+     - 5.52
+     - 8.42
+     - 13.1
      - mV
 
-The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from the signoff run in CI on commit 9452ee0.
+The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from ``signoff sim`` of each bench at each corner on commit 86b5a8d.
 
-vdd must come up before any input is applied, and the input must stay below vdd + 0.3 V. An input present while vdd is off forward-biases the drains of the switch PMOS into their n-well. With 1.0 V through 1 kOhm and vdd held at zero, the startup bench of the same run measures a peak of 137 uA into vdd at ss_cold, 203 uA at tt and 295 uA at ff_hot (extracted). vdda comes up first (Power-down below).
+vdd must come up before any input is applied, and the input must stay below vdd + 0.3 V. An input present while vdd is off forward-biases the drains of the switch PMOS into their n-well. With 1.0 V through 1 kOhm and vdd held at zero, the startup bench in the same way measures a peak of 137 uA into vdd at ss_cold, 203 uA at tt and 295 uA at ff_hot (extracted). vdda comes up first (Power-down below).
+
+Input
+-----
+
+The vin pin carries C_in, the input-side twin of C_H, so the source sees about 8 to 10 pF in track and in hold (C_in of the model bench, 7.9 pF at ff_hot to 9.6 pF at ss_cold). During hold C_in follows the source while C_H keeps the sample. When clk rises, the main switch joins them and they share their charge, so the pin jumps toward the held value by a little under half the change between samples and recovers through the source resistance. The driver must supply this current without disturbance, and the pin settles well inside the 400 ns of track.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14 12
+
+   * - Figure (kickback bench, 0.8 V change between samples, 1 kOhm source)
+     - ss_cold
+     - tt
+     - ff_hot
+     - Unit
+   * - Jump at vin as track begins, larger of the two directions
+     - 329
+     - 359
+     - 372
+     - mV
+   * - Peak current drawn from the driver (the jump across 1 kOhm)
+     - 329
+     - 359
+     - 372
+     - uA
+   * - Recovery from clk rising until vin stays within 0.39 mV of its final value
+     - 137
+     - 127
+     - 116
+     - ns
+
+These are extracted figures from ``signoff sim`` of the kickback bench at each corner on commit 86b5a8d.
+
+The signal range is 0.2 to 1.0 V. The pin may go anywhere between 0 V and vdd without harm, with vdd up. Beyond -0.3 V or vdd + 0.3 V the switch junctions are forward-biased, as at power-up (Phase timing). An overload leaves no memory: after the input has been held at 0 V or at vdd for three periods, the first sample after it returns into the range agrees with a clean sample of the same level within 0.03 mV at every corner.
+
+An input outside the signal range during hold does corrupt the sample being held. At 0 V the main NMOS is held off by less than its usual 0.2 V, and at vdd the same is true of the main PMOS, so the switch leaks into the hold node. The table gives the held value's move from 100 ns into hold to the end of hold, less the same move with the input at the near end of the range. A sample whose hold saw the input leave the signal range must be discarded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Input during hold, held level
+     - ss_cold
+     - tt
+     - ff_hot
+     - Unit
+   * - 0 V, 0.2 V held
+     - 0.000
+     - -0.140
+     - -7.60
+     - mV
+   * - 0 V, 1.0 V held
+     - -0.008
+     - -0.324
+     - -16.6
+     - mV
+   * - vdd, 0.2 V held
+     - 0.006
+     - 0.045
+     - 3.34
+     - mV
+   * - vdd, 1.0 V held
+     - -0.001
+     - 0.036
+     - 2.90
+     - mV
+
+These are extracted figures from the overload record (doc/records/overload.rst, ``make overload``) on commit 86b5a8d.
 
 Power-down
 ----------
@@ -150,20 +218,20 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
      - Unit
    * - Current of vdd and vdda together with en low, clk held high or low (pd_current)
      - 1
-     - 0.059
-     - 0.070
-     - 0.272
+     - 0.060
+     - 0.071
+     - 0.273
      - uA
    * - Wake, en rising in track to vout within 0.5 mV of its final value (wake_time)
      - 2
-     - 0.303
-     - 0.211
-     - 0.140
+     - 0.321
+     - 0.242
+     - 0.193
      - us
    * - Held value's shift when en rises in hold
      - none
      - 2.7
-     - 3.2
+     - 3.3
      - 4.0
      - mV
    * - vdda current with vdd absent, after a 1 us and a 100 us vdda ramp (vdda_only_current)
@@ -175,11 +243,11 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
    * - Power of both supplies at 1 MS/s with en high, for comparison
      -
      -
-     - 336
+     - 403
      -
      - uW
 
-These figures are from ``signoff sim`` of the powerdown and startup benches at each corner, with the sampler core extracted and the other blocks as schematics, and the signoff run in CI on commit 9452ee0 gave the same figures. The model bench of that run measures the wake time on the same circuit as 0.304 us at ss_cold, 0.212 us at tt and 0.142 us at ff_hot. At ff_hot 0.21 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The enable block's vdd detector draws 32 to 82 nA from vdda over the corners, in operation and in power-down.
+These figures are from ``signoff sim`` of the powerdown and startup benches at each corner, with the sampler core extracted and the other blocks as schematics, on commit 86b5a8d. The model bench, run at each corner by ``make plots`` on the same commit, measures the wake time on the same circuit as 0.323 us at ss_cold, 0.243 us at tt and 0.194 us at ff_hot. The wake is longer than before the output node was reworked (0.303 us at ss_cold), because the buffer now slews into 2 pF more. At ff_hot 0.21 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The enable block's vdd detector draws 32 to 82 nA from vdda over the corners, in operation and in power-down.
 
 The first valid sample after en rises is the one whose track phase begins after the wake time. When en rises during hold, the buffer's input pair wakes with the hold node floating, and its gate overlap moves the held value by 2 to 4 mV, as the table shows, so that sample must be discarded. The model keeps its output unknown until the first track that begins after the wake time has ended.
 
@@ -188,7 +256,7 @@ Power up vdda first, then vdd, then the input. While vdda is up and vdd is not, 
 Electrical characteristics
 --------------------------
 
-Min and Max are the least and greatest figure over the three corners and, where a row asks for them, over both ends of the switch supply and the input levels. Typ is the figure at tt. Each row names its source. Extracted means the whole circuit with the sampler core from its extracted layout (Magic, capacitance only) and the other blocks as schematics. Schematic means a testbench in which no drawn block takes part. Model means the real-number SystemVerilog model, whose parameters come from runs of the same extracted circuit at the same corner. The runs are the signoff run of the configurations quellis and sampler in CI on commit 9452ee0, with the enable block and the power-down devices in place.
+Min and Max are the least and greatest figure over the three corners and, where a row asks for them, over both ends of the switch supply and the input levels. Typ is the figure at tt. Each row names its source. Extracted means the whole circuit with the sampler core from its extracted layout (Magic, capacitance only) and the other blocks as schematics. Schematic means a testbench in which no drawn block takes part. Model means the real-number SystemVerilog model, whose parameters come from runs of the same extracted circuit at the same corner. The runs are ``signoff sim`` of each bench at each corner on commit 86b5a8d (sim, 86b5a8d in the table), with the pedestal_mc bench run over its 40 seeds at each level, and the model bench runs of ``make plots`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -204,44 +272,44 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - Run
    * - Pedestal, largest magnitude over 0.2 to 1.0 V
      - 1.5 (stretch 0.7)
-     - 0.0429
-     - 0.0530
+     - 0.0428
+     - 0.0529
      - 0.109
      - mV
      - extracted
-     - signoff run, CI on 9452ee0
+     - sim, 86b5a8d
    * - Pedestal at the hold node of the core alone (sampler configuration)
      - 1.5
-     - 0.0441
+     - 0.0443
      - 0.0532
      - 0.114
      - mV
      - extracted
-     - signoff run, CI on 9452ee0
+     - sim, 86b5a8d
    * - Pedestal mean plus and minus three sigma, 40 seeds at vdd 1.14 V, at 0.2, 0.6 and 1.0 V
      - -3 to 3
      - -0.117
-     - -0.073 to 0.158
+     - -0.074 to 0.158
      - 0.173
      - mV
      - extracted
-     - signoff run, CI on 9452ee0
+     - sim, 86b5a8d
    * - Settling 250 ns after a 0.8 V step in track
      - 0.5
-     - 0.0097
-     - 0.0413
-     - 0.0859
+     - 0.0111
+     - 0.0535
+     - 0.0801
      - mV
      - extracted
-     - signoff run, CI on 9452ee0
+     - sim, 86b5a8d
    * - Droop over 600 ns, input at the far end of the range, vdd 1.14 and 1.26 V
      - 0.5
-     - 0.0088
-     - 0.0431
+     - 0.0074
+     - 0.0430
      - 0.411
      - mV
      - extracted
-     - signoff run, CI on 9452ee0
+     - sim, 86b5a8d
    * - Held value moved by a 0.8 V input step 5 ns into hold (project row feedthrough)
      - 1.94
      - 1.17
@@ -249,23 +317,23 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 1.42
      - mV
      - extracted
-     - signoff run, CI on 9452ee0
+     - sim, 86b5a8d
    * - Buffer phase margin with 1 pF, worst of 0.2, 0.6 and 1.0 V out
      - at least 55
-     - 79.9
-     - 82.2
-     - 84.4
+     - 68.7
+     - 70.8
+     - 72.4
      - deg
      - schematic
-     - signoff run, CI on 9452ee0
+     - sim, 86b5a8d
    * - Bias start-up time after the supply reaches 90 %
      - 10
-     - 0.096
-     - 0.273
-     - 0.446
+     - 0.229
+     - 0.380
+     - 0.542
      - us
      - extracted
-     - signoff run, CI on 9452ee0
+     - sim, 86b5a8d
    * - Bias reference current at the end of start-up
      - at least 1
      - 3.83
@@ -273,15 +341,15 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 6.77
      - uA
      - extracted
-     - signoff run, CI on 9452ee0
+     - sim, 86b5a8d
    * - Output noise, sampled kT/C and buffer, estimate from .noise
-     - 150
-     - 96.6
-     - 113
-     - 130
+     - 150 (stretch 105)
+     - 73.2
+     - 86.6
+     - 101
      - uVrms
      - extracted
-     - signoff run, CI on 9452ee0
+     - sim, 86b5a8d
    * - SFDR, 497 kHz, 0.8 Vpp, 1024 points
      - at least 62 (stretch 68)
      - 55.3
@@ -289,7 +357,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 71.8
      - dB
      - model
-     - signoff run, CI on 9452ee0
+     - sim, 86b5a8d
    * - SFDR at tt and ff_hot (project row sfdr_typical_fast)
      - at least 62
      - 64.8
@@ -297,23 +365,23 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 71.8
      - dB
      - model
-     - signoff run, CI on 9452ee0
+     - sim, 86b5a8d
    * - Power of both supplies at 1 MS/s, tt
      - 480
      -
-     - 336
+     - 403
      -
      - uW
      - extracted
-     - signoff run, CI on 9452ee0
+     - sim, 86b5a8d
    * - Model pedestal against a fresh transistor run at 0.3, 0.5, 0.7 and 0.9 V
      - 0.3
-     - 0.0104
-     - 0.0127
-     - 0.0153
+     - 0.00966
+     - 0.0108
+     - 0.0128
      - mV
      - model against extracted
-     - signoff run, CI on 9452ee0
+     - sim, 86b5a8d
    * - Held output against input, nine levels, tt (function_tt)
      - 3
      -
@@ -321,15 +389,15 @@ Min and Max are the least and greatest figure over the three corners and, where 
      -
      - mV
      - extracted
-     - signoff run, CI on 9452ee0
+     - sim, 86b5a8d
    * - Held output against input, nine levels, every corner
      - 3
-     - 1.07
+     - 1.11
      - 1.22
-     - 1.73
+     - 1.87
      - mV
      - extracted
-     - signoff run, CI on 9452ee0
+     - sim, 86b5a8d
 
 A limit without "at least" is a maximum. The phase timing rows of the project are given in the phase timing table above.
 
@@ -367,7 +435,7 @@ Every row is met except SFDR at ss_cold, which reaches 55.3 dB against 62 dB. Th
 
 The first attempt spends the droop margin on a smaller C_H. The second shortens the channel to 0.13 um, which raises the threshold at ss_cold and the off-current at 1.14 V, so it breaks the droop row and was undone. The third takes the screen's best gate with C_H scaled to its droop, and leaves the feedthrough 0.02 mV inside its row. None comes within 5 dB of 62 dB at ss_cold, and the design keeps its margins. The 68 dB stretch is met at ff_hot only.
 
-The power row is judged at tt alone. The function bench of the same run prints 231 uW at ss_cold and 489 uW at ff_hot (vdda 3.6 V), which no row judges.
+The power row is judged at tt alone. The function bench of the same runs prints 277 uW at ss_cold and 586 uW at ff_hot (vdda 3.6 V), which no row judges.
 
 .. figure:: plots/pedestal.png
    :width: 640
@@ -377,7 +445,187 @@ The power row is judged at tt alone. The function bench of the same run prints 2
 .. figure:: plots/loop_gain.png
    :width: 640
 
-   Loop gain of the buffer with its 1 pF load at tt, by series injection at the inverting input, at 0.2, 0.6 and 1.0 V out (schematic). The crossover lies between 12.9 and 13.2 MHz. Drawn by scripts/plots.tcl (``make plots``) from the loop bench at tt.
+   Loop gain of the buffer with its 1 pF load at tt, by series injection at the inverting input, at 0.2, 0.6 and 1.0 V out (schematic). The crossover lies between 12.5 and 12.8 MHz. Drawn by scripts/plots.tcl (``make plots``) from the loop bench at tt.
+
+Output noise
+------------
+
+ngspice has no periodic noise analysis, so the output noise is an estimate from .noise. The noise bench takes the sampled kT/C at the hold node in track, and the buffer's noise at vout in hold with the input at 0.6 V, where the off switch conducts least, and adds the two in quadrature. It also prints the largest contributions by device. Each is the sum of that device's noise mechanisms in quadrature, with the repeated units of one array (the output source units, for example) taken together.
+
+Most of the noise is the buffer's. Its output device and its Miller zero resistor act on the output node, where their noise goes as kT/C of that node and does not fall with the loop bandwidth. A 2 pF cap_cmim on vout, beside the 1 pF next stage, cuts both. Fourteen output source units in place of ten keep the rising slew at ss_cold, where the output slews on their current alone, and the zero resistor is halved to about 0.84 kOhm, because its noise at the output goes as gm2 times its value. The Miller capacitor and the tail are unchanged. The project's stretch row noise_margin (105 uVrms, 30 % inside the limit) is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 39
+
+   * - Corner
+     - Total (uVrms)
+     - kT/C, track (uVrms)
+     - Buffer, hold (uVrms)
+     - Three largest contributions in hold (uVrms)
+   * - ss_cold, before
+     - 96.6
+     - 20.0
+     - 94.5
+     - zero resistor 51.1, output device 48.4, input device xin_n 30.9
+   * - ss_cold
+     - 73.2
+     - 20.0
+     - 70.4
+     - zero resistor 30.1, output device 29.7, input device xin_n 29.4
+   * - tt, before
+     - 112.8
+     - 22.4
+     - 110.5
+     - zero resistor 58.3, output device 57.5, input device xin_n 36.2
+   * - tt
+     - 86.6
+     - 22.3
+     - 83.7
+     - output device 35.8, input device xin_n 34.8, zero resistor 34.6
+   * - ff_hot, before
+     - 129.5
+     - 24.8
+     - 127.1
+     - output device 67.1, zero resistor 65.0, input device xin_n 41.5
+   * - ff_hot
+     - 100.8
+     - 24.8
+     - 97.7
+     - output device 42.4, input device xin_n 40.3, zero resistor 39.1
+
+The figures are extracted (sampler core from its layout), from ``signoff sim`` of the noise bench at each corner, on commit 86b5a8d for the present buffer and on commit ea625ad for the buffer before the rework (ten output units, a 1.6 kOhm zero resistor, no output capacitor). The input pair's other device (xin_p) and the output source units follow at 28.6 to 38.9 uVrms and the mirror at 22.1 to 33.3 uVrms. In track the kT/C is shared between the switch (15.8 to 17.7 uVrms) and the 1 kOhm source (12.2 to 17.2 uVrms). The attempts that led to this buffer are in the design failures (section Output node reworked for noise margin).
+
+SFDR against input frequency
+----------------------------
+
+The model gives the SFDR at 14 coherent tones from 10.7 kHz to 497 kHz (bins 11 to 509 of a 1024-point record at 1 MS/s), 0.8 Vpp about 0.6 V, each corner with the parameters of its own model bench run. The third harmonic is the largest spur at every tone and corner. At tt and ff_hot every tone meets the 62 dB row, and the lowest figures are 64.8 dB and 71.8 dB at 497 kHz. At ss_cold the held value lags the input through the on-resistance dead zone of the switch, and the resulting third harmonic grows with frequency, so the SFDR reaches 62 dB only up to 229 kHz. That frequency is interpolated in dB against log frequency between the tones at 196 kHz (63.3 dB) and 245 kHz (61.4 dB). At ff_hot below about 40 kHz the tracking error no longer sets the spur, and the curve levels off near 86.5 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model)
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Highest input frequency at which the SFDR reaches 62 dB
+     - 229 kHz
+     - every tone to 497 kHz
+     - every tone to 497 kHz
+   * - SFDR at 98.6 kHz
+     - 69.3 dB
+     - 78.8 dB
+     - 82.6 dB
+   * - SFDR at 245 kHz
+     - 61.4 dB
+     - 70.9 dB
+     - 76.9 dB
+   * - SFDR at 497 kHz
+     - 55.3 dB
+     - 64.8 dB
+     - 71.8 dB
+
+.. figure:: plots/sfdr_frequency.png
+   :width: 640
+
+   SFDR of the model against input frequency at the three corners. Each point is a 1024-point coherent record at 1 MS/s with a 0.8 Vpp tone, and the dashed line is the 62 dB limit. The dotted marker shows where ss_cold falls through the limit (229 kHz). Drawn by scripts/plots.tcl (``make plots``) from the model runs on commit 86b5a8d.
+
+Supply rejection
+----------------
+
+In hold the hold node floats, so a supply moves the held value through capacitance. From vdd the coupling is 153 to 157 fF into a hold node of 8.1 to 9.7 pF. About 60 % of it is the n-well of the switch PMOS (the hold-side diffusions and the channels of the P dummies, which are on in hold), and the rest is the gates that vdd drives high in hold (ph1b on the main PMOS and ph2 on the N dummy). From vdda the coupling is about 62 fF, through the n-well of the buffer's input pair. A held sample moves by the hold ratio times the change of the supply since the sampling instant. In track the input network sets the hold node, and the buffer's own rejection sets the output.
+
+The psrr testbench holds the input at 0.6 V and clk static, low for hold and high for track, and applies an AC ripple to vdd alone and then to vdda alone. The kit inverter that drives clk is on a supply of its own, so only the IP's pins carry the ripple. The figures are the magnitude of vout over the supply ripple from ``signoff sim`` of the psrr bench at each corner on commit 86b5a8d, with the sampler core extracted. The split of the vdd coupling between the n-wells and the gate drivers comes from copies of the hold-mode deck run outside the project with those supplies separated, on commit e4a2d43, whose buffer is the earlier one and whose hold node is the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Transfer (dB)
+     - Frequency
+     - ss_cold
+     - tt
+     - ff_hot
+   * - Hold, from vdd
+     - 100 kHz
+     - -36.0
+     - -35.2
+     - -34.2
+   * - Hold, from vdd
+     - 1 MHz
+     - -36.0
+     - -35.2
+     - -34.2
+   * - Hold, from vdd
+     - 10 MHz
+     - -37.2
+     - -35.9
+     - -34.6
+   * - Hold, from vdda
+     - 100 kHz
+     - -44.0
+     - -43.4
+     - -42.5
+   * - Hold, from vdda
+     - 1 MHz
+     - -44.4
+     - -43.6
+     - -42.4
+   * - Hold, from vdda
+     - 100 MHz
+     - -30.6
+     - -30.4
+     - -30.0
+   * - Track, from vdd
+     - 1 MHz
+     - -56.1
+     - -56.8
+     - -57.1
+   * - Track, from vdd
+     - 10 MHz
+     - -41.5
+     - -41.2
+     - -40.5
+   * - Track, from vdda
+     - 1 MHz
+     - -60.0
+     - -61.0
+     - -61.2
+   * - Track, from vdda
+     - 100 MHz
+     - -30.6
+     - -30.3
+     - -30.0
+
+Below about 10 kHz the hold figures follow the leakage of a node that is held for good (-26.3 dB from vdd at 1 kHz at ff_hot), which a hold of 600 ns never reaches. The worst track figures over 1 kHz to 100 MHz are -39.8 dB from vdd, near 10 MHz, and -30.0 dB from vdda, at 100 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Ripple at 1 MHz (mV peak)
+     - ss_cold
+     - tt
+     - ff_hot
+   * - on vdd, moving vout by 0.39 mV (0.5 LSB) in hold
+     - 24.7
+     - 22.4
+     - 20.1
+   * - on vdd, keeping every held value within 0.39 mV of its sample
+     - 13.0
+     - 11.8
+     - 10.6
+   * - on vdda, moving vout by 0.39 mV in hold
+     - 64.7
+     - 59.1
+     - 51.8
+   * - on vdda, keeping every held value within 0.39 mV of its sample
+     - 34.0
+     - 31.1
+     - 27.2
+
+The second row of each supply is the first divided by 1.90, the largest change of a 1 MHz sine over a hold of 600 ns relative to its amplitude. vdd must therefore be a quiet supply for the switch and its clock, decoupled at the macro and not shared with switching logic, with its ripple below 10 mV peak near 1 MHz. vdda must also be decoupled at the macro. Its rejection falls to -30 dB at 100 MHz, so 10 mV of ripple there moves vout by about 0.3 mV while the converter samples it.
 
 What changed at 1.2 V
 ---------------------
@@ -465,7 +713,7 @@ This table is taken from the record of the pedestal with and without C_in, made 
 Hold capacitor
 ~~~~~~~~~~~~~~
 
-C_H is 34 cap_cmim cells of 12.8 um square, 8.43 pF at typical. It is sized against the droop row. The switch screen scales it so that the worst hold leakage at ff_hot, 5.67 nA with the hold at 0.2 V and vdd at 1.26 V, gives 0.45 mV over 600 ns with the cells at their bcs value. The tracking spur scales with C_H and the droop with its inverse, so C_H moves the design along the same trade as the switch width. Thirty cells in place of 34 gain about 1 dB at ss_cold and raise the droop to 0.46 mV (first SFDR attempt), which the design does not take. A larger C_H would lower the sampled kT/C noise, but that part of the noise row is already small. The noise bench gives it at the hold node in track as 20.0 uVrms at ss_cold, 22.4 uVrms at tt and 24.8 uVrms at ff_hot (extracted, signoff run in CI on 9452ee0), and the buffer in hold gives the rest.
+C_H is 34 cap_cmim cells of 12.8 um square, 8.43 pF at typical. It is sized against the droop row. The switch screen scales it so that the worst hold leakage at ff_hot, 5.67 nA with the hold at 0.2 V and vdd at 1.26 V, gives 0.45 mV over 600 ns with the cells at their bcs value. The tracking spur scales with C_H and the droop with its inverse, so C_H moves the design along the same trade as the switch width. Thirty cells in place of 34 gain about 1 dB at ss_cold and raise the droop to 0.46 mV (first SFDR attempt), which the design does not take. A larger C_H would lower the sampled kT/C noise, but that part of the noise row is already small. The noise bench gives it at the hold node in track as 20.0 uVrms at ss_cold, 22.4 uVrms at tt and 24.8 uVrms at ff_hot (extracted, ``signoff sim`` of the noise bench on commit 86b5a8d), and the buffer in hold gives the rest (Output noise above).
 
 .. list-table::
    :header-rows: 1

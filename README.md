@@ -26,7 +26,7 @@ vin --------------------------------------------[tgate]-+-- hold ----+-->[buffer
 | sampler | blocks/sampler.spice | the three above | vin hold p1 p2 vdd vss |
 | enable | blocks/enable.spice | sg13_lv, sg13_hv, cap_cmim | en on off vdd vdda vss |
 | buffer | blocks/buffer.spice | sg13_hv, cap_cmim, rppd | inp inn out vbp off vdda vss |
-| bias | blocks/bias.spice | sg13_hv, rppd | vbp on off vdda vss |
+| bias | blocks/bias.spice | sg13_hv, rppd, cap_cmim | vbp on off vdda vss |
 | quellis_th | blocks/quellis_th.spice | the blocks | vin clk en vout vdd vdda vss |
 
 ## Switch and hold capacitor
@@ -98,31 +98,59 @@ The model follows the transistors. The spectrum record (doc/records/spectrum.rst
 
 ## Results
 
-Each figure below is the worst over the corners, from `signoff run signoff/quellis.toml` and `signoff run signoff/sampler.toml` in the CI run of commit 9452ee0. Extracted means the sampler core simulated from its extracted layout (Magic, capacitance only), with the nonoverlap, enable, buffer and bias blocks as schematics. Schematic means a bench in which no drawn block takes part.
+Each figure below is the worst over the corners, from `signoff sim` of each bench at each corner on commit 86b5a8d (pedestal_mc over its 40 seeds a level, the model bench from the `make plots` runs of the same commit). Extracted means the sampler core simulated from its extracted layout (Magic, capacitance only), with the nonoverlap, enable, buffer and bias blocks as schematics. Schematic means a bench in which no drawn block takes part.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
 | function_tt | 3 mV | 1.22 mV | tt | function | extracted |
-| function | 3 mV | 1.73 mV | ff_hot | function | extracted |
+| function | 3 mV | 1.87 mV | ff_hot | function | extracted |
 | pedestal | 1.5 mV | 0.109 mV | ff_hot | pedestal | extracted |
 | core_pedestal (sampler configuration) | 1.5 mV | 0.114 mV | ff_hot | core | extracted |
 | pedestal_3sigma | +-3 mV | 0.173 mV | ff_hot, 1.0 V | pedestal_mc, 40 seeds a level | extracted |
-| settling | 0.5 mV | 0.086 mV | ss_cold | settle | extracted |
+| settling | 0.5 mV | 0.080 mV | ss_cold | settle | extracted |
 | droop | 0.5 mV | 0.411 mV | ff_hot, vdd 1.26 V | droop | extracted |
-| phase_margin | 55 deg | 79.9 deg | ff_hot | loop | schematic |
-| startup_time | 10 us | 0.45 us | ss_cold | startup | extracted |
+| phase_margin | 55 deg | 68.7 deg | ff_hot | loop | schematic |
+| startup_time | 10 us | 0.54 us | ss_cold | startup | extracted |
 | startup_current | 1 uA | 3.83 uA | ss_cold | startup | extracted |
-| noise | 150 uVrms | 130 uVrms (estimate from .noise) | ff_hot | noise | extracted |
-| power | 480 uW | 336 uW | tt | function | extracted |
+| noise | 150 uVrms | 101 uVrms (estimate from .noise) | ff_hot | noise | extracted |
+| noise_margin (project, stretch) | 105 uVrms | 101 uVrms | ff_hot | noise | extracted |
+| power | 480 uW | 403 uW | tt | function | extracted |
 | sfdr | 62 dB | 55.3 dB, unmet, out of reach (pending) | ss_cold | model | model |
-| model_pedestal | 0.3 mV | 0.015 mV | ff_hot | model | model against extracted |
-| pd_current (project) | 1 uA | 0.272 uA | ff_hot, 0.2 V in | powerdown | extracted |
-| wake_time (project) | 2 us | 0.303 us | ss_cold, 1.0 V in | powerdown | extracted |
+| model_pedestal | 0.3 mV | 0.013 mV | ff_hot | model | model against extracted |
+| pd_current (project) | 1 uA | 0.273 uA | ff_hot, 0.2 V in | powerdown | extracted |
+| wake_time (project) | 2 us | 0.321 us | ss_cold, 1.0 V in | powerdown | extracted |
 | vdda_only_current (project) | 1 uA | 0.035 uA | ff_hot | startup | extracted |
 
 The SFDR row is met at tt (64.8 dB) and ff_hot (71.8 dB) and missed at ss_cold, where the on-resistance dead zone of the 1.14 V switch at -40 C leaves 55.3 dB against 62 dB. The switch screen's bound and three recorded attempts (doc/records/attempts/sfdr_1.rst to sfdr_3.rst, made by `make attempt-N`) show the row out of reach there, and it stands in signoff/pending with its best figure. The 68 dB stretch row is met at ff_hot only.
 
 The project adds its own rows. The model's SFDR at tt and ff_hot, where the switch meets 62 dB, is held by the row sfdr_typical_fast, which the switch fault is aimed at. On the extracted core the feedthrough is 1.42 mV at ff_hot against 1.94 mV. The phase timing is measured at the switch gates with the switch as their load (bench phases): sampling instant 0.48 ns at ss_cold (1 ns), non-overlap 1.76 to 1.79 ns over the corners (1 to 3 ns), ph1 against ph1b crossing 7.2 ps at ss_cold (20 ps) and gate edges 78 ps at tt (150 ps). The corner crossings are recorded in doc/records/crossings.rst and a 300-seed pedestal record in doc/records/seeds.rst. What is not met or not built yet is listed in signoff/pending, which CI prints.
+
+## Output noise
+
+The output noise is an estimate from .noise: the sampled kT/C at the hold node in track, and the buffer at vout in hold with the input at 0.6 V, added in quadrature. The noise bench also prints the largest contributions by device (benches/noise_parts.tcl, which sums each device's noise mechanisms in quadrature and groups the repeated units of one array, with its own known-answer cases in tests/noise_parts.tcl).
+
+The buffer's output device and its Miller zero resistor act on the output node, where their noise goes as kT/C of that node and not with the loop bandwidth. A 2 pF cap_cmim on vout beside the 1 pF next stage cuts both, fourteen output source units in place of ten keep the rising slew at ss_cold, and the zero resistor is halved. The Miller capacitor and the tail are unchanged, because raising them slowed the rising output until the settling row failed at ss_cold (doc/failures.rst, Output node reworked for noise margin). Power at tt rises from 336 to 403 uW. The figures are from `signoff sim` of the noise bench, on commit ea625ad for the earlier buffer and on 86b5a8d for this one.
+
+| Corner | Total before | Total | Three largest in hold before (uVrms) | Three largest in hold now (uVrms) |
+|---|---|---|---|---|
+| ss_cold | 96.6 uVrms | 73.2 uVrms | zero resistor 51.1, output device 48.4, xin_n 30.9 | zero resistor 30.1, output device 29.7, xin_n 29.4 |
+| tt | 112.8 uVrms | 86.6 uVrms | zero resistor 58.3, output device 57.5, xin_n 36.2 | output device 35.8, xin_n 34.8, zero resistor 34.6 |
+| ff_hot | 129.5 uVrms | 100.8 uVrms | output device 67.1, zero resistor 65.0, xin_n 41.5 | output device 42.4, xin_n 40.3, zero resistor 39.1 |
+
+The project's stretch row noise_margin (105 uVrms) is met at every corner.
+
+## Converter interface
+
+The datasheet (doc/datasheet.rst) gives what a converter designer reads before placing the IP, each from a run named there:
+
+| Figure | Bench or run | Worst figure |
+|---|---|---|
+| SFDR against input frequency, 10.7 to 497 kHz | model, `make plots` (doc/plots/sfdr_frequency.png) | 62 dB reached up to 229 kHz at ss_cold, at every tone at tt and ff_hot |
+| Supply rejection in hold at 1 MHz | psrr | -34.2 dB from vdd and -42.4 dB from vdda at ff_hot, so vdd must carry less than 10.6 mV of 1 MHz ripple for 0.5 LSB |
+| Input kickback, 0.8 V change between samples | kickback | the vin pin jumps by 372 mV at ff_hot and is within 0.39 mV after 137 ns (ss_cold) |
+| Overload, input at 0 V or vdd | overload record (doc/records/overload.rst, `make overload`) | no memory after three periods at 0 V or vdd (0.03 mV or less); during a hold, 0 V at the input moves a held 1.0 V by -16.6 mV at ff_hot, so that sample must be discarded |
+
+The psrr and kickback benches are in signoff/quellis.toml and print their figures at every corner in CI, with no row of their own.
 
 ## Phase timing
 
@@ -131,7 +159,7 @@ The project adds its own rows. The model's SFDR at tt and ff_hot, where the swit
 | Period | 1 us. clk high for at least 400 ns (track), low for the rest (hold) |
 | Sampling instant | ph1 falling at the main gates, 1 ns or less after clk falls |
 | Non-overlap | a dummy turns on 1 to 3 ns after its main device turns off, and off 1 to 3 ns before it turns on |
-| Output valid | vout is valid from 100 ns into hold until clk rises. The next stage's sampling switch must be fully open before that edge at every corner, because C_in and C_H share charge when the main switch closes and vout moves by tens of mV within 5 ns (function bench, edge_step_mv) |
+| Output valid | vout is valid from 100 ns into hold until clk rises. The next stage's sampling switch must be fully open before that edge at every corner, because C_in and C_H share charge when the main switch closes and vout moves by 5 to 13 mV within 5 ns (function bench, edge_step_mv) |
 | Power-up | vdd must come up before any input, and the input must stay below vdd + 0.3 V, or it forward-biases the switch PMOS drains into their n-well (0.29 mA into vdd at ff_hot with 1.0 V through 1 kOhm, startup bench). vdda comes up first (Power-down) |
 
 ## Power-down
@@ -147,14 +175,14 @@ en is a vdd-domain input from the converter's controller, high for operation. Th
 
 While vdda is up and vdd is not, en and its complement are both low and the level shifter alone has no defined state. A vdd-present detector in the enable block (an sg13_hv NMOS gated by vdd against twelve long sg13_hv PMOS in series, 32 to 82 nA) then holds off high, so the IP stays powered down until vdd is up. A 55 fF cap_cmim holds the latch through a fast vdda ramp while the detector's stack charges, which takes about 10 us.
 
-The powerdown bench (benches/powerdown.sp) drives en from a pulse through a kit inverter on a supply of its own. It holds en low with clk held high and then low, raises en in hold, powers down again, and raises en in track, at input levels of 0.2 and 1.0 V. The figures below are the worse of the two levels, from `signoff sim signoff/quellis.toml powerdown --corner C`, and the vdda-only current from the startup bench in the same way. The CI run of commit 9452ee0 gave the same figures.
+The powerdown bench (benches/powerdown.sp) drives en from a pulse through a kit inverter on a supply of its own. It holds en low with clk held high and then low, raises en in hold, powers down again, and raises en in track, at input levels of 0.2 and 1.0 V. The figures below are the worse of the two levels, from `signoff sim signoff/quellis.toml powerdown --corner C` on commit 86b5a8d, and the vdda-only current from the startup bench in the same way.
 
 | Figure | Limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| pd_ua, vdd and vdda together, clk held high or low (row pd_current) | 1 uA | 0.059 uA | 0.070 uA | 0.272 uA |
+| pd_ua, vdd and vdda together, clk held high or low (row pd_current) | 1 uA | 0.060 uA | 0.071 uA | 0.273 uA |
 | of which vdd, clk held low | | 0.0004 uA | 0.006 uA | 0.211 uA |
-| wake_us, en rising in track to vout within 0.5 mV of its final value (row wake_time) | 2 us | 0.303 us | 0.211 us | 0.140 us |
-| held value's shift when en rises in hold | printed | 2.7 mV | 3.2 mV | 4.0 mV |
+| wake_us, en rising in track to vout within 0.5 mV of its final value (row wake_time) | 2 us | 0.321 us | 0.242 us | 0.193 us |
+| held value's shift when en rises in hold | printed | 2.7 mV | 3.3 mV | 4.0 mV |
 | vdda current with vdd absent, settled after a 1 us or 100 us ramp (row vdda_only_current) | 1 uA | 0.019 uA | 0.026 uA | 0.035 uA |
 
 At ff_hot most of the power-down current, 0.21 uA, is drawn from vdd by the sampler and its clock logic, which stay powered. After a 1 us vdda ramp the detector's stack draws up to 1.08 uA from vdda while it charges (vdda_early_ua at ff_hot, 1 to 2 us after the ramp). An off-state record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, made by `make off-state-seeds`) shows off high before vdd rises in every seed, after both ramps.
@@ -169,7 +197,7 @@ The sign-off tool `signoff` must be installed on the machine, together with ngsp
 |---|---|
 | `make` | builds the layout and runs the whole circuit at tt, printing its figures |
 | `make layout` | draws the sampler core into build/layout/ |
-| `make check` | runs the known-answer cases of the benches' own measurement scripts (tests/measure.tcl), of the model's spectrum and worst-of code (tests/model_measure.tcl) and of the model itself (tests/model.tcl), then `signoff run` on each configuration in signoff/. It builds the layout first. This is the test command, which CI runs |
+| `make check` | runs the known-answer cases of the benches' own measurement scripts (tests/measure.tcl), of the model's spectrum, worst-of and crossing code (tests/model_measure.tcl), of the model itself (tests/model.tcl) and of the noise bench's contributions (tests/noise_parts.tcl), then `signoff run` on each configuration in signoff/. It builds the layout first. This is the test command, which CI runs |
 | `make screen` | the switch screen, written to doc/records/switch_screen.rst |
 | `make feedthrough-floor` | the droop bench with the extracted switch alone, written to doc/records/feedthrough_floor.rst |
 | `make dummies` | counts the dummy fingers in the extracted core against the switch schematic |
@@ -180,7 +208,8 @@ The sign-off tool `signoff` must be installed on the machine, together with ngsp
 | `make layout-plot` | redraws doc/sampler_layout.png with KLayout (needs PYTHON_EXE, a Python with the klayout module) |
 | `make spectrum` | a 64-sample spectrum of the whole circuit on transistors at tt and ss_cold beside the model's, written to doc/records/spectrum.rst |
 | `make attempt-N` | applies doc/records/attempts/sfdr_N.patch to a copy, draws it and runs the model, droop and pedestal benches, written to doc/records/attempts/sfdr_N.rst |
-| `make plots` | runs the model and loop benches and draws the datasheet's plots into doc/plots/ (needs gnuplot, the Debian package gnuplot-nox) |
+| `make plots` | runs the model and loop benches and draws the datasheet's plots into doc/plots/, SFDR against input frequency among them (needs gnuplot, the Debian package gnuplot-nox) |
+| `make overload` | the overload bench at the three corners, the input at 0 V or vdd in hold and for three periods, written to doc/records/overload.rst |
 
 The records are generated files, committed with the scripts that write them. None of these targets but `make check` runs in CI.
 
