@@ -20,11 +20,6 @@ xpd1 pull1 vss kick vdda sg13_hv_pmos w=0.3u l=50u ng=1  ; four in series, 0.15 
 xpd2 pull2 vss pull1 vdda sg13_hv_pmos w=0.3u l=50u ng=1
 xpd3 pull3 vss pull2 vdda sg13_hv_pmos w=0.3u l=50u ng=1
 xpd4 vss vss pull3 vdda sg13_hv_pmos w=0.3u l=50u ng=1
-* the stack's channel charge is drawn through its inner nodes when kick jumps on wake, and
-* with nothing else on them they swing to -10 V and stall the simulator. About 20 fF each
-xcpull1 pull1 vss cap_cmim w=3.6u l=3.6u
-xcpull2 pull2 vss cap_cmim w=3.6u l=3.6u
-xcpull3 pull3 vss cap_cmim w=3.6u l=3.6u
 xkick vbn kick kick_source vdda sg13_hv_pmos w=1u l=1u ng=1   ; a few uA peak into vbn, off at kick near vdda
 xkick_open kick_source off vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1   ; eight times xkick's w/l, so the kick is not starved
 
