@@ -186,7 +186,8 @@ edge_deck fresh "quellis model: pedestal at the output between the table points"
     {before v(vout) -1 after v(vout) 100}
 
 # wake: en low for 3 us with clk held high, then rising, at both ends of the input range,
-# measured as the powerdown bench measures it
+# measured as the powerdown bench measures it. The largest step is 2 ns, because the bias
+# stack's inner nodes swing by volts as kick jumps on wake, and at 5 ns the step collapsed
 set text [deck_head "quellis model: wake from power-down in track"]
 append text ".include $cells\n.param vlevel=0.2\nvdd vdd 0 {vdd}\nvdda vdda 0 {vdda}\nvdrive drive 0 {vdd}\n"
 append text "ven_in en_in 0 pwl(0 0 0.5u 0 0.5005u {vdd} 3.5u {vdd} 3.5005u 0)\nxen en en_in drive 0 sg13g2_inv_1\n"
@@ -195,7 +196,7 @@ append text "xdut vin clk en vout vdd vdda 0 quellis_th\nxload vout 0 cap_cmim w
 append text ".options method=gear reltol=1e-4\n.control\nsave v(vout) v(en) v(drive)\n"
 foreach level {0.2 1.0} tag {low high} {
     if {$tag eq "high"} { append text "alterparam vlevel=$level\nreset\n" }
-    append text "tran 1n 7.5u 0 5n\nlet half = 0.5 * v(drive)\[0\]\nlet t_en = -1\n"
+    append text "tran 1n 7.5u 0 2n\nlet half = 0.5 * v(drive)\[0\]\nlet t_en = -1\n"
     append text "meas tran t_en when v(en)=\$&half rise=1 td=3u\nlet final = -1e3\nmeas tran final find v(vout) at=7.45u\n"
     append text "let signal = v(vout)\nlet level = $level\nlet start = t_en\nlet stop = 7.45u\nlet band = 0.5m\nlet woke_band = 10m\n"
     append text "source [file join $root benches measure wake.ctl]\nlet wake_$tag = wake\nlet final_$tag = final - $level\n"
