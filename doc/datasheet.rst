@@ -109,7 +109,7 @@ The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on onl
      - 13.1
      - mV
 
-The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from ``signoff sim`` of each bench at each corner on commit 86b5a8d.
+The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from ``signoff sim`` of each bench at each corner on commit 6da21a6.
 
 vdd must come up before any input is applied, and the input must stay below vdd + 0.3 V. An input present while vdd is off forward-biases the drains of the switch PMOS into their n-well. With 1.0 V through 1 kOhm and vdd held at zero, the startup bench in the same way measures a peak of 137 uA into vdd at ss_cold, 203 uA at tt and 295 uA at ff_hot (extracted). vdda comes up first (Power-down below).
 
@@ -143,7 +143,7 @@ The vin pin carries C_in, the input-side twin of C_H, so the source sees about 8
      - 116
      - ns
 
-These are extracted figures from ``signoff sim`` of the kickback bench at each corner on commit 86b5a8d.
+These are extracted figures from ``signoff sim`` of the kickback bench at each corner on commit 6da21a6.
 
 The signal range is 0.2 to 1.0 V. The pin may go anywhere between 0 V and vdd without harm, with vdd up. Beyond -0.3 V or vdd + 0.3 V the switch junctions are forward-biased, as at power-up (Phase timing). An overload leaves no memory: after the input has been held at 0 V or at vdd for three periods, the first sample after it returns into the range agrees with a clean sample of the same level within 0.03 mV at every corner.
 
@@ -179,7 +179,7 @@ An input outside the signal range during hold does corrupt the sample being held
      - 2.90
      - mV
 
-These are extracted figures from the overload record (doc/records/overload.rst, ``make overload``) on commit 86b5a8d.
+These are extracted figures from the overload record (doc/records/overload.rst, ``make overload``) on commit 6da21a6.
 
 Power-down
 ----------
@@ -218,15 +218,15 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
      - Unit
    * - Current of vdd and vdda together with en low, clk held high or low (pd_current)
      - 1
-     - 0.060
-     - 0.071
-     - 0.273
+     - 0.059
+     - 0.070
+     - 0.272
      - uA
    * - Wake, en rising in track to vout within 0.5 mV of its final value (wake_time)
      - 2
-     - 0.321
-     - 0.242
-     - 0.193
+     - 0.319
+     - 0.240
+     - 0.173
      - us
    * - Held value's shift when en rises in hold
      - none
@@ -247,7 +247,7 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
      -
      - uW
 
-These figures are from ``signoff sim`` of the powerdown and startup benches at each corner, with the sampler core extracted and the other blocks as schematics, on commit 86b5a8d. The model bench, run at each corner by ``make plots`` on the same commit, measures the wake time on the same circuit as 0.323 us at ss_cold, 0.243 us at tt and 0.194 us at ff_hot. The wake is longer than before the output node was reworked (0.303 us at ss_cold), because the buffer now slews into 2 pF more. At ff_hot 0.21 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The enable block's vdd detector draws 32 to 82 nA from vdda over the corners, in operation and in power-down.
+These figures are from ``signoff sim`` of the powerdown and startup benches at each corner, with the sampler core extracted and the other blocks as schematics, on commit 6da21a6. The model bench, run at each corner by ``make plots`` on the same commit, measures the wake time on the same circuit as 0.325 us at ss_cold, 0.240 us at tt and 0.175 us at ff_hot, with a largest time step of 2 ns where the powerdown bench takes 5 ns. The wake is longer than before the output node was reworked (0.303 us at ss_cold), because the buffer now slews into 2 pF more. At ff_hot 0.21 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The enable block's vdd detector draws 32 to 82 nA from vdda over the corners, in operation and in power-down.
 
 The first valid sample after en rises is the one whose track phase begins after the wake time. When en rises during hold, the buffer's input pair wakes with the hold node floating, and its gate overlap moves the held value by 2 to 4 mV, as the table shows, so that sample must be discarded. The model keeps its output unknown until the first track that begins after the wake time has ended.
 
@@ -256,7 +256,7 @@ Power up vdda first, then vdd, then the input. While vdda is up and vdd is not, 
 Electrical characteristics
 --------------------------
 
-Min and Max are the least and greatest figure over the three corners and, where a row asks for them, over both ends of the switch supply and the input levels. Typ is the figure at tt. Each row names its source. Extracted means the whole circuit with the sampler core from its extracted layout (Magic, capacitance only) and the other blocks as schematics. Schematic means a testbench in which no drawn block takes part. Model means the real-number SystemVerilog model, whose parameters come from runs of the same extracted circuit at the same corner. The runs are ``signoff sim`` of each bench at each corner on commit 86b5a8d (sim, 86b5a8d in the table), with the pedestal_mc bench run over its 40 seeds at each level, and the model bench runs of ``make plots`` on the same commit.
+Min and Max are the least and greatest figure over the three corners and, where a row asks for them, over both ends of the switch supply and the input levels. Typ is the figure at tt. Each row names its source. Extracted means the whole circuit with the sampler core from its extracted layout (Magic, capacitance only) and the other blocks as schematics. Schematic means a testbench in which no drawn block takes part. Model means the real-number SystemVerilog model, whose parameters come from runs of the same extracted circuit at the same corner. The runs are ``signoff sim`` of each bench at each corner on commit 6da21a6 (sim, 6da21a6 in the table), with the pedestal_mc bench run over its 40 seeds at each level, and the model bench runs of ``make plots`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +277,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.109
      - mV
      - extracted
-     - sim, 86b5a8d
+     - sim, 6da21a6
    * - Pedestal at the hold node of the core alone (sampler configuration)
      - 1.5
      - 0.0443
@@ -285,15 +285,15 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.114
      - mV
      - extracted
-     - sim, 86b5a8d
+     - sim, 6da21a6
    * - Pedestal mean plus and minus three sigma, 40 seeds at vdd 1.14 V, at 0.2, 0.6 and 1.0 V
      - -3 to 3
      - -0.117
-     - -0.074 to 0.158
+     - -0.073 to 0.157
      - 0.173
      - mV
      - extracted
-     - sim, 86b5a8d
+     - sim, 6da21a6
    * - Settling 250 ns after a 0.8 V step in track
      - 0.5
      - 0.0111
@@ -301,7 +301,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.0801
      - mV
      - extracted
-     - sim, 86b5a8d
+     - sim, 6da21a6
    * - Droop over 600 ns, input at the far end of the range, vdd 1.14 and 1.26 V
      - 0.5
      - 0.0074
@@ -309,7 +309,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.411
      - mV
      - extracted
-     - sim, 86b5a8d
+     - sim, 6da21a6
    * - Held value moved by a 0.8 V input step 5 ns into hold (project row feedthrough)
      - 1.94
      - 1.17
@@ -317,7 +317,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 1.42
      - mV
      - extracted
-     - sim, 86b5a8d
+     - sim, 6da21a6
    * - Buffer phase margin with 1 pF, worst of 0.2, 0.6 and 1.0 V out
      - at least 55
      - 68.7
@@ -325,15 +325,15 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 72.4
      - deg
      - schematic
-     - sim, 86b5a8d
+     - sim, 6da21a6
    * - Bias start-up time after the supply reaches 90 %
      - 10
-     - 0.229
-     - 0.380
+     - 0.226
+     - 0.377
      - 0.542
      - us
      - extracted
-     - sim, 86b5a8d
+     - sim, 6da21a6
    * - Bias reference current at the end of start-up
      - at least 1
      - 3.83
@@ -341,7 +341,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 6.77
      - uA
      - extracted
-     - sim, 86b5a8d
+     - sim, 6da21a6
    * - Output noise, sampled kT/C and buffer, estimate from .noise
      - 150 (stretch 105)
      - 73.2
@@ -349,7 +349,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 101
      - uVrms
      - extracted
-     - sim, 86b5a8d
+     - sim, 6da21a6
    * - SFDR, 497 kHz, 0.8 Vpp, 1024 points
      - at least 62 (stretch 68)
      - 55.3
@@ -357,7 +357,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 71.8
      - dB
      - model
-     - sim, 86b5a8d
+     - sim, 6da21a6
    * - SFDR at tt and ff_hot (project row sfdr_typical_fast)
      - at least 62
      - 64.8
@@ -365,7 +365,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 71.8
      - dB
      - model
-     - sim, 86b5a8d
+     - sim, 6da21a6
    * - Power of both supplies at 1 MS/s, tt
      - 480
      -
@@ -373,7 +373,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      -
      - uW
      - extracted
-     - sim, 86b5a8d
+     - sim, 6da21a6
    * - Model pedestal against a fresh transistor run at 0.3, 0.5, 0.7 and 0.9 V
      - 0.3
      - 0.00966
@@ -381,7 +381,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.0128
      - mV
      - model against extracted
-     - sim, 86b5a8d
+     - sim, 6da21a6
    * - Held output against input, nine levels, tt (function_tt)
      - 3
      -
@@ -389,7 +389,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      -
      - mV
      - extracted
-     - sim, 86b5a8d
+     - sim, 6da21a6
    * - Held output against input, nine levels, every corner
      - 3
      - 1.11
@@ -397,7 +397,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 1.87
      - mV
      - extracted
-     - sim, 86b5a8d
+     - sim, 6da21a6
 
 A limit without "at least" is a maximum. The phase timing rows of the project are given in the phase timing table above.
 
@@ -494,7 +494,7 @@ Most of the noise is the buffer's. Its output device and its Miller zero resisto
      - 97.7
      - output device 42.4, input device xin_n 40.3, zero resistor 39.1
 
-The figures are extracted (sampler core from its layout), from ``signoff sim`` of the noise bench at each corner, on commit 86b5a8d for the present buffer and on commit ea625ad for the buffer before the rework (ten output units, a 1.6 kOhm zero resistor, no output capacitor). The input pair's other device (xin_p) and the output source units follow at 28.6 to 38.9 uVrms and the mirror at 22.1 to 33.3 uVrms. In track the kT/C is shared between the switch (15.8 to 17.7 uVrms) and the 1 kOhm source (12.2 to 17.2 uVrms). The attempts that led to this buffer are in the design failures (section Output node reworked for noise margin).
+The figures are extracted (sampler core from its layout), from ``signoff sim`` of the noise bench at each corner, on commit 6da21a6 for the present buffer and on commit ea625ad for the buffer before the rework (ten output units, a 1.6 kOhm zero resistor, no output capacitor). The input pair's other device (xin_p) and the output source units follow at 28.6 to 38.9 uVrms and the mirror at 22.1 to 33.3 uVrms. In track the kT/C is shared between the switch (15.8 to 17.7 uVrms) and the 1 kOhm source (12.2 to 17.2 uVrms). The attempts that led to this buffer are in the design failures (section Output node reworked for noise margin).
 
 SFDR against input frequency
 ----------------------------
@@ -529,14 +529,14 @@ The model gives the SFDR at 14 coherent tones from 10.7 kHz to 497 kHz (bins 11 
 .. figure:: plots/sfdr_frequency.png
    :width: 640
 
-   SFDR of the model against input frequency at the three corners. Each point is a 1024-point coherent record at 1 MS/s with a 0.8 Vpp tone, and the dashed line is the 62 dB limit. The dotted marker shows where ss_cold falls through the limit (229 kHz). Drawn by scripts/plots.tcl (``make plots``) from the model runs on commit 86b5a8d.
+   SFDR of the model against input frequency at the three corners. Each point is a 1024-point coherent record at 1 MS/s with a 0.8 Vpp tone, and the dashed line is the 62 dB limit. The dotted marker shows where ss_cold falls through the limit (229 kHz). Drawn by scripts/plots.tcl (``make plots``) from the model runs on commit 6da21a6.
 
 Supply rejection
 ----------------
 
 In hold the hold node floats, so a supply moves the held value through capacitance. From vdd the coupling is 153 to 157 fF into a hold node of 8.1 to 9.7 pF. About 60 % of it is the n-well of the switch PMOS (the hold-side diffusions and the channels of the P dummies, which are on in hold), and the rest is the gates that vdd drives high in hold (ph1b on the main PMOS and ph2 on the N dummy). From vdda the coupling is about 62 fF, through the n-well of the buffer's input pair. A held sample moves by the hold ratio times the change of the supply since the sampling instant. In track the input network sets the hold node, and the buffer's own rejection sets the output.
 
-The psrr testbench holds the input at 0.6 V and clk static, low for hold and high for track, and applies an AC ripple to vdd alone and then to vdda alone. The kit inverter that drives clk is on a supply of its own, so only the IP's pins carry the ripple. The figures are the magnitude of vout over the supply ripple from ``signoff sim`` of the psrr bench at each corner on commit 86b5a8d, with the sampler core extracted. The split of the vdd coupling between the n-wells and the gate drivers comes from copies of the hold-mode deck run outside the project with those supplies separated, on commit e4a2d43, whose buffer is the earlier one and whose hold node is the same.
+The psrr testbench holds the input at 0.6 V and clk static, low for hold and high for track, and applies an AC ripple to vdd alone and then to vdda alone. The kit inverter that drives clk is on a supply of its own, so only the IP's pins carry the ripple. The figures are the magnitude of vout over the supply ripple from ``signoff sim`` of the psrr bench at each corner on commit 6da21a6, with the sampler core extracted. The split of the vdd coupling between the n-wells and the gate drivers comes from copies of the hold-mode deck run outside the project with those supplies separated, on commit e4a2d43, whose buffer is the earlier one and whose hold node is the same.
 
 .. list-table::
    :header-rows: 1
@@ -713,7 +713,7 @@ This table is taken from the record of the pedestal with and without C_in, made 
 Hold capacitor
 ~~~~~~~~~~~~~~
 
-C_H is 34 cap_cmim cells of 12.8 um square, 8.43 pF at typical. It is sized against the droop row. The switch screen scales it so that the worst hold leakage at ff_hot, 5.67 nA with the hold at 0.2 V and vdd at 1.26 V, gives 0.45 mV over 600 ns with the cells at their bcs value. The tracking spur scales with C_H and the droop with its inverse, so C_H moves the design along the same trade as the switch width. Thirty cells in place of 34 gain about 1 dB at ss_cold and raise the droop to 0.46 mV (first SFDR attempt), which the design does not take. A larger C_H would lower the sampled kT/C noise, but that part of the noise row is already small. The noise bench gives it at the hold node in track as 20.0 uVrms at ss_cold, 22.4 uVrms at tt and 24.8 uVrms at ff_hot (extracted, ``signoff sim`` of the noise bench on commit 86b5a8d), and the buffer in hold gives the rest (Output noise above).
+C_H is 34 cap_cmim cells of 12.8 um square, 8.43 pF at typical. It is sized against the droop row. The switch screen scales it so that the worst hold leakage at ff_hot, 5.67 nA with the hold at 0.2 V and vdd at 1.26 V, gives 0.45 mV over 600 ns with the cells at their bcs value. The tracking spur scales with C_H and the droop with its inverse, so C_H moves the design along the same trade as the switch width. Thirty cells in place of 34 gain about 1 dB at ss_cold and raise the droop to 0.46 mV (first SFDR attempt), which the design does not take. A larger C_H would lower the sampled kT/C noise, but that part of the noise row is already small. The noise bench gives it at the hold node in track as 20.0 uVrms at ss_cold, 22.4 uVrms at tt and 24.8 uVrms at ff_hot (extracted, ``signoff sim`` of the noise bench on commit 6da21a6), and the buffer in hold gives the rest (Output noise above).
 
 .. list-table::
    :header-rows: 1

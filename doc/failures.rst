@@ -159,4 +159,4 @@ Each attempt missed the settling row at ss_cold, where every bias unit gives 3.8
 Bias start-up stack swinging on wake
 ------------------------------------
 
-With the reworked buffer, the model bench's wake deck at ss_cold (1.0 V in) stopped with a time step too small about 92 ns after en rose, naming en, and so did the powerdown bench at ss_cold for two of the buffers tried (0.2 V in, en rising in hold). A run that kept every node showed the bias's pull1 at -10 V and pull2 at -3.8 V while kick rose by 2 V in 20 ns, and the landed buffer showed the same swing in a run that happened to converge. The quasi-static model draws part of each 50 um stack device's channel charge through its drain, and the inner nodes carry nothing else. The channel's transit time is near 60 ns, longer than kick's edge, so the swing is an artifact of the model that no function depends on. A 20 fF cap_cmim on each inner node kept pull1 above 0.6 V and let both decks run, but with any capacitor added to the bias (on the stack, on kick, on vbn or on the start-up switch's node) the planted kick-switch fault found no operating point at tt, every node NaN. Its start-up switch's node is left to leakage in operation, the DC operating point fails there with or without the capacitors, and only ngspice's transient fallback had reached it. The capacitors were therefore taken out again. The wake deck of the model bench now takes a largest step of 2 ns in place of 5 ns, and runs at every corner with the swing still in place. A powerdown run that started in power-down found no operating point at tt and ss_cold even without the fault, so the deck still starts with en high. The circuit's operating point is the subject of the skew-corner work.
+With the reworked buffer, the model bench's wake deck at ss_cold (1.0 V in) stopped with a time step too small about 92 ns after en rose, naming en, and so did the powerdown bench at ss_cold for two of the buffers tried (0.2 V in, en rising in hold). A run that kept every node showed the bias's pull1 at -10 V and pull2 at -3.8 V while kick rose by 2 V in 20 ns, and the landed buffer showed the same swing in a run that happened to converge. The quasi-static model draws part of each 50 um stack device's channel charge through its drain, and the inner nodes carry nothing else. The channel's transit time is near 60 ns, longer than kick's edge, so the swing is an artifact of the model that no function depends on. A 20 fF cap_cmim on each inner node kept pull1 above 0.6 V and let both decks run, but with any capacitor added to the bias (on the stack, on kick, on vbn or on the start-up switch's node) the planted kick-switch fault found no operating point at tt, every node NaN. Its start-up switch's node is left to leakage in operation, the DC operating point fails there with or without the capacitors, and only ngspice's transient fallback had reached it. The capacitors were therefore taken out again. The wake deck of the model bench now takes a largest step of 2 ns in place of 5 ns, and runs at every corner with the swing still in place. Its wake times agree with the powerdown bench's at 5 ns within 6 ns (0.325 against 0.319 us at ss_cold, 0.175 against 0.173 us at ff_hot, ``signoff sim`` on commit 6da21a6). A powerdown run that started in power-down found no operating point at tt and ss_cold even without the fault, so the deck still starts with en high. The circuit's operating point is the subject of the skew-corner work.

@@ -26,7 +26,7 @@ vin --------------------------------------------[tgate]-+-- hold ----+-->[buffer
 | sampler | blocks/sampler.spice | the three above | vin hold p1 p2 vdd vss |
 | enable | blocks/enable.spice | sg13_lv, sg13_hv, cap_cmim | en on off vdd vdda vss |
 | buffer | blocks/buffer.spice | sg13_hv, cap_cmim, rppd | inp inn out vbp off vdda vss |
-| bias | blocks/bias.spice | sg13_hv, rppd, cap_cmim | vbp on off vdda vss |
+| bias | blocks/bias.spice | sg13_hv, rppd | vbp on off vdda vss |
 | quellis_th | blocks/quellis_th.spice | the blocks | vin clk en vout vdd vdda vss |
 
 ## Switch and hold capacitor
@@ -98,7 +98,7 @@ The model follows the transistors. The spectrum record (doc/records/spectrum.rst
 
 ## Results
 
-Each figure below is the worst over the corners, from `signoff sim` of each bench at each corner on commit 86b5a8d (pedestal_mc over its 40 seeds a level, the model bench from the `make plots` runs of the same commit). Extracted means the sampler core simulated from its extracted layout (Magic, capacitance only), with the nonoverlap, enable, buffer and bias blocks as schematics. Schematic means a bench in which no drawn block takes part.
+Each figure below is the worst over the corners, from `signoff sim` of each bench at each corner on commit 6da21a6 (pedestal_mc over its 40 seeds a level, the model bench from the `make plots` runs of the same commit). Extracted means the sampler core simulated from its extracted layout (Magic, capacitance only), with the nonoverlap, enable, buffer and bias blocks as schematics. Schematic means a bench in which no drawn block takes part.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -117,8 +117,8 @@ Each figure below is the worst over the corners, from `signoff sim` of each benc
 | power | 480 uW | 403 uW | tt | function | extracted |
 | sfdr | 62 dB | 55.3 dB, unmet, out of reach (pending) | ss_cold | model | model |
 | model_pedestal | 0.3 mV | 0.013 mV | ff_hot | model | model against extracted |
-| pd_current (project) | 1 uA | 0.273 uA | ff_hot, 0.2 V in | powerdown | extracted |
-| wake_time (project) | 2 us | 0.321 us | ss_cold, 1.0 V in | powerdown | extracted |
+| pd_current (project) | 1 uA | 0.272 uA | ff_hot, 0.2 V in | powerdown | extracted |
+| wake_time (project) | 2 us | 0.319 us | ss_cold, 1.0 V in | powerdown | extracted |
 | vdda_only_current (project) | 1 uA | 0.035 uA | ff_hot | startup | extracted |
 
 The SFDR row is met at tt (64.8 dB) and ff_hot (71.8 dB) and missed at ss_cold, where the on-resistance dead zone of the 1.14 V switch at -40 C leaves 55.3 dB against 62 dB. The switch screen's bound and three recorded attempts (doc/records/attempts/sfdr_1.rst to sfdr_3.rst, made by `make attempt-N`) show the row out of reach there, and it stands in signoff/pending with its best figure. The 68 dB stretch row is met at ff_hot only.
@@ -129,7 +129,7 @@ The project adds its own rows. The model's SFDR at tt and ff_hot, where the swit
 
 The output noise is an estimate from .noise: the sampled kT/C at the hold node in track, and the buffer at vout in hold with the input at 0.6 V, added in quadrature. The noise bench also prints the largest contributions by device (benches/noise_parts.tcl, which sums each device's noise mechanisms in quadrature and groups the repeated units of one array, with its own known-answer cases in tests/noise_parts.tcl).
 
-The buffer's output device and its Miller zero resistor act on the output node, where their noise goes as kT/C of that node and not with the loop bandwidth. A 2 pF cap_cmim on vout beside the 1 pF next stage cuts both, fourteen output source units in place of ten keep the rising slew at ss_cold, and the zero resistor is halved. The Miller capacitor and the tail are unchanged, because raising them slowed the rising output until the settling row failed at ss_cold (doc/failures.rst, Output node reworked for noise margin). Power at tt rises from 336 to 403 uW. The figures are from `signoff sim` of the noise bench, on commit ea625ad for the earlier buffer and on 86b5a8d for this one.
+The buffer's output device and its Miller zero resistor act on the output node, where their noise goes as kT/C of that node and not with the loop bandwidth. A 2 pF cap_cmim on vout beside the 1 pF next stage cuts both, fourteen output source units in place of ten keep the rising slew at ss_cold, and the zero resistor is halved. The Miller capacitor and the tail are unchanged, because raising them slowed the rising output until the settling row failed at ss_cold (design failures, section Output node reworked for noise margin). Power at tt rises from 336 to 403 uW. The figures are from `signoff sim` of the noise bench, on commit ea625ad for the earlier buffer and on 6da21a6 for this one.
 
 | Corner | Total before | Total | Three largest in hold before (uVrms) | Three largest in hold now (uVrms) |
 |---|---|---|---|---|
@@ -150,7 +150,7 @@ The datasheet (doc/datasheet.rst) gives what a converter designer reads before p
 | Input kickback, 0.8 V change between samples | kickback | the vin pin jumps by 372 mV at ff_hot and is within 0.39 mV after 137 ns (ss_cold) |
 | Overload, input at 0 V or vdd | overload record (doc/records/overload.rst, `make overload`) | no memory after three periods at 0 V or vdd (0.03 mV or less); during a hold, 0 V at the input moves a held 1.0 V by -16.6 mV at ff_hot, so that sample must be discarded |
 
-The psrr and kickback benches are in signoff/quellis.toml and print their figures at every corner in CI, with no row of their own.
+The psrr and kickback benches are in signoff/quellis.toml with no row of their own, so `signoff run` passes them over and CI does not run them. `signoff sim signoff/quellis.toml psrr --corner C` (or kickback) prints their figures at a corner.
 
 ## Phase timing
 
@@ -175,13 +175,13 @@ en is a vdd-domain input from the converter's controller, high for operation. Th
 
 While vdda is up and vdd is not, en and its complement are both low and the level shifter alone has no defined state. A vdd-present detector in the enable block (an sg13_hv NMOS gated by vdd against twelve long sg13_hv PMOS in series, 32 to 82 nA) then holds off high, so the IP stays powered down until vdd is up. A 55 fF cap_cmim holds the latch through a fast vdda ramp while the detector's stack charges, which takes about 10 us.
 
-The powerdown bench (benches/powerdown.sp) drives en from a pulse through a kit inverter on a supply of its own. It holds en low with clk held high and then low, raises en in hold, powers down again, and raises en in track, at input levels of 0.2 and 1.0 V. The figures below are the worse of the two levels, from `signoff sim signoff/quellis.toml powerdown --corner C` on commit 86b5a8d, and the vdda-only current from the startup bench in the same way.
+The powerdown bench (benches/powerdown.sp) drives en from a pulse through a kit inverter on a supply of its own. It holds en low with clk held high and then low, raises en in hold, powers down again, and raises en in track, at input levels of 0.2 and 1.0 V. The figures below are the worse of the two levels, from `signoff sim signoff/quellis.toml powerdown --corner C` on commit 6da21a6, and the vdda-only current from the startup bench in the same way.
 
 | Figure | Limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| pd_ua, vdd and vdda together, clk held high or low (row pd_current) | 1 uA | 0.060 uA | 0.071 uA | 0.273 uA |
+| pd_ua, vdd and vdda together, clk held high or low (row pd_current) | 1 uA | 0.059 uA | 0.070 uA | 0.272 uA |
 | of which vdd, clk held low | | 0.0004 uA | 0.006 uA | 0.211 uA |
-| wake_us, en rising in track to vout within 0.5 mV of its final value (row wake_time) | 2 us | 0.321 us | 0.242 us | 0.193 us |
+| wake_us, en rising in track to vout within 0.5 mV of its final value (row wake_time) | 2 us | 0.319 us | 0.240 us | 0.173 us |
 | held value's shift when en rises in hold | printed | 2.7 mV | 3.3 mV | 4.0 mV |
 | vdda current with vdd absent, settled after a 1 us or 100 us ramp (row vdda_only_current) | 1 uA | 0.019 uA | 0.026 uA | 0.035 uA |
 
