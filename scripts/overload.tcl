@@ -48,39 +48,39 @@ set start [clock seconds]
 set results [run_jobs $jobs $parallel overload]
 set minutes [expr {([clock seconds] - $start) / 60.0}]
 
-# figures from each call's summary line; any other payload is the reason it failed
+# figures from each run's own log, since signoff sim shortens its summary line. A run with
+# no summary line, or whose deck reported an error, has failed
 set failed 0
 set figures [dict create]
+set names [concat $after_names $during_names]
 dict for {key result} $results {
     lassign $key corner level direction
-    set values ""
-    set reason "no figures printed"
-    foreach line [split [dict get $result output] \n] {
-        if {![regexp "^overload $corner (\[^:\]*): (.*)$" $line -> at payload]} { continue }
-        set values [dict create]
-        foreach item [split $payload ,] {
-            if {![regexp {^\s*(\w+)=(\S+)\s*$} $item -> name value] || ![string is double -strict $value]} {
-                set values ""
-                set reason [string trim $payload]
-                break
-            }
-            dict set values $name $value
+    set output [dict get $result output]
+    set runs [glob -nocomplain -type d [file join $work ${corner}_${level}_$direction spec overload *]]
+    set row {}
+    set reason ""
+    if {![regexp -line "^overload $corner \[^:\]*: (.*)$" $output -> payload]} {
+        set reason "no figures printed: [join [lrange [split [string trim $output] \n] end-1 end] { }]"
+    } elseif {[llength $runs] != 1} {
+        set reason "[llength $runs] run folders"
+    } else {
+        set log [file join [lindex $runs 0] run.log]
+        if {![catch {open $log} fh]} {
+            set text [read $fh]
+            close $fh
+            if {[regexp -line {^Error:.*$} $text error]} { set reason $error }
         }
-        break
-    }
-    if {$values ne ""} {
-        foreach name [concat $after_names $during_names] {
-            if {![dict exists $values $name]} {
-                set values ""
-                set reason "$name not printed"
-                break
-            }
+        if {$reason eq ""} {
+            set row [sample_figures [lindex $runs 0] $names]
+            if {$row eq ""} { set reason "a figure is missing from $log: [string trim $payload]" }
         }
     }
-    if {$values eq ""} {
+    if {$reason ne ""} {
         incr failed
         dict set figures $key [list failed $reason]
     } else {
+        set values [dict create]
+        foreach name $names value [lrange $row 1 end] { dict set values $name $value }
         dict set figures $key [list ok $values]
     }
 }
