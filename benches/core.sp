@@ -8,7 +8,7 @@ vdda vdda 0 {vdda}
 
 vclkin clkin 0 pulse(0 {vdd} 1.4u 0.5n 0.5n 599.5n 1u)
 xclk clk clkin vdd 0 sg13g2_inv_1
-xphase clk p1 p2 vdd 0 nonoverlap
+xphase clk vdd p1 p2 vdd 0 nonoverlap
 cwire_p1 p1 0 10f
 cwire_p2 p2 0 10f
 

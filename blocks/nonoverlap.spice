@@ -1,8 +1,17 @@
-.subckt nonoverlap clk p1 p2 vdd vss
+.subckt nonoverlap clk en p1 p2 vdd vss
 
-* clock inverter
-xi0n clkb clk vss vss sg13_lv_nmos w=0.74u l=0.13u
-xi0p clkb clk vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+* clock gate: the generator's clock is clk or the complement of en. The track side takes
+* its complement, nor(clk, enb), and the hold side takes it inside its own nor, so with en
+* low p1 stays high (track) in every clock state and nothing behind the gate switches.
+* The gate holds no state, and adds no stage to the path from clk to either phase
+xen_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u          ; static in operation, smallest load on en
+xen_p enb en vdd vdd sg13_lv_pmos w=0.74u l=0.13u
+
+* gated clock's complement, clkb = nor(clk, enb), in place of the plain clock inverter
+xg1n clkb clk vss vss sg13_lv_nmos w=0.74u l=0.13u        ; as the plain inverter's nmos
+xg2n clkb enb vss vss sg13_lv_nmos w=0.74u l=0.13u
+xg1p clkb_stack enb vdd vdd sg13_lv_pmos w=2.24u l=0.13u  ; two in series, twice the plain inverter's
+xg2p clkb clk clkb_stack vdd sg13_lv_pmos w=2.24u l=0.13u ; pmos; clk nearest the output, whose rise sets the sampling instant
 
 * track latch side, first = nor(clkb, second_late)
 xna1 first clkb vss vss sg13_lv_nmos w=0.74u l=0.13u
@@ -10,11 +19,13 @@ xna2 first second_late vss vss sg13_lv_nmos w=0.74u l=0.13u
 xpa1 first_stack clkb vdd vdd sg13_lv_pmos w=2.0u l=0.13u            ; two in series, twice the nmos
 xpa2 first second_late first_stack vdd sg13_lv_pmos w=2.0u l=0.13u
 
-* hold side, second = nor(clk, first_late)
+* hold side, second = nor(clk, enb, first_late), the gated clock nor first_late
 xnb1 second clk vss vss sg13_lv_nmos w=0.74u l=0.13u
 xnb2 second first_late vss vss sg13_lv_nmos w=0.74u l=0.13u
-xpb1 second_stack clk vdd vdd sg13_lv_pmos w=2.0u l=0.13u
-xpb2 second first_late second_stack vdd sg13_lv_pmos w=2.0u l=0.13u
+xnb3 second enb vss vss sg13_lv_nmos w=0.74u l=0.13u      ; holds p2 low in power-down
+xpb3 second_stack2 enb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ; three in series, three times the nmos; enb,
+xpb1 second_stack clk second_stack2 vdd sg13_lv_pmos w=3.0u l=0.13u ; static, at vdd, and first_late, the
+xpb2 second first_late second_stack vdd sg13_lv_pmos w=3.0u l=0.13u ; last to fall, nearest the output
 
 * non-overlap delays
 * the rising phase waits for the other's chain, so the chain sets the gap. ss is read

@@ -1,5 +1,5 @@
 .subckt quellis_th vin clk en vout vdd vdda vss
-xphase clk p1 p2 vdd vss nonoverlap
+xphase clk en p1 p2 vdd vss nonoverlap
 xcore vin hold p1 p2 vdd vss sampler
 xenable en on off vdd vdda vss enable
 xbias vbp on off vdda vss bias

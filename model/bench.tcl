@@ -106,7 +106,7 @@ proc grid {first last step} {
 set circuit {
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}
-xphase clk p1 p2 vdd 0 nonoverlap
+xphase clk vdd p1 p2 vdd 0 nonoverlap
 xcore vin hold p1 p2 vdd 0 sampler
 xbias vbp vdda 0 vdda 0 bias
 xbuf hold vout vout vbp 0 vdda 0 buffer
