@@ -14,18 +14,15 @@ xr degen vss vss rppd w=1u l=85u b=0                  ; 85 squares, 22 kohm at t
 
 * start-up
 * kick starts low, so xkick feeds vbn from the first volts of the supply. Once the
-* mirror runs, xsense lifts kick to vdda and only the pull-down stack's current remains.
-xsense kick vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1   ; mirror unit, outdrives the stack about thirty times
-xpd1 pull1 vss kick vdda sg13_hv_pmos w=0.3u l=50u ng=1  ; four in series, 0.15 uA at tt
-xpd2 pull2 vss pull1 vdda sg13_hv_pmos w=0.3u l=50u ng=1
-xpd3 pull3 vss pull2 vdda sg13_hv_pmos w=0.3u l=50u ng=1
-xpd4 vss vss pull3 vdda sg13_hv_pmos w=0.3u l=50u ng=1
+* mirror runs, xsense lifts kick to vdda and only the pull-down xpd carries current.
+xsense kick vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1   ; mirror unit, outdrives xpd about thirty times
+xpd vss vss kick vdda sg13_hv_pmos w=0.3u l=200u ng=1   ; 0.15 uA at tt, one channel with no inner node
 xkick vbn kick kick_source vdda sg13_hv_pmos w=1u l=1u ng=1   ; a few uA peak into vbn, off at kick near vdda
 xkick_open kick_source off vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1   ; eight times xkick's w/l, so the kick is not starved
 
 * power-down
 * kick is held at vss rather than vdda, so the start-up device conducts as soon as off
-* falls and the weak pull-down stack stays out of the wake path
+* falls and the weak pull-down xpd stays out of the wake path
 xoff_vbp vbp on vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1   ; every pmos unit of bias and buffer off
 xoff_vbn vbn off vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xoff_kick kick off vss vss sg13_hv_nmos w=1u l=0.5u ng=1

@@ -10,7 +10,7 @@ xpull_off offb enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 xload_on onb offb vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1  ; loses 1 to 7 at ss, 1.14 V, -40 C
 xload_off offb onb vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
 
-* the detector's stack needs about 10 us to charge, so a fast vdda ramp would leave
+* the detector's pull-up needs about 10 us to charge, so a fast vdda ramp would leave
 * offb floating near mid-rail. xstart holds offb at vss until the detector takes over.
 xstart offb vss cap_cmim w=6u l=6u                        ; about 55 fF, several times offb's coupling to vdda
 
@@ -23,18 +23,7 @@ xoff_n off offb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 * vdd-present detector
 * absent follows vdda while vdd is off, and xhold then keeps the latch in power-down
 * whatever its mismatch would give
-xsense absent vdd vss vss sg13_hv_nmos w=1u l=0.45u ng=1    ; outdrives the stack several hundred times at ss_cold
-xstack1 stack1 vss vdda vdda sg13_hv_pmos w=0.3u l=50u ng=1 ; twelve in series, 32 to 82 nA over the corners
-xstack2 stack2 vss stack1 vdda sg13_hv_pmos w=0.3u l=50u ng=1
-xstack3 stack3 vss stack2 vdda sg13_hv_pmos w=0.3u l=50u ng=1
-xstack4 stack4 vss stack3 vdda sg13_hv_pmos w=0.3u l=50u ng=1
-xstack5 stack5 vss stack4 vdda sg13_hv_pmos w=0.3u l=50u ng=1
-xstack6 stack6 vss stack5 vdda sg13_hv_pmos w=0.3u l=50u ng=1
-xstack7 stack7 vss stack6 vdda sg13_hv_pmos w=0.3u l=50u ng=1
-xstack8 stack8 vss stack7 vdda sg13_hv_pmos w=0.3u l=50u ng=1
-xstack9 stack9 vss stack8 vdda sg13_hv_pmos w=0.3u l=50u ng=1
-xstack10 stack10 vss stack9 vdda sg13_hv_pmos w=0.3u l=50u ng=1
-xstack11 stack11 vss stack10 vdda sg13_hv_pmos w=0.3u l=50u ng=1
-xstack12 absent vss stack11 vdda sg13_hv_pmos w=0.3u l=50u ng=1
+xsense absent vdd vss vss sg13_hv_nmos w=1u l=0.45u ng=1    ; outdrives xstack several hundred times at ss_cold
+xstack absent vss vdda vdda sg13_hv_pmos w=0.3u l=600u ng=1 ; 32 to 82 nA over the corners, one channel with no inner node
 xhold offb absent vss vss sg13_hv_nmos w=1u l=0.45u ng=1    ; off high within 0.16 us of vdd falling
 .ends
