@@ -160,3 +160,14 @@ Bias start-up stack swinging on wake
 ------------------------------------
 
 With the reworked buffer, the model bench's wake deck at ss_cold (1.0 V in) stopped with a time step too small about 92 ns after en rose, naming en, and so did the powerdown bench at ss_cold for two of the buffers tried (0.2 V in, en rising in hold). A run that kept every node showed the bias's pull1 at -10 V and pull2 at -3.8 V while kick rose by 2 V in 20 ns, and the landed buffer showed the same swing in a run that happened to converge. The quasi-static model draws part of each 50 um stack device's channel charge through its drain, and the inner nodes carry nothing else. The channel's transit time is near 60 ns, longer than kick's edge, so the swing is an artifact of the model that no function depends on. A 20 fF cap_cmim on each inner node kept pull1 above 0.6 V and let both decks run, but with any capacitor added to the bias (on the stack, on kick, on vbn or on the start-up switch's node) the planted kick-switch fault found no operating point at tt, every node NaN. Its start-up switch's node is left to leakage in operation, the DC operating point fails there with or without the capacitors, and only ngspice's transient fallback had reached it. The capacitors were therefore taken out again. The wake deck of the model bench now takes a largest step of 2 ns in place of 5 ns, and runs at every corner with the swing still in place. Its wake times agree with the powerdown bench's at 5 ns within 6 ns (0.325 against 0.319 us at ss_cold, 0.175 against 0.173 us at ff_hot, ``signoff sim`` on commit 6da21a6). A powerdown run that started in power-down found no operating point at tt and ss_cold even without the fault, so the deck still starts with en high. The circuit's operating point is the subject of the skew-corner work.
+
+No operating point at the fs corners
+------------------------------------
+
+At the kit's fs corner (slow NMOS, fast PMOS) at -40 C, with vdda at 3.0 or 3.6 V, and at 27 C, the whole-circuit decks stopped before their first time point, every node NaN. An operating-point check of every whole-circuit deck at the three corners and the twelve crossings (each deck's control section replaced by ``op``, on commit 292a3a1) failed in the phases, pedestal, pedestal_mc, droop, function, kickback, noise and powerdown decks at fs_cold, fs_cold_high and fs_typical, and passed everywhere else. ngspice tries four methods in turn, and each failed for its own reason.
+
+- Newton's method from zero and gmin stepping fail at these corners on the whole circuit. No one block carries it. In the pedestal deck at fs_cold_high, taking out the buffer, driving clk from an ideal source, putting resistors in place of the delay chains, or a resistor in place of either stack each let the first Newton solve through, and an ideal enable block did not.
+- Source stepping raises every source together, en with vdd. A DC sweep of one factor on both supplies (0 to 1 in steps of 0.002, pedestal deck at fs_cold_high) shows xsense pulling absent down at 0.45 of full scale, which releases xhold, while en's pull-down turns on only near 0.6. In between, offb is held by leakage alone (0.3 to 0.65 mV), and at 0.6 the latch flips. Source stepping can't follow the flip, but the sweep passes it in small steps and ends on the same operating point as a supply ramp.
+- The transient fallback starts every node at zero with the supplies at full value. The inner nodes of the two 50 um PMOS stacks (eleven in the detector's load, three in the start-up pull-down) carry nothing but their neighbours' channels, and the quasi-static model's charge partition drove them to thousands of volts in the first picosecond (-2841 V on the inner node of a two-device stack), after which the step fell below its minimum. Any inner node in either stack stopped it.
+
+The stacks are now one long channel each, 0.3 by 600 um in the detector's load and 0.3 by 200 um in the start-up pull-down, with the same current (the same total length in a channel of 50 um pieces). With no inner node, the transient fallback reaches the operating point in every deck at every corner and crossing of the same check, with no bench option, and the bias's swing on wake (Bias start-up stack swinging on wake) is gone with it. At fs_cold_high the operating point of the pedestal deck (on, off, vbp, vbn, kick, absent, p1, p2, hold and vout) equals, to the printed four digits, the end of a transient that ramps both supplies from zero in 1 us with clk and the input as the deck sets them. Newton's method and source stepping still fail at the fs corners, so those decks take their operating point from the transient fallback. A powerdown deck that starts in power-down now finds its operating point at tt, ss_cold, ff_hot and fs_cold.
