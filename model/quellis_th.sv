@@ -47,10 +47,11 @@ module quellis_th #(
     bit  awake;
     real wake_end;
     real track_begin;
+    logic sampler_clock;
     localparam int MAX_EDGES = 8;
     real pending_time [MAX_EDGES];
-    logic pending_level [MAX_EDGES];
-    bit  pending_enable [MAX_EDGES];
+    logic pending_clock [MAX_EDGES];
+    logic pending_enable [MAX_EDGES];
     int  pending_count;
 
     function real not_a_number();
@@ -281,10 +282,17 @@ module quellis_th #(
         end
     endtask
 
-    // the pedestal lands on the held value as the main switch opens. After en rises,
-    // the output is unknown until the end of the first track begun once the wake time
-    // has passed. An earlier track does not count, because the buffer's input pair
-    // waking with the hold node floating moves the held value by several mV
+    // the clock generator's own clock is clk or not en, so with en low the sampler
+    // tracks whatever clk does, en falling ends a hold and en rising with clk low starts one
+    function logic gated_clock(input logic clock, input logic enable);
+        return clock | ~enable;
+    endfunction
+
+    // edges of the gated clock. The pedestal lands on the held value as the main switch
+    // opens, at en's edge as at clk's. After en rises, the output is unknown until the
+    // end of the first track begun once the wake time has passed. An earlier track does
+    // not count, because the buffer's input pair waking with the hold node floating moves
+    // the held value by several mV
     task apply_edge(input logic level, input real now);
         if (level === 1'b1) begin
             tracking = 1;
@@ -311,12 +319,21 @@ module quellis_th #(
         enabled = level;
     endtask
 
-    task queue_edge(input bit is_enable, input logic level);
+    task queue_edge(input logic clock, input logic enable);
         if (pending_count == MAX_EDGES) fail("more clock and enable edges than it keeps between two input events");
         pending_time[pending_count] = $realtime;
-        pending_level[pending_count] = level;
-        pending_enable[pending_count] = is_enable;
+        pending_clock[pending_count] = clock;
+        pending_enable[pending_count] = enable;
         pending_count = pending_count + 1;
+    endtask
+
+    // en first, so that a hold begun by en rising counts from the new wake time
+    task apply_change(input logic clock, input logic enable, input real now);
+        logic gated;
+        if (enable !== enabled) apply_enable(enable, now);
+        gated = gated_clock(clock, enable);
+        if (gated !== sampler_clock) apply_edge(gated, now);
+        sampler_clock = gated;
     endtask
 
     // clock and enable edges wait here until the input's next event, so the input at
@@ -329,8 +346,7 @@ module quellis_th #(
                 vs_edge = now > last_time
                         ? vs_last + (vs_now - vs_last) * (pending_time[e] - last_time) / (now - last_time) : vs_now;
                 integrate(pending_time[e] - last_time, vs_last, vs_edge);
-                if (pending_enable[e]) apply_enable(pending_level[e], pending_time[e]);
-                else apply_edge(pending_level[e], pending_time[e]);
+                apply_change(pending_clock[e], pending_enable[e], pending_time[e]);
                 last_time = pending_time[e];
                 vs_last = vs_edge;
             end
@@ -349,6 +365,7 @@ module quellis_th #(
         valid = 0;
         tracking = 0;
         enabled = 1'bx;
+        sampler_clock = 1'bx;
         awake = 0;
         wake_end = 0.0;
         track_begin = 0.0;
@@ -364,8 +381,7 @@ module quellis_th #(
 
     always @(vsource) advance_to($realtime);
 
-    always @(clk) queue_edge(0, clk);
-    always @(en) queue_edge(1, en);
+    always @(clk or en) queue_edge(clk, en);
 
     // an input that stays put still droops and settles; the input is taken as a straight
     // line between events less than TICK_NS apart, and as constant after a longer gap

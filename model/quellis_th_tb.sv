@@ -4,8 +4,8 @@
 // +mode=reset writes the output before any clock, after one hold and under an unknown clock
 // +mode=pedestal reads levels from +levels=FILE and writes the output step of each
 // sampling edge, from 1 ns before it to 100 ns after, as the pedestal benches read it
-// +mode=wake drives en from +enable=FILE and writes the output, with its instant, at
-// each instant of +reads=FILE
+// +mode=wake drives en from +enable=FILE and writes the output or the hold node, with
+// its instant, at each instant of +reads=FILE
 // en is high from time zero in every mode but wake
 module quellis_th_tb;
 
@@ -128,14 +128,17 @@ module quellis_th_tb;
     // a track of 400 ns each us from 1 to 8 us, at 0.3 V for the first and 0.1 V more
     // for each next, each level arriving 300 ns into the hold before its track.
     // +enable=FILE holds an instant in ns and a level (0, 1, x or z) a line, en being
-    // low before its first instant. The model brings its output up to date only at
-    // source events and at ticks every 20 ns, so reads are placed on a multiple of 20 ns
+    // low before its first instant. +reads=FILE holds an instant and what is read there
+    // (vout, or hold for the model's hold node) a line. The model brings its state up to
+    // date only at source events and at ticks every 20 ns, so reads are placed on a
+    // multiple of 20 ns
     task automatic run_wake();
         real enable_instant [64];
         logic enable_level [64];
         real read_instant [64];
+        bit  read_hold [64];
         real instant;
-        string level;
+        string level, probe;
         int fd, enable_count, read_count;
 
         fd = $fopen(enable_path, "r");
@@ -157,10 +160,12 @@ module quellis_th_tb;
         fd = $fopen(reads_path, "r");
         if (fd == 0) fail($sformatf("%s cannot be opened", reads_path));
         read_count = 0;
-        while (read_count < 64 && $fscanf(fd, "%f", instant) == 1) begin
+        while (read_count < 64 && $fscanf(fd, "%f %s", instant, probe) == 2) begin
             if (instant <= 0 || instant > WAKE_RUN_NS || read_count > 0 && instant <= read_instant[read_count - 1])
                 fail($sformatf("a read at %0.3f ns out of order or outside the run", instant));
+            if (probe != "vout" && probe != "hold") fail($sformatf("a read of %s", probe));
             read_instant[read_count] = instant;
+            read_hold[read_count] = probe == "hold";
             read_count = read_count + 1;
         end
         $fclose(fd);
@@ -185,7 +190,7 @@ module quellis_th_tb;
             end
             for (int k = 0; k < read_count; k++) begin
                 #(read_instant[k] + READ_DELAY_NS - $realtime);
-                $fdisplay(out, "%0.3f %.12e", read_instant[k], vout);
+                $fdisplay(out, "%0.3f %.12e", read_instant[k], read_hold[k] ? dut.h : vout);
             end
         join
     endtask

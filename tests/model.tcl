@@ -59,15 +59,16 @@ foreach path [lsort [glob -nocomplain tests/cases/model_case_*.params]] {
         close $fh
         lappend arguments +levels=levels.txt
     }
-    # en changes come in pairs on the mode line, and the output is read at the instant
-    # that begins each expect line
+    # en changes come in pairs on the mode line. Each expect line gives an instant, what is
+    # read there (vout unless it names hold, the model's hold node) and its value
     if {$mode eq "wake"} {
         set fh [open [file join $folder enable.txt] w]
         foreach {instant level} [lrange [dict get $case mode] 1 end] { puts $fh "$instant $level" }
         close $fh
         set fh [open [file join $folder reads.txt] w]
         foreach expect [dict get $case expect] {
-            if {$expect ne "fail"} { puts $fh [lindex $expect 0] }
+            if {$expect eq "fail"} { continue }
+            puts $fh "[lindex $expect 0] [expr {[llength $expect] == 3 ? [lindex $expect 1] : "vout"}]"
         }
         close $fh
         lappend arguments +enable=enable.txt +reads=reads.txt
