@@ -17,22 +17,52 @@ xdut vin clk vdd vout vdd vdda 0 quellis_th
 xload vout 0 cap_cmim w=25.8u l=25.8u
 
 .control
-* the summary flag keeps each device's integrated noise for noise_parts.tcl
+* phases at the operating point, since a noise figure of the other state would pass unseen
+op
+let p1 = v(xdut.p1)
+let p2 = v(xdut.p2)
+let track_ok = (p1 gt 0.9 * v(vdd)) & (p2 lt 0.1 * v(vdd))
+echo "track_p1_v = $&p1"
+echo "track_p2_v = $&p2"
+set track_ok = "$&track_ok"
+
+* the summary flag keeps each device's integrated noise for noise_parts.tcl, which
+* fails without its file, so the file is written only in the state it describes
 noise v(xdut.hold) vsrc dec 20 1k 1g 1
 setplot noise2
-print all > noise_track.txt
-let track = sqrt(onoise_total^2) * 1e6
-echo "vn_track_uvrms = $&track"
+if $track_ok
+  print all > noise_track.txt
+  let track = sqrt(onoise_total^2) * 1e6
+  echo "vn_track_uvrms = $&track"
+else
+  echo "vn_track_uvrms = failed"
+end
 
 alterparam clkhold = 1
 reset
+op
+let p1 = v(xdut.p1)
+let p2 = v(xdut.p2)
+let hold_ok = (p1 lt 0.1 * v(vdd)) & (p2 gt 0.9 * v(vdd))
+echo "hold_p1_v = $&p1"
+echo "hold_p2_v = $&p2"
+set hold_ok = "$&hold_ok"
+
 noise v(vout) vsrc dec 20 1k 1g 1
 setplot noise4
-print all > noise_hold.txt
-let hold = sqrt(onoise_total^2) * 1e6
-echo "vn_hold_uvrms = $&hold"
+if $hold_ok
+  print all > noise_hold.txt
+  let hold = sqrt(onoise_total^2) * 1e6
+  echo "vn_hold_uvrms = $&hold"
+else
+  echo "vn_hold_uvrms = failed"
+end
 
-let total = sqrt(noise2.track^2 + hold^2)
-echo "vn_uvrms = $&total"
+if $track_ok & $hold_ok
+  let total = sqrt(noise2.track^2 + hold^2)
+  echo "vn_uvrms = $&total"
+else
+  echo "vn_uvrms = failed"
+end
 .endc
 .end
