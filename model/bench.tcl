@@ -81,6 +81,22 @@ proc near_level {log name} {
     return $value
 }
 
+# the phases at a deck's operating point against the state that the deck measures
+proc phases_in {log state} {
+    set supply [printed $log ${state}_vdd_v]
+    set p1 [printed $log ${state}_p1_v]
+    set p2 [printed $log ${state}_p2_v]
+    if {[catch {phase_state $supply $p1 $p2} found]} { fail "$state deck: $found" }
+    if {$found ne $state} { fail "$state deck: p1 at $p1 V and p2 at $p2 V are $found" }
+    return [list $p1 $p2]
+}
+
+proc phase_deck {state} {
+    set text "op\n"
+    foreach node {vdd p1 p2} { append text "let ${state}_${node}_v = v($node)\necho \"${state}_${node}_v = \$&${state}_${node}_v\"\n" }
+    return $text
+}
+
 # columns of a wrdata file, scale column dropped
 proc columns {name count rows} {
     set table {}
@@ -120,6 +136,7 @@ set text [deck_head "quellis model: track, r_on and buffer transfer"]
 append text $circuit
 append text "vclk clk 0 {vdd}\nvsweep x 0 dc 0.6\nva vin x dc 1m\nvb hold x dc 0\n"
 append text ".options reltol=1e-4\n.control\nset wr_singlescale\n"
+append text [phase_deck track]
 append text "dc vsweep $first $last $step\nwrdata track.txt i(vb) v(vout)\n"
 append text "alter vsweep ac=1\n"
 set k 0
@@ -138,6 +155,7 @@ set text [deck_head "quellis model: hold, leakage into the held node"]
 append text $circuit
 append text "vclk clk 0 0\nvinput vin 0 dc 0.6\nvh hold 0 dc 0.6\n"
 append text ".options reltol=1e-4\n.control\nset wr_singlescale\n"
+append text [phase_deck hold]
 append text "dc vinput $first $last $step vh $first $last $step\nwrdata leak.txt i(vh)\n"
 append text "alter vh ac=1\nac lin 1 1meg 1meg\nlet c_hold = -imag(i(vh)) / (2 * pi * 1e6)\necho \"c_hold_off = \$&c_hold\"\n.endc\n.end\n"
 write_file leak.sp $text
@@ -207,7 +225,9 @@ write_file wake.sp $text
 
 # transistors
 set track_log [simulate track]
+set track_phases [phases_in $track_log track]
 set leak_log [simulate leak]
+set hold_phases [phases_in $leak_log hold]
 set edges_log [simulate edges]
 set wake_log [simulate wake]
 
@@ -330,6 +350,11 @@ for {set k 0} {$k < [llength $fresh_levels]} {incr k} {
 if {[catch {largest_magnitude $errors} worst]} { fail $worst }
 
 # figures
+foreach state {track hold} {
+    lassign [set ${state}_phases] p1 p2
+    puts [format "%s_p1_v = %.4g" $state $p1]
+    puts [format "%s_p2_v = %.4g" $state $p2]
+}
 set peak [tcl::mathfunc::max {*}$ron]
 puts [format "ron_peak_ohm = %.1f" $peak]
 puts [format "ron_peak_at_v = %.3f" [lindex $inputs [lsearch -exact $ron $peak]]]

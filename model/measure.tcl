@@ -159,3 +159,15 @@ proc last_crossing {frequencies values level} {
     set frequency [expr {$low_frequency * pow($high_frequency / double($low_frequency), $fraction)}]
     return [list [expr {$ends_met ? "rises" : "falls"}] $frequency]
 }
+
+# the sampler's state from its phases at an operating point: track with p1 above 90 % of
+# the supply and p2 within 10 % of ground, hold the reverse, an error for anything else
+proc phase_state {supply p1 p2} {
+    foreach value [list $supply $p1 $p2] {
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e3} { error "'$value' is not a voltage" }
+    }
+    if {$supply <= 0} { error "a supply of $supply V" }
+    if {$p1 > 0.9 * $supply && abs($p2) < 0.1 * $supply} { return track }
+    if {$p2 > 0.9 * $supply && abs($p1) < 0.1 * $supply} { return hold }
+    error "p1 at $p1 V and p2 at $p2 V with the supply at $supply V are neither track nor hold"
+}

@@ -110,6 +110,10 @@ proc command_of {case} {
             }
             return [list last_crossing [dict get $case frequencies] [dict get $case values] [dict get $case level]]
         }
+        phase_state {
+            if {![dict exists $case values]} { error "phase_state needs a values line" }
+            return [list phase_state {*}[dict get $case values]]
+        }
         default { error "unknown proc '[dict get $case proc]'" }
     }
 }
