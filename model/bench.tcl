@@ -204,8 +204,7 @@ edge_deck fresh "quellis model: pedestal at the output between the table points"
     {before v(vout) -1 after v(vout) 100}
 
 # wake: en low for 3 us with clk held high, then rising, at both ends of the input range,
-# measured as the powerdown bench measures it. The largest step is 2 ns, because the bias
-# stack's inner nodes swing by volts as kick jumps on wake, and at 5 ns the step collapsed
+# measured as the powerdown bench measures it
 set text [deck_head "quellis model: wake from power-down in track"]
 append text ".include $cells\n.param vlevel=0.2\nvdd vdd 0 {vdd}\nvdda vdda 0 {vdda}\nvdrive drive 0 {vdd}\n"
 append text "ven_in en_in 0 pwl(0 0 0.5u 0 0.5005u {vdd} 3.5u {vdd} 3.5005u 0)\nxen en en_in drive 0 sg13g2_inv_1\n"
