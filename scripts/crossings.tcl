@@ -35,6 +35,13 @@ set figures {
     function {err_mv edge_step_mv p_vdd_uw p_vdda_uw p_uw}
     powerdown {pd_track_ua pd_hold_ua pd_vdd_hold_ua pd_vdda_hold_ua vout_pd_mv wake_us vout_final_err_mv en_hold_shift_mv}
 }
+# rows that the configuration judges at some corners alone; a miss elsewhere is printed as such
+set bound_at {
+    power tt
+    function_tt tt
+    gate_edges tt
+    sfdr_typical_fast "tt and ff_hot"
+}
 set about {
     phases "The phases bench runs nonoverlap and clkdrv with the switch gates as their load."
     loop "The loop bench gives the buffer's open-loop gain and phase margin with the 1 pF load at output levels of 0.2, 0.6 and 1.0 V."
@@ -156,7 +163,7 @@ foreach crossing $crossings {
 append out "\n"
 
 append out "Rows\n----\n\n"
-append out "Every row of a bench is judged at every crossing, including those that bind at tt alone (gate_edges, power and function_tt). "
+append out "Every row of a bench is judged at every crossing, including those that bind at tt alone (gate_edges, power and function_tt), and a miss of such a row is marked with the corners where it binds. The power row states the power at tt. At 85 C with 1.26 V and 3.6 V the supply current is higher, as at ff_hot, where the row is not judged either. "
 append out "Where a bench sweeps the supply (droop) or the input level (powerdown), the figure is the worst of its runs.\n\n"
 append out ".. csv-table::\n   :header: \"Bench\", \"Crossing\", \"Row\", \"Figure\", \"Limit\", \"Status\"\n\n"
 foreach bench $benches {
@@ -171,6 +178,9 @@ foreach bench $benches {
             lassign $entry row status detail
             if {[regexp {^(\S+ \S+) \(([^)]*)\) at ([^;]*)} $detail -> figure limit where]} {
                 if {$where ne $corner} { append figure " ([string range $where [string length $corner]+1 end])" }
+                if {[dict exists $bound_at $row] && [string match missed* $status]} {
+                    append status ", binds at [dict get $bound_at $row] alone"
+                }
                 append out "   $bench, $corner, $row, [cell $figure], [cell $limit], [cell $status]\n"
             } else {
                 append out "   $bench, $corner, $row, , , [cell "$status: $detail"]\n"
