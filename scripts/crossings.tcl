@@ -5,7 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build crossings]
 set config [file join $work crossings.toml]
 set record [file join $root doc records crossings.rst]
-set parallel 3
+set parallel 6
 
 # name process temp vdd vdda passives
 set crossings {
@@ -32,6 +32,8 @@ set figures {
     droop {droop_low_mv droop_high_mv feedthrough_low_mv feedthrough_high_mv}
     settle {err_rise_mv err_fall_mv err_mv}
     noise {vn_track_uvrms vn_hold_uvrms vn_uvrms}
+    pedestal_mc {ped_mv}
+    model {sfdr_db sfdr64_db sfdr_tracking_db ped_err_mv wake_us}
     function {err_mv edge_step_mv p_vdd_uw p_vdda_uw p_uw}
     powerdown {pd_track_ua pd_hold_ua pd_vdd_hold_ua pd_vdda_hold_ua vout_pd_mv wake_us vout_final_err_mv en_hold_shift_mv}
 }
@@ -48,6 +50,8 @@ set about {
     startup "The startup bench ramps vdda from zero and follows the bias current, then ramps vdd 2 us after vdda with en tied to vdd. vdda_off_ua is the vdda current in the microsecond before vdd rises, and off_fast_v and off_slow_v the enable block's off output then (V)."
     pedestal "The pedestal bench gives the sampler's pedestal (mV) at input levels of 0.2, 0.4, 0.6, 0.8 and 1.0 V."
     droop "The droop bench holds for 600 ns with the input at either end of its range, at vdd 1.14 and 1.26 V."
+    pedestal_mc "The pedestal_mc bench gives the signed pedestal (mV) over 40 mismatch seeds at vdd 1.14 V and input levels of 0.2, 0.6 and 1.0 V, as the spread of the seeds with its sigma."
+    model "The model bench measures the transistors at the crossing, writes the model's parameters from them and runs the model for SFDR (dB) and a fresh pedestal (mV). wake_us is the wake time that the model takes."
     noise "The noise bench integrates the output noise from 1 kHz to 1 GHz in track at the hold node and in hold at the output (uVrms)."
     settle "The settle bench steps the input by 0.8 V in track and reads the buffered output 250 ns later."
     function "The function bench holds nine levels with the whole circuit at 1 MS/s."
@@ -77,7 +81,7 @@ close $fh
 
 # one signoff sim call per bench and crossing, three at a time, so that each row's verdict is per crossing
 set queue {}
-foreach bench {function powerdown pedestal settle droop startup noise phases loop} {
+foreach bench {model pedestal_mc function powerdown pedestal settle droop startup noise phases loop} {
     if {$bench ni $benches} { continue }
     foreach crossing $crossings {
         lappend queue [list $bench [lindex $crossing 0]]
@@ -93,13 +97,26 @@ set outputs [dict map {job result} [run_jobs $jobs $parallel crossings] {dict ge
 set minutes [expr {([clock seconds] - $start) / 60.0}]
 
 # figures and verdicts from each call's output
+# signoff sim shortens a long figure line ("and N more") and gives a spread over samples
+# with its sigma, so the line's own figures are taken and the rest read from the run's log
 proc parse_figures {payload} {
+    regsub { and \d+ more$} $payload "" payload
     set values [dict create]
     foreach item [split $payload ,] {
-        if {![regexp {^\s*(\w+)=(\S+)\s*$} $item -> key value]} { return "" }
-        dict set values $key $value
+        if {![regexp {^\s*(\w+)=(\S+?)(\(sigma [^)]*\))?\s*$} $item -> key value sigma]} { return "" }
+        dict set values $key "$value$sigma"
     }
     return $values
+}
+
+proc logged_figure {folder name} {
+    foreach log {run.log command.log} {
+        if {[catch {open [file join $folder $log]} fh]} { continue }
+        set text [read $fh]
+        close $fh
+        if {[regexp -line "^$name = (\\S+)\\s*$" $text -> value]} { return $value }
+    }
+    return ""
 }
 
 set failed 0
@@ -115,9 +132,15 @@ foreach job [dict keys $outputs] {
             set values [parse_figures $payload]
             if {$values eq ""} {
                 lappend reasons $payload
-            } else {
-                lappend runs [string trim $at] $values
+                continue
             }
+            set folder [file join $work ${bench}_$corner spec $bench $corner[string map {= _ " " _} $at]]
+            foreach name [dict get $figures $bench] {
+                if {[dict exists $values $name]} { continue }
+                set value [logged_figure $folder $name]
+                if {$value ne ""} { dict set values $name $value }
+            }
+            lappend runs [string trim $at] $values
         } elseif {[regexp {^row (\w+), ([^:]+): (.*)$} $line -> row status detail]} {
             lappend rows [list $row $status $detail]
             if {![regexp {^(met|missed) } $status]} { incr unjudged }
@@ -152,7 +175,7 @@ foreach bench [dict keys $figures] {
 }
 if {[llength $skipped] == 1} { append out ", and $skipped was not run" }
 if {[llength $skipped] > 1} { append out ", and [join [lrange $skipped 0 end-1] {, }] and [lindex $skipped end] were not run" }
-append out ". The run took [format %.1f $minutes] minutes with three simulations at a time.\n\n"
+append out ". The run took [format %.1f $minutes] minutes with $parallel simulations at a time.\n\n"
 
 append out "Crossings\n---------\n\n"
 append out ".. csv-table::\n   :header: \"Crossing\", \"Devices\", \"Temperature (C)\", \"vdd (V)\", \"vdda (V)\", \"res, cap, hbt\"\n\n"
