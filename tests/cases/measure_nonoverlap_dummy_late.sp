@@ -1,0 +1,15 @@
+the dummy turning off 1 ns after the main device turns on, an overlap of minus 1 ns
+* expect: -1e-9 1e-6
+vmain main 0 pwl(0 1 10n 1 11n 0 40n 0 41n 1)
+vdummy dummy 0 pwl(0 0 12n 0 13n 1 41n 1 42n 0)
+rmain main 0 1k
+rdummy dummy 0 1k
+.control
+tran 0.1n 100n
+let main = v(main)
+let dummy = v(dummy)
+let threshold = 0.5
+source benches/measure/nonoverlap.ctl
+echo "result = $&nov"
+.endc
+.end

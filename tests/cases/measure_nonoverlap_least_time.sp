@@ -1,0 +1,15 @@
+time of the least gap, the dummy turning on 1.2 ns after the main device turns off at 10.5 ns
+* expect: 11.7e-9 1e-6
+vmain main 0 pwl(0 1 10n 1 11n 0 42n 0 43n 1)
+vdummy dummy 0 pwl(0 0 11.2n 0 12.2n 1 40n 1 41n 0)
+rmain main 0 1k
+rdummy dummy 0 1k
+.control
+tran 0.1n 100n
+let main = v(main)
+let dummy = v(dummy)
+let threshold = 0.5
+source benches/measure/nonoverlap.ctl
+echo "result = $&nov_time"
+.endc
+.end
