@@ -7,8 +7,8 @@ vdda vdda 0 {vdda}
 * controller side, on a supply of its own so that its cells' leakage is not counted
 vdrive drive 0 {vdd}
 
-* clk and en are written by the control section from the plan below. The operating point
-* starts with en high and clk high, because with en low it does not converge at tt and ss_cold
+* clk and en, written by the control section from its plan. The run starts with en and clk
+* high, because with en low the operating point does not converge at tt and ss_cold
 vclkin clkin 0 pwl(0 0 1u 0)
 xclk clk clkin drive 0 sg13g2_inv_1
 ven_in en_in 0 pwl(0 0 1u 0)
@@ -26,12 +26,11 @@ let high = @vdrive[dc]
 let half = 0.5 * high
 let edge = 0.5n
 
-* clock plan, one code a 1 us period: 0 running (clk high for the first 400 ns), 1 held
-* high, 2 held low. With en low from 1.2 us (in track) clk is held high to 4 us, runs to
-* 7 us and is held low to 9 us. It is held high again from 9 us, and en rises at 10.05 us
-* for the wake. en falls at 16.7 us (in hold), and clk is held low to 20 us, runs to 23 us
-* and is held high to 25 us. From there it runs through six en edge blocks of 7 us each
-let periods = 68
+* clock plan, a code for each 1 us period: 0 running (clk high for the first 400 ns),
+* 1 held high, 2 held low. en falls at 1.2 us (track), rises at 10.05 us with clk held
+* high, falls at 16.7 us (hold), and then rises and falls once in each of six edge blocks
+* and four short blocks
+let periods = 76
 let plan = vector(periods) * 0
 compose held_high values 1 2 3 9 10 11 12 13 23 24
 compose held_low values 7 8 17 18 19
@@ -48,9 +47,7 @@ while k < length(held_low)
   let k = k + 1
 end
 
-* edge blocks: en low for two periods, rising in the third at an offset from its start,
-* high for four, and falling in the seventh at an offset from its start. The first valid
-* sample after a rise is read by the end of the sixth, before en falls
+* edge blocks of seven periods, en rising in the third and falling in the seventh
 let blocks = 6
 let block_start = 25u
 let block_length = 7u
@@ -65,7 +62,12 @@ while b < blocks
   let b = b + 1
 end
 
-* clkin, the inverse of clk, one point pair a change of level
+* short blocks of two periods from 67 us, for the non-overlap alone: en rising a little
+* before clk rises and falling as long after clk falls, about the 3 ns of the edge blocks
+let shorts = 4
+compose short_offsets values 2n 2.5n 3.5n 4n
+
+* clkin, the inverse of clk
 let clk_pwl = vector(8 * periods + 2)
 let clk_pwl[1] = high * (plan[0] eq 2)
 let points = 2
@@ -96,9 +98,8 @@ end
 let clk_points = clk_pwl[0,points-1]
 alter @vclkin[pwl] = clk_points
 
-* en_in, the inverse of en: en falls at 1.2 us, rises at 10.05 us, falls at 16.7 us, then
-* rises and falls once in each edge block
-let en_changes = vector(3 + 2 * blocks)
+* en_in, the inverse of en
+let en_changes = vector(3 + 2 * blocks + 2 * shorts)
 let en_changes[0] = 1.2u
 let en_changes[1] = 10.05u
 let en_changes[2] = 16.7u
@@ -106,6 +107,13 @@ let b = 0
 while b < blocks
   let en_changes[3 + 2 * b] = rise_times[b]
   let en_changes[4 + 2 * b] = fall_times[b]
+  let b = b + 1
+end
+let b = 0
+while b < shorts
+  let clk_rise = 68u + 2u * b
+  let en_changes[3 + 2 * blocks + 2 * b] = clk_rise - short_offsets[b]
+  let en_changes[4 + 2 * blocks + 2 * b] = clk_rise + 0.4u + short_offsets[b]
   let b = b + 1
 end
 let en_pwl = vector(2 + 4 * length(en_changes)) * 0
@@ -123,14 +131,12 @@ alter @ven_in[pwl] = en_pwl
 
 save v(vout) v(en) v(clk) v(src) v(xdut.hold) i(vdd) i(vdda)
 save v(xdut.xcore.ph1) v(xdut.xcore.ph1b) v(xdut.xcore.ph2) v(xdut.xcore.ph2b)
-tran 1n 68u 0 2n
+tran 1n 76u 0 2n
 
-* supply current in power-down, each window 2 us or more after en falls, the running clock
-* over two whole periods from mid-track
+* power-down current, 2 us or more after en falls
 let supply = -(i(vdd) + i(vdda)) * 1e6
 let supply_vdd = -i(vdd) * 1e6
 let supply_vdda = -i(vdda) * 1e6
-compose pd_names values 1 2 3 4 5 6
 compose pd_from values 3.2u 4.2u 8.0u 19.0u 20.2u 24.0u
 compose pd_to values 4.0u 6.2u 9.0u 20.0u 22.2u 25.0u
 let values = vector(6)
@@ -178,9 +184,8 @@ meas tran vout_pd find v(vout) at=8.95u
 let vout_pd_mv = vout_pd * 1e3
 echo "vout_pd_mv = $&vout_pd_mv"
 
-* wake in track with clk held high: from en crossing half of vdd to the last moment vout
-* is 0.5 mV from its final value. An output that never comes within 10 mV of its level has
-* not woken, and takes the whole window
+* wake in track, clk held high: en at half of vdd to the last moment vout is 0.5 mV from
+* its final value. An output that never comes within 10 mV of its level takes the window
 let t_en = -1
 meas tran t_en when v(en)=$&half rise=1 td=9.5u
 let stop = 13.9u
@@ -201,8 +206,7 @@ let wake_us = wake * 1e6
 echo "vout_final_err_mv = $&final_mv"
 echo "wake_us = $&wake_us"
 
-* settled samples, the output 2 ns before a hold ends, at 1 us (en high since the operating
-* point) and at 16 us (en high for 6 us after the wake)
+* settled samples, 2 ns before the holds that end at 1 us and at 16 us
 let t_settled = -1
 let t_later = -1
 meas tran t_settled when v(clk)=$&half rise=1 td=0.5u
@@ -220,7 +224,7 @@ let settled_drift_mv = (later - settled) * 1e3
 echo "settled_drift_mv = $&settled_drift_mv"
 
 * first valid sample after each en rise: the hold after the first track that begins once
-* the wake time has passed, read 2 ns before it ends, against the settled sample
+* the wake time has passed, as the model takes it
 let values = vector(blocks)
 let b = 0
 while b < blocks
@@ -262,8 +266,8 @@ source benches/measure/worst.ctl
 let first_valid_mv = worst
 echo "first_valid_mv = $&first_valid_mv"
 
-* en rising in hold starts a hold at once: the held value's move from 10 ns after en rises
-* to 2 ns before that hold ends, less the move over as long a stretch of the settled hold
+* en rising in hold starts a hold at once. Its held value's move from 10 ns after en
+* rises to the hold's end is set against as long a stretch of the settled hold
 let t_hold_end = -1
 let from = t_hold_rise + 10n
 meas tran t_hold_end when v(clk)=$&half rise=1 td=$&from
@@ -285,9 +289,10 @@ end
 let en_hold_shift_mv = ((held_end - held_after) - (settled_end - settled_start)) * 1e3
 echo "en_hold_shift_mv = $&en_hold_shift_mv"
 
-* least non-overlap over the whole run, main gate off to dummy on and dummy off to main
-* gate on, at 50 % of vdd. A phase that an en edge cuts short counts only where it crosses
-* 50 %: a gate that never crosses makes no edge, and a pulse that crosses makes two
+* least non-overlap over the run, at 50 % of vdd
+* A phase that an en edge cuts short counts only where it crosses 50 %. A gate that never
+* crosses makes no edge, and a pulse that crosses makes two, each paired with the other
+* gate's edges like any other
 let main = v(xdut.xcore.ph1)
 let dummy = v(xdut.xcore.ph2)
 let threshold = half
@@ -303,8 +308,9 @@ let nov_p = nov
 let nov_p_time = nov_time
 let nov_p_count = nov_count
 
-* every edge of the gated clock (clk high or en low) more than 20 ns from its neighbours
-* must give a gap in both pairs, so a missing gate edge fails. The plan makes 58 of them
+* missing gate edges
+* Every edge of the gated clock (clk high or en low) that lies more than 20 ns from its
+* neighbours must give a gap in both pairs. The plan makes exactly 58 such edges
 let clk_high = v(clk) gt half
 let en_high = v(en) gt half
 let signal = 1 - (1 - clk_high) * en_high
