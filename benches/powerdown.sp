@@ -131,6 +131,9 @@ alter @ven_in[pwl] = en_pwl
 
 save v(vout) v(en) v(clk) v(src) v(xdut.hold) i(vdd) i(vdda)
 save v(xdut.xcore.ph1) v(xdut.xcore.ph1b) v(xdut.xcore.ph2) v(xdut.xcore.ph2b)
+
+* a 2 ns largest step keeps a run near two minutes. At tt the least non-overlap moved by
+* less than 1 ps against a 0.2 ns step, which took ten minutes
 tran 1n 76u 0 2n
 
 * power-down current, 2 us or more after en falls
