@@ -47,7 +47,9 @@ while k < length(held_low)
   let k = k + 1
 end
 
-* edge blocks of seven periods, en rising in the third and falling in the seventh
+* edge blocks of seven periods, en rising in the third and falling in the seventh. It
+* rises in track, in hold, 3 ns before and after clk rises and 3 ns before and after clk
+* falls, and falls at the same points in another order
 let blocks = 6
 let block_start = 25u
 let block_length = 7u
