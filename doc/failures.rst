@@ -171,3 +171,8 @@ At the kit's fs corner (slow NMOS, fast PMOS) at -40 C, with vdda at 3.0 or 3.6 
 - The transient fallback starts every node at zero with the supplies at full value. The inner nodes of the two 50 um PMOS stacks (eleven in the detector's load, three in the start-up pull-down) carry nothing but their neighbours' channels, and the quasi-static model's charge partition drove them to thousands of volts in the first picosecond (-2841 V on the inner node of a two-device stack), after which the step fell below its minimum. Any inner node in either stack stopped it.
 
 The stacks are now one long channel each, 0.3 by 600 um in the detector's load and 0.3 by 200 um in the start-up pull-down, with the same current (the same total length in a channel of 50 um pieces). With no inner node, the transient fallback reaches the operating point in every deck at every corner and crossing of the same check, with no bench option, and the bias's swing on wake (Bias start-up stack swinging on wake) is gone with it. At fs_cold_high the operating point of the pedestal deck (on, off, vbp, vbn, kick, absent, p1, p2, hold and vout) equals, to the printed four digits, the end of a transient that ramps both supplies from zero in 1 us with clk and the input as the deck sets them. Newton's method and source stepping still fail at the fs corners, so those decks take their operating point from the transient fallback. A powerdown deck that starts in power-down now finds its operating point at tt, ss_cold, ff_hot and fs_cold.
+
+Overlap at an en edge near a clk edge
+-------------------------------------
+
+With the clock gated by en, the powerdown bench's en edges near clk edges left 0.02 to 0.08 ns between a main gate and its dummy at every corner, against 1 ns. en rising 2.2 to 3.0 ns before clk rose (tt) opened a hold shorter than the delay chain. When clk rose, the hold side's delayed copy had not yet risen, so ph1 rose 0.06 ns after ph2 fell, and fell again for about 1.2 ns when the copy arrived. en falling 2 to 2.5 ns after clk fell did the same at the other edge. The delay chains delayed both edges alike, so a phase shorter than the chain never reached the other side in time. Each chain now passes a rising edge at once and delays a falling one, with a short device for the fast edge and a 1.4 um one for the slow edge in each stage, so a phase that en cuts short still makes the other wait the whole delay. The least non-overlap over every edge of the powerdown bench is 1.69 to 1.76 ns at the three corners and both levels, and the phases bench gives 1.72 to 1.81 ns (``signoff sim`` on commit 29af391).
