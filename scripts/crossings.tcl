@@ -35,7 +35,7 @@ set figures {
     pedestal_mc {ped_mv}
     model {sfdr_db sfdr64_db sfdr_tracking_db ped_err_mv wake_us}
     function {err_mv edge_step_mv p_vdd_uw p_vdda_uw p_uw}
-    powerdown {pd_track_ua pd_hold_ua pd_vdd_hold_ua pd_vdda_hold_ua vout_pd_mv wake_us vout_final_err_mv en_hold_shift_mv}
+    powerdown {pd_track_high_ua pd_track_low_ua pd_track_run_ua pd_hold_high_ua pd_hold_low_ua pd_hold_run_ua pd_ua wake_us en_hold_shift_mv first_valid_mv nov_en_min_ns}
 }
 # rows that the configuration judges at some corners alone; a miss elsewhere is printed as such
 set bound_at {
@@ -55,7 +55,7 @@ set about {
     noise "The noise bench integrates the output noise from 1 kHz to 1 GHz in track at the hold node and in hold at the output (uVrms)."
     settle "The settle bench steps the input by 0.8 V in track and reads the buffered output 250 ns later."
     function "The function bench holds nine levels with the whole circuit at 1 MS/s."
-    powerdown "The powerdown bench holds en low with clk held high and then low, raises en in hold and then in track, at input levels of 0.2 and 1.0 V. Currents are of vdd and vdda together unless named."
+    powerdown "The powerdown bench lets en fall in track and in hold and reads the current of vdd and vdda together with clk held high, held low and running at 1 MHz, raises en in track for the wake time, and moves en in track, in hold and near clk edges with the clock running, at input levels of 0.2 and 1.0 V. first_valid_mv is the largest shift of the first valid sample after an en edge, and nov_en_min_ns the least non-overlap over every edge of that run."
 }
 
 # benches named on the command line, else all of them
