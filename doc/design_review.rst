@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand arithmetic, and a second reading of the plan added two cases. The first circuit was then reviewed on its netlists and simulations, which added rows 13 to 17, and the plan for power-down and the whole macro was reviewed on the landed netlists, which added rows 18 to 23. Each row below is a fault shown with a concrete failing case, the fix taken into the design, and the run or row that covers it. Status says what has been run on the first-cut transistors, and "coming with its part" marks a check whose part is not built yet.
+The plan was reviewed before design by reading and hand arithmetic, and a second reading of the plan added two cases. The first circuit was then reviewed on its netlists and simulations, which added rows 13 to 17, the plan for power-down and the whole macro was reviewed on the landed netlists, which added rows 18 to 23, and the power-down landing was run at the kit's skew corners and the plan for the clock gate read, which added rows 24 to 30. Each row below is a fault shown with a concrete failing case, the fix taken into the design, and the run or row that covers it. Status says what has been run on the first-cut transistors, and "coming with its part" marks a check whose part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -150,4 +150,46 @@ The plan was reviewed before design by reading and hand arithmetic, and a second
      - risks settling and power
      - A 2 pF cap_cmim on the output node, fourteen output source units in place of ten to keep the rising slew at ss_cold, and the zero resistor halved. The Miller capacitor and the tail stay as they were, because raising them slowed the rising output further (design failures, Output node reworked for noise margin).
      - noise_margin stretch row (105 uV) and the settling, phase_margin and power rows; the noise bench prints the largest contributions by device
+     - run
+   * - 24
+     - With the clock running at 1 MHz and en low, the clock generator and the switch drivers keep charging about 0.8 pF from vdd every period, 1.02 uA at tt and 1.33 uA at ff_hot against 1 uA. The bench had read pd_current with the clock stopped alone.
+     - blocks pd_current with the clock running
+     - The generator's clock is clk or the complement of en, taken at its input by both halves, so with en low the sampler tracks in every clock state and nothing behind the gate switches. pd_current is the worst of clk held high, held low and running, after en falls in track and in hold.
+     - pd_current row on the powerdown bench; planted fault nonoverlap_gate_en_tied_high (pd_current, 1.28 uA at ff_hot)
+     - run
+   * - 25
+     - At the fs corner at -40 C and 27 C the whole-circuit decks find no operating point, every node NaN, so no row is judged there.
+     - blocks every row at the skew corners
+     - The cause was found in each of ngspice's four methods (design failures, No operating point at the fs corners). The two 50 um PMOS stacks became one long channel each, with no inner node, and every whole-circuit deck now finds its operating point with no bench option.
+     - the crossings record (doc/records/crossings.rst), every bench at the twelve crossings
+     - run
+   * - 26
+     - A latch on en for the clock would have no defined state where a deck takes its operating point with clk low, and could put the leakage deck in track and the noise hold run in the wrong phase.
+     - blocks the model rows and the noise figure if a latch were used
+     - The gate is combinational. Every DC or AC deck that holds clk low prints p1 and p2 and fails its figure unless the sampler is in the state it measures.
+     - noise, psrr and model benches (hold_p1_v, hold_p2_v and the track pair); phase_state cases in tests/model_measure.tcl
+     - run
+   * - 27
+     - The evidence asked for a bench option can't come from a DC, AC or noise deck, which has no transient figure to set beside a supply ramp.
+     - risks the noise and model rows at the skew crossings
+     - For such a deck the evidence is its operating-point voltages within a few mV of the end of a supply-ramp transient that then sets clk and en as the deck does. No deck needs an option, because every operating point is found without one.
+     - the crossings record; the ramp comparison in design failures, No operating point at the fs corners
+     - no option taken
+   * - 28
+     - A latch on en for the clock alone would keep a hold whose output the enable block has already pulled to vss.
+     - minor
+     - No latch. en acts at once, so en must fall after the converter's last sample. en rising in hold starts a hold, and the first valid sample is the one whose track began after the wake time. The datasheet states both.
+     - first_valid_mv on the powerdown bench; model cases model_case_gate_fall_hold and model_case_gate_rise_hold
+     - run
+   * - 29
+     - With the gate, the landed powerdown sequence would read gated track as hold, and its en pulse inside one clk-low phase would never reach the sampler.
+     - minor
+     - en falls once in track and once in hold, each read at least 2 us later with clk held high, held low and running. en rises in track, in hold and 2 to 4 ns from clk edges with the clock running, and the least non-overlap over every edge is printed.
+     - pd_current and en_nonoverlap rows on the powerdown bench
+     - run
+   * - 30
+     - The skew crossings paired the supplies in one direction only, and the level shifter's worst case is sf at -40 C with 1.14 V and vdda at 3.6 V.
+     - minor
+     - sf and fs at -40 C with 1.14 V and vdda at 3.0 and 3.6 V, at 85 C with 1.26 V and 3.6 V, and fs at 27 C, seven skew crossings and twelve in all.
+     - the crossings record
      - run
