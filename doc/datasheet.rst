@@ -23,7 +23,7 @@ Ports
      - Sample clock from the converter's controller, 0 to vdd. High is track and low is hold. The sample is taken on the falling edge.
    * - en
      - digital input
-     - Enable from the converter's controller, 0 to vdd. High for operation, low for power-down.
+     - Enable from the converter's controller, 0 to vdd. High for operation, low for power-down. It acts at once and gates the clock, so with en low the sampler tracks whatever clk does.
    * - vout
      - analog output
      - Held value through the buffer. It drives the next stage's 1 pF sampling capacitor. At vss in power-down.
@@ -184,7 +184,7 @@ These are extracted figures from the overload record (doc/records/overload.rst, 
 Power-down
 ----------
 
-With en low the bias and the buffer carry no current and vout is pulled to vss. Bias pulls vbp to vdda, which turns off every PMOS current source of bias and buffer, and holds vbn and the start-up node at vss, with the start-up device's source opened by a series switch. The buffer's second-stage gate and its output go to vss. The clock may keep running: the sampler still tracks and holds, and with clk stopped it draws only leakage. When en rises, the beta-multiplier starts as at power-up, because its start-up device is already on, and the buffer slews from 0 V to the held value.
+With en low the bias and the buffer carry no current and vout is pulled to vss. Bias pulls vbp to vdda, which turns off every PMOS current source of bias and buffer, and holds vbn and the start-up node at vss, with the start-up device's source opened by a series switch. The buffer's second-stage gate and its output go to vss. The clock may keep running. The clock generator takes clk or the complement of en, so with en low the sampler tracks in every clock state and nothing behind the gate switches. When en rises, the beta-multiplier starts as at power-up, because its start-up device is already on, and the buffer slews from 0 V to the held value.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +204,7 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
      - second stage off, vout at vss
    * - nonoverlap, sampler
      - track and hold with clk
-     - the same, leakage only with clk stopped
+     - clock gated, the sampler tracks in every clock state, leakage only
 
 .. list-table::
    :header-rows: 1

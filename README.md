@@ -19,7 +19,7 @@ vin --------------------------------------------[tgate]-+-- hold ----+-->[buffer
 
 | Block | File | Devices | Ports |
 |---|---|---|---|
-| nonoverlap | blocks/nonoverlap.spice | sg13_lv | clk p1 p2 vdd vss |
+| nonoverlap | blocks/nonoverlap.spice | sg13_lv | clk en p1 p2 vdd vss |
 | clkdrv | blocks/clkdrv.spice | sg13_lv | p1 p2 ph1 ph1b ph2 ph2b vdd vss |
 | tgate | blocks/tgate.spice | sg13_lv | vin hold ph1 ph1b ph2 ph2b vdd vss |
 | chold | blocks/chold.spice | cap_cmim | vin hold vss |
@@ -65,7 +65,7 @@ model/quellis_th.sv is a real-number SystemVerilog model of the whole track-and-
 | vsource | real input | the source voltage; the model carries the 1 kOhm source resistance, so the IP's vin pin is its internal C_in node |
 | clk | logic input | high to track, low to hold, as the IP's clk |
 | en | logic input | high for operation, as the IP's en |
-| vout | real output | the held value through the buffer's static transfer; 0 V while en is low; NaN until clk first rises, while clk or en is unknown, and from en rising until the end of the first track that begins once the wake time has passed |
+| vout | real output | the held value through the buffer's static transfer; 0 V while en is low; NaN until the gated clock (clk or the complement of en) first rises, while en is unknown or clk is unknown with en high, and from en rising until the end of the first track that begins once the wake time has passed |
 
 In track the model integrates the source into C_in, and R_on(v) between C_in and C_H. Each step of at most 5 ns is solved exactly for a source that moves in a straight line, with R_on, C_in and C_H taken at the mean node voltage expected at mid-step. The two capacitances are tables against input, because the on switch's channel charge moves with the input and is drawn through the source. As clk falls, the held value steps by the pedestal at that value. In hold, C_in keeps following the source, and the held value droops at the rate tabulated against held value and input and follows the moves of the C_in node by the feedthrough ratio. The input is taken as a straight line between its events where they are less than 20 ns apart, and as constant after a longer gap.
 
@@ -171,9 +171,9 @@ en is a vdd-domain input from the converter's controller, high for operation. Th
 | enable | on at vdda, off at vss | on at vss, off at vdda |
 | bias | about 5 uA reference | vbp at vdda, vbn and kick at vss, no current |
 | buffer | follows the hold node | second stage off, vout at vss |
-| nonoverlap, sampler | track and hold with clk | the same. With clk stopped they draw only leakage |
+| nonoverlap, sampler | track and hold with clk | clock gated, the sampler tracks in every clock state and draws only leakage |
 
-While vdda is up and vdd is not, en and its complement are both low and the level shifter alone has no defined state. A vdd-present detector in the enable block (an sg13_hv NMOS gated by vdd against twelve long sg13_hv PMOS in series, 32 to 82 nA) then holds off high, so the IP stays powered down until vdd is up. A 55 fF cap_cmim holds the latch through a fast vdda ramp while the detector's stack charges, which takes about 10 us.
+While vdda is up and vdd is not, en and its complement are both low and the level shifter alone has no defined state. A vdd-present detector in the enable block (an sg13_hv NMOS gated by vdd against a 0.3 by 600 um sg13_hv PMOS, 32 to 82 nA) then holds off high, so the IP stays powered down until vdd is up. A 55 fF cap_cmim holds the latch through a fast vdda ramp while the detector's load charges. The detector's load and the bias's start-up pull-down are single long channels rather than stacks of 50 um devices, because the inner nodes of a stack stopped ngspice's transient operating point at the fs corners (design failures, No operating point at the fs corners).
 
 The powerdown bench (benches/powerdown.sp) drives en from a pulse through a kit inverter on a supply of its own. It holds en low with clk held high and then low, raises en in hold, powers down again, and raises en in track, at input levels of 0.2 and 1.0 V. The figures below are the worse of the two levels, from `signoff sim signoff/quellis.toml powerdown --corner C` on commit 6da21a6, and the vdda-only current from the startup bench in the same way.
 
@@ -187,7 +187,7 @@ The powerdown bench (benches/powerdown.sp) drives en from a pulse through a kit 
 
 At ff_hot most of the power-down current, 0.21 uA, is drawn from vdd by the sampler and its clock logic, which stay powered. After a 1 us vdda ramp the detector's stack draws up to 1.08 uA from vdda while it charges (vdda_early_ua at ff_hot, 1 to 2 us after the ramp). An off-state record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, made by `make off-state-seeds`) shows off high before vdd rises in every seed, after both ramps.
 
-When en rises during hold, the buffer's input pair wakes with the hold node floating, and its gate overlap moves the held value by several mV. The first valid sample after en rises is therefore the one whose track phase begins after the wake time, and the model keeps its output unknown until that track has ended. The clock may keep running in power-down: the sampler tracks and holds, and only the output is dead. Power up vdda first, then vdd, then the input. This is the order that the startup bench runs with the whole circuit after both ramps, with en tied to vdd, so the IP is held off until vdd is up and then starts. The input must never come before vdd (Phase timing).
+When en rises during hold, the buffer's input pair wakes with the hold node floating, and its gate overlap moves the held value by several mV. The first valid sample after en rises is therefore the one whose track phase begins after the wake time, and the model keeps its output unknown until that track has ended. Power up vdda first, then vdd, then the input. This is the order that the startup bench runs with the whole circuit after both ramps, with en tied to vdd, so the IP is held off until vdd is up and then starts. The input must never come before vdd (Phase timing).
 
 ## Use
 
@@ -213,7 +213,7 @@ The sign-off tool `signoff` must be installed on the machine, together with ngsp
 
 The records are generated files, committed with the scripts that write them. None of these targets but `make check` runs in CI.
 
-There are two sign-off configurations. signoff/quellis.toml includes signoff/quellis.limits.toml, an equal copy of the locked limits, and names the cells, benches, the project's own rows and four planted faults. Its sampler cell has its layout key, so every whole-circuit bench simulates the extracted core. signoff/sampler.toml includes signoff/sampler.limits.toml, also an equal copy of the locked file, and signs off the drawn core alone: DRC, LVS, extraction and the core_pedestal row on bench core, in which the clock generator drives the core and the buffer loads its hold node.
+There are two sign-off configurations. signoff/quellis.toml includes signoff/quellis.limits.toml, an equal copy of the locked limits, and names the cells, benches, the project's own rows and five planted faults. Its sampler cell has its layout key, so every whole-circuit bench simulates the extracted core. signoff/sampler.toml includes signoff/sampler.limits.toml, also an equal copy of the locked file, and signs off the drawn core alone: DRC, LVS, extraction and the core_pedestal row on bench core, in which the clock generator drives the core and the buffer loads its hold node.
 
 Each planted fault is a patch that the sign-off applies to a copy of the project.
 
@@ -222,6 +222,7 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 | tests/faults/bias_startup_kick_on_vss.patch | the start-up device of the bias tied to the wrong rail | startup_current |
 | tests/faults/bias_kick_switch_on_enable.patch | the start-up device's power-down switch gated by on instead of off, so it conducts in power-down while kick is held at vss | pd_current |
 | tests/faults/nonoverlap_nor_undelayed.patch | the clock generator's track-side NOR fed from the hold side's output instead of its delayed copy | nonoverlap_min |
+| tests/faults/nonoverlap_gate_en_tied_high.patch | the clock gate's en inverter fed from vdd, so the gate always passes clk and the clock logic keeps switching in power-down | pd_current (1.28 uA at ff_hot) |
 | tests/faults/sampler_n_dummy_left_out.patch | the layout loop that places the N dummy starts one group late, so the dummy is missing | core_pedestal (2.0 to 3.3 mV) |
 | tests/faults/sampler_p_dummy_left_out.patch | the same slip in the P dummy loop, one of twelve P dummies missing | LVS, since the core pedestal stays near 1 mV |
 | tests/faults/sampler_p_main_finger_left_out.patch | the layout loop that places the main PMOS fingers places one of each pair, so the main PMOS is half its width while its dummies stay whole | sfdr_typical_fast, the model's SFDR at tt (57.8 dB) |
