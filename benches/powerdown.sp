@@ -7,8 +7,7 @@ vdda vdda 0 {vdda}
 * controller side, on a supply of its own so that its cells' leakage is not counted
 vdrive drive 0 {vdd}
 
-* clk and en, written by the control section from its plan. The run starts with en and clk
-* high, because with en low the operating point does not converge at tt and ss_cold
+* clk and en, written by the control section from its plan, from en and clk high
 vclkin clkin 0 pwl(0 0 1u 0)
 xclk clk clkin drive 0 sg13g2_inv_1
 ven_in en_in 0 pwl(0 0 1u 0)
