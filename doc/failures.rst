@@ -170,7 +170,7 @@ At the kit's fs corner (slow NMOS, fast PMOS) at -40 C, with vdda at 3.0 or 3.6 
 - Source stepping raises every source together, en with vdd. A DC sweep of one factor on both supplies (0 to 1 in steps of 0.002, pedestal deck at fs_cold_high) shows xsense pulling absent down at 0.45 of full scale, which releases xhold, while en's pull-down turns on only near 0.6. In between, offb is held by leakage alone (0.3 to 0.65 mV), and at 0.6 the latch flips. Source stepping can't follow the flip, but the sweep passes it in small steps and ends on the same operating point as a supply ramp.
 - The transient fallback starts every node at zero with the supplies at full value. The inner nodes of the two 50 um PMOS stacks (eleven in the detector's load, three in the start-up pull-down) carry nothing but their neighbours' channels, and the quasi-static model's charge partition drove them to thousands of volts in the first picosecond (-2841 V on the inner node of a two-device stack), after which the step fell below its minimum. Any inner node in either stack stopped it.
 
-The stacks are now one long channel each, 0.3 by 600 um in the detector's load and 0.3 by 200 um in the start-up pull-down, with the same current (the same total length in a channel of 50 um pieces). With no inner node, the transient fallback reaches the operating point in every deck at every corner and crossing of the same check, with no bench option, and the bias's swing on wake (Bias start-up stack swinging on wake) is gone with it. At fs_cold_high the operating point of the pedestal deck (on, off, vbp, vbn, kick, absent, p1, p2, hold and vout) equals, to the printed four digits, the end of a transient that ramps both supplies from zero in 1 us with clk and the input as the deck sets them. Newton's method and source stepping still fail at the fs corners, so those decks take their operating point from the transient fallback. A powerdown deck that starts in power-down now finds its operating point at tt, ss_cold, ff_hot and fs_cold.
+The stacks are now one long channel each. The detector's load is 0.3 by 600 um, the stack's whole length, and draws the stack's current within 2 % (49.6 against 50.6 nA at tt with absent held low). The start-up pull-down is 0.3 by 100 um, half the stack's length and about 0.3 uA, because a 200 um channel stopped the model bench's wake deck at the fast_cold crossing (time step too small 1.5 ns after en fell, as kick fell by 2 V in 0.4 ns), while 100 um runs there. With no inner node, the transient fallback reaches the operating point in every deck at every corner and crossing of the same check, with no bench option, and the bias's swing on wake (Bias start-up stack swinging on wake) is gone with it. At fs_cold_high the operating point of the pedestal deck (on, off, vbp, vbn, kick, absent, p1, p2, hold and vout) equals, to the printed four digits, the end of a transient that ramps both supplies from zero in 1 us with clk and the input as the deck sets them. Newton's method and source stepping still fail at the fs corners, so those decks take their operating point from the transient fallback. A powerdown deck that starts in power-down now finds its operating point at tt, ss_cold, ff_hot and fs_cold.
 
 Overlap at an en edge near a clk edge
 -------------------------------------
