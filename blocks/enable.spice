@@ -10,7 +10,7 @@ xpull_off offb enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 xload_on onb offb vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1  ; loses 1 to 7 at ss, 1.14 V, -40 C
 xload_off offb onb vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1
 
-* the detector's pull-up needs about 10 us to charge, so a fast vdda ramp would leave
+* the detector's weak load lifts absent slowly after a fast vdda ramp, which would leave
 * offb floating near mid-rail. xstart holds offb at vss until the detector takes over.
 xstart offb vss cap_cmim w=6u l=6u                        ; about 55 fF, several times offb's coupling to vdda
 
