@@ -176,3 +176,8 @@ Overlap at an en edge near a clk edge
 -------------------------------------
 
 With the clock gated by en, the powerdown bench's en edges near clk edges left 0.02 to 0.08 ns between a main gate and its dummy at every corner, against 1 ns. en rising 2.2 to 3.0 ns before clk rose (tt) opened a hold shorter than the delay chain. When clk rose, the hold side's delayed copy had not yet risen, so ph1 rose 0.06 ns after ph2 fell, and fell again for about 1.2 ns when the copy arrived. en falling 2 to 2.5 ns after clk fell did the same at the other edge. The delay chains delayed both edges alike, so a phase shorter than the chain never reached the other side in time. Each chain now passes a rising edge at once and delays a falling one, with a short device for the fast edge and a 1.4 um one for the slow edge in each stage, so a phase that en cuts short still makes the other wait the whole delay. The least non-overlap over every edge of the powerdown bench is 1.69 to 1.76 ns at the three corners and both levels, and the phases bench gives 1.72 to 1.81 ns (``signoff sim`` on commit 29af391).
+
+Model bench's operating points at the cold corners
+--------------------------------------------------
+
+The model bench's track and hold decks take an operating point for a DC sweep and for each of their AC points, and ngspice starts each one afresh. In the crossings run, the track deck stopped at fast_cold when one of its seventeen AC points failed (the point before it had failed silently too and left its capacitance in place), and at the four cold skew crossings the hold deck's first point landed in a wrong state, 8.7 uA into the held node against 0.35 nA, which made the droop table 589 mV and the SFDR 19 dB. Each deck now first ramps both supplies from zero over 1 us and runs 20 us with clk and its sources as the deck sets them (``uic``, gear), seeds its operating point with the node voltages at the ramp's end (``.nodeset``), and fails unless vbp, vbn, kick, p1, p2, hold and vout at its operating point lie within 5 mV of the ramp's end. Both ramps and the agreement are printed in every run, so the evidence for the seeding stands in each run's log at every corner. With the seeds, every operating point of the track deck at fast_cold converged at the first Newton solve.

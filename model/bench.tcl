@@ -94,7 +94,77 @@ proc phases_in {log state} {
 proc phase_deck {state} {
     set text "op\n"
     foreach node {vdd p1 p2} { append text "let ${state}_${node}_v = v($node)\necho \"${state}_${node}_v = \$&${state}_${node}_v\"\n" }
+    foreach node $::evidence_nodes {
+        set name "${state}_[string map {. _} $node]_op_v"
+        append text "let $name = v($node)\necho \"$name = \$&$name\"\n"
+    }
     return $text
+}
+
+# At the cold corners ngspice's own search for an operating point fails or lands in a
+# wrong state, and each op of a sweep or an alter starts that search afresh. A deck is
+# therefore seeded with the end of a transient that ramps both supplies from zero with
+# clk and the sources as the deck sets them, and its operating point must agree with it
+set evidence_nodes {vbp xbias.vbn xbias.kick p1 p2 hold vout}
+set evidence_mv 5.0
+
+proc ramp_state {name sources clock} {
+    global circuit
+    set ramped [string map [list "vdd vdd 0 {vdd}" "vdd vdd 0 pwl(0 0 1u {vdd})" "vdda vdda 0 {vdda}" "vdda vdda 0 pwl(0 0 1u {vdda})"] $circuit]
+    set text [deck_head "quellis model: supply ramp for the $name deck"]
+    append text $ramped $sources
+    append text [expr {$clock ? "vclk clk 0 pwl(0 0 1u {vdd})\n" : "vclk clk 0 0\n"}]
+    append text ".options method=gear reltol=1e-4\n.control\nset filetype=ascii\n"
+    append text "tran 100n 20u 0 5n uic\nlinearize\nwrite ${name}_ramp.raw\n.endc\n.end\n"
+    write_file ${name}_ramp.sp $text
+    simulate ${name}_ramp
+    set state [raw_end_state [read_file ${name}_ramp.raw]]
+    file delete ${name}_ramp.raw
+    foreach node $::evidence_nodes {
+        if {![dict exists $state $node]} { fail "${name}_ramp: no node $node at the end of the ramp" }
+    }
+    return $state
+}
+
+# node voltages at the last point of an ascii raw file, device-internal nodes left out
+proc raw_end_state {text} {
+    set lines [split $text \n]
+    set variables [lsearch -exact $lines Variables:]
+    set values [lsearch -exact $lines Values:]
+    if {$variables < 0 || $values < 0} { fail "a ramp's raw file has no variables or values" }
+    set names [lmap line [lrange $lines $variables+1 $values-1] { lindex [split $line \t] 2 }]
+    set last [lsearch -all -regexp [lrange $lines $values+1 end] {^ *\d}]
+    if {[llength $last] == 0} { fail "a ramp's raw file has no points" }
+    set first [expr {$values + 1 + [lindex $last end]}]
+    set point [lrange $lines $first [expr {$first + [llength $names] - 1}]]
+    if {[llength $point] != [llength $names]} { fail "a ramp's last point is cut short" }
+    set state [dict create]
+    foreach name $names line $point {
+        set value [lindex [split $line \t] end]
+        if {![string is double -strict $value] || $value != $value} { fail "a ramp ends with $name at '$value'" }
+        if {[regexp {^v\(([^#()]+)\)$} $name -> node] && ![string match n.* $node]} { dict set state $node $value }
+    }
+    return $state
+}
+
+proc nodesets {state driven} {
+    set text ""
+    dict for {node value} $state {
+        if {$node ni $driven} { append text [format ".nodeset v(%s)=%.6g\n" $node $value] }
+    }
+    return $text
+}
+
+# a deck's operating point against the ramp's end
+proc agrees_with_ramp {log state deck} {
+    foreach node $::evidence_nodes {
+        set op [printed $log ${deck}_[string map {. _} $node]_op_v]
+        set ramp [dict get $state $node]
+        puts [format "%s_%s_ramp_v = %.6g" $deck [string map {. _} $node] $ramp]
+        if {abs($op - $ramp) > $::evidence_mv * 1e-3} {
+            fail "$deck deck: $node at [format %.6g $op] V, the supply ramp ends at [format %.6g $ramp] V"
+        }
+    }
 }
 
 # columns of a wrdata file, scale column dropped
@@ -133,9 +203,12 @@ xload vout 0 cap_cmim w=25.8u l=25.8u
 # capacitances against input, with vin and hold moved together at 1 MHz
 lassign $sweep first last step
 set text [deck_head "quellis model: track, r_on and buffer transfer"]
-append text $circuit
-append text "vclk clk 0 {vdd}\nvsweep x 0 dc 0.6\nva vin x dc 1m\nvb hold x dc 0\n"
-append text ".options reltol=1e-4\n.control\nset wr_singlescale\n"
+set sources "vsweep x 0 dc 0.6\nva vin x dc 1m\nvb hold x dc 0\n"
+set track_ramp [ramp_state track $sources 1]
+append text $circuit $sources
+append text "vclk clk 0 {vdd}\n"
+append text [nodesets $track_ramp {vdd vdda clk x vin hold}]
+append text ".options method=gear reltol=1e-4\n.control\nset wr_singlescale\n"
 append text [phase_deck track]
 append text "dc vsweep $first $last $step\nwrdata track.txt i(vb) v(vout)\n"
 append text "alter vsweep ac=1\n"
@@ -152,9 +225,12 @@ write_file track.sp $text
 # hold: leakage into the held node over held value and input, and its capacitance
 lassign $leak_grid first last step
 set text [deck_head "quellis model: hold, leakage into the held node"]
-append text $circuit
-append text "vclk clk 0 0\nvinput vin 0 dc 0.6\nvh hold 0 dc 0.6\n"
-append text ".options reltol=1e-4\n.control\nset wr_singlescale\n"
+set sources "vinput vin 0 dc 0.6\nvh hold 0 dc 0.6\n"
+set hold_ramp [ramp_state hold $sources 0]
+append text $circuit $sources
+append text "vclk clk 0 0\n"
+append text [nodesets $hold_ramp {vdd vdda clk vin hold}]
+append text ".options method=gear reltol=1e-4\n.control\nset wr_singlescale\n"
 append text [phase_deck hold]
 append text "dc vinput $first $last $step vh $first $last $step\nwrdata leak.txt i(vh)\n"
 append text "alter vh ac=1\nac lin 1 1meg 1meg\nlet c_hold = -imag(i(vh)) / (2 * pi * 1e6)\necho \"c_hold_off = \$&c_hold\"\n.endc\n.end\n"
@@ -225,8 +301,10 @@ write_file wake.sp $text
 # transistors
 set track_log [simulate track]
 set track_phases [phases_in $track_log track]
+agrees_with_ramp $track_log $track_ramp track
 set leak_log [simulate leak]
 set hold_phases [phases_in $leak_log hold]
+agrees_with_ramp $leak_log $hold_ramp hold
 set edges_log [simulate edges]
 set wake_log [simulate wake]
 
