@@ -180,4 +180,4 @@ With the clock gated by en, the powerdown bench's en edges near clk edges left 0
 Model bench's operating points at the cold corners
 --------------------------------------------------
 
-The model bench's track and hold decks take an operating point for a DC sweep and for each of their AC points, and ngspice starts each one afresh. In the crossings run, the track deck stopped at fast_cold when one of its seventeen AC points failed (the point before it had failed silently too and left its capacitance in place), and at the four cold skew crossings the hold deck's first point landed in a wrong state, 8.7 uA into the held node against 0.35 nA, which made the droop table 589 mV and the SFDR 19 dB. Each deck now first ramps both supplies from zero over 1 us and runs 20 us with clk and its sources as the deck sets them (``uic``, gear), seeds its operating point with the node voltages at the ramp's end (``.nodeset``), and fails unless vbp, vbn, kick, p1, p2, hold and vout at its operating point lie within 5 mV of the ramp's end. Both ramps and the agreement are printed in every run, so the evidence for the seeding stands in each run's log at every corner. With the seeds, every operating point of the track deck at fast_cold converged at the first Newton solve.
+The model bench's track and hold decks take an operating point for a DC sweep and for each of their AC points, and ngspice starts each one afresh. In the crossings run, the track deck stopped at fast_cold when one of its seventeen AC points found no operating point (run again with gear, the point after it read 7.91569 pF, the failed point's figure, against 7.91687 pF with the seeds below), and at the four cold skew crossings the hold deck's first point landed in a wrong state, 8.7 uA into the held node against 0.35 nA, which made the droop table 589 mV and the SFDR 19 dB. Each deck now first ramps both supplies from zero over 1 us and runs 20 us with clk and its sources as the deck sets them (``uic``, gear), seeds its operating point with the node voltages at the ramp's end (``.nodeset``), and fails unless vbp, vbn, kick, p1, p2, hold and vout at its operating point lie within 5 mV of the ramp's end. Both ramps and the agreement are printed in every run, so the evidence for the seeding stands in each run's log at every corner. With the seeds, every operating point of the track deck at fast_cold converged at the first Newton solve.
