@@ -68,32 +68,32 @@ The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on onl
      - ns
    * - Sampling instant, ph1 falling after clk falls
      - at most 1
-     - 0.284
-     - 0.367
-     - 0.484
+     - 0.289
+     - 0.376
+     - 0.498
      - ns
    * - Non-overlap, shortest gap between a main device and its dummy
      - at least 1
+     - 1.72
+     - 1.72
      - 1.76
-     - 1.77
-     - 1.77
      - ns
    * - Non-overlap, longest such gap
      - at most 3
-     - 1.78
-     - 1.79
-     - 1.79
+     - 1.76
+     - 1.76
+     - 1.81
      - ns
    * - Crossing of ph1 and ph1b
      - at most 20
-     - 2.58
-     - 2.94
-     - 7.19
+     - 2.60
+     - 2.88
+     - 6.98
      - ps
    * - Slowest switch gate edge, 10 to 90 %, at tt
      - at most 150
      -
-     - 77.5
+     - 77.9
      -
      - ps
    * - Output valid
@@ -104,12 +104,12 @@ The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on onl
      -
    * - vout step in the 5 ns after clk rises
      - not to be sampled
-     - 5.52
-     - 8.42
-     - 13.1
+     - 5.39
+     - 8.55
+     - 12.9
      - mV
 
-The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from ``signoff sim`` of each bench at each corner on commit 6da21a6.
+The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from ``signoff sim`` of each bench at each corner on commit 79b2195, with the clock gated by en and the delay chains that delay only a falling edge (before the gate, on commit 1c724ca, the phases bench gave 0.284 to 0.484 ns and 1.76 to 1.79 ns).
 
 vdd must come up before any input is applied, and the input must stay below vdd + 0.3 V. An input present while vdd is off forward-biases the drains of the switch PMOS into their n-well. With 1.0 V through 1 kOhm and vdd held at zero, the startup bench in the same way measures a peak of 137 uA into vdd at ss_cold, 203 uA at tt and 295 uA at ff_hot (extracted). vdda comes up first (Power-down below).
 
@@ -143,7 +143,7 @@ The vin pin carries C_in, the input-side twin of C_H, so the source sees about 8
      - 116
      - ns
 
-These are extracted figures from ``signoff sim`` of the kickback bench at each corner on commit 6da21a6.
+These are extracted figures from ``signoff sim`` of the kickback bench at each corner on commit 6da21a6. A run on commit 79b2195 gave the same jumps and recoveries within 0.1 mV and 0.1 ns.
 
 The signal range is 0.2 to 1.0 V. The pin may go anywhere between 0 V and vdd without harm, with vdd up. Beyond -0.3 V or vdd + 0.3 V the switch junctions are forward-biased, as at power-up (Phase timing). An overload leaves no memory: after the input has been held at 0 V or at vdd for three periods, the first sample after it returns into the range agrees with a clean sample of the same level within 0.03 mV at every corner.
 
@@ -210,35 +210,65 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
    :header-rows: 1
    :widths: 40 12 12 12 12 12
 
-   * - Figure (powerdown and startup benches, worse of 0.2 and 1.0 V in)
+   * - Figure (powerdown and startup benches, worst of 0.2 and 1.0 V in)
      - Limit
      - ss_cold
      - tt
      - ff_hot
      - Unit
-   * - Current of vdd and vdda together with en low, clk held high or low (pd_current)
+   * - Current of vdd and vdda together with en low, clk held high
      - 1
-     - 0.059
-     - 0.070
-     - 0.272
+     - 0.048
+     - 0.056
+     - 0.230
+     - uA
+   * - The same, clk held low
+     - 1
+     - 0.048
+     - 0.055
+     - 0.236
+     - uA
+   * - The same, clk running at 1 MHz
+     - 1
+     - 0.048
+     - 0.056
+     - 0.234
+     - uA
+   * - Of which vdd, worst clock state
+     -
+     - 0.001
+     - 0.006
+     - 0.179
      - uA
    * - Wake, en rising in track to vout within 0.5 mV of its final value (wake_time)
      - 2
-     - 0.319
-     - 0.240
-     - 0.173
+     - 0.306
+     - 0.220
+     - 0.161
      - us
-   * - Held value's shift when en rises in hold
+   * - Shift of the first valid sample after en rises, against a settled sample
      - none
-     - 2.7
-     - 3.3
-     - 4.0
+     - 0.0006
+     - 0.0011
+     - 0.0003
+     - mV
+   * - Least non-overlap over every edge, en moving near clk edges (en_nonoverlap)
+     - at least 1
+     - 1.70
+     - 1.69
+     - 1.74
+     - ns
+   * - Held value's move over a hold that en opens, against a settled hold
+     - none
+     - 2.69
+     - 3.21
+     - 3.96
      - mV
    * - vdda current with vdd absent, after a 1 us and a 100 us vdda ramp (vdda_only_current)
      - 1
-     - 0.019
-     - 0.026
-     - 0.035
+     - 0.005
+     - 0.008
+     - 0.013
      - uA
    * - Power of both supplies at 1 MS/s with en high, for comparison
      -
@@ -247,16 +277,19 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
      -
      - uW
 
-These figures are from ``signoff sim`` of the powerdown and startup benches at each corner, with the sampler core extracted and the other blocks as schematics, on commit 6da21a6. The model bench, run at each corner by ``make plots`` on the same commit, measures the wake time on the same circuit as 0.325 us at ss_cold, 0.240 us at tt and 0.175 us at ff_hot, with a largest time step of 2 ns where the powerdown bench takes 5 ns. The wake is longer than before the output node was reworked (0.303 us at ss_cold), because the buffer now slews into 2 pF more. At ff_hot 0.21 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The enable block's vdd detector draws 32 to 82 nA from vdda over the corners, in operation and in power-down.
+Each current is the worst of en falling in track and in hold, read from 2 us after en falls and averaged over whole clock periods, and the row pd_current takes the worst of the three clock states. These figures are from ``signoff sim`` of the powerdown and startup benches at each corner, with the sampler core extracted and the other blocks as schematics, on commit 79b2195. Without the gate the clock generator and the switch drivers charge about 0.8 pF from vdd every period. With the gate's en input tied high (the planted fault, commit 29af391, 0.2 V in) the current with clk running is 0.89 uA at ss_cold, 0.97 uA at tt and 1.28 uA at ff_hot. Before the gate (commit 6da21a6) the bench read the current with the clock stopped alone, 0.059, 0.070 and 0.272 uA. At ff_hot 0.18 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The enable block's vdd detector draws 32 to 82 nA from vdda over the corners, in operation and in power-down.
 
-The first valid sample after en rises is the one whose track phase begins after the wake time. When en rises during hold, the buffer's input pair wakes with the hold node floating, and its gate overlap moves the held value by 2 to 4 mV, as the table shows, so that sample must be discarded. The model keeps its output unknown until the first track that begins after the wake time has ended.
+en timing
+~~~~~~~~~
 
-Power up vdda first, then vdd, then the input. While vdda is up and vdd is not, en and its complement are both low, and a vdd-present detector in the enable block holds the IP in power-down. After a 1 us vdda ramp the detector draws up to 1.1 uA from vdda for about 10 us while it charges (ff_hot), and then the settled figure of the table. The startup bench runs this order at both ramps with en tied to vdd, and a record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, ``make off-state-seeds``) shows the off state in every seed.
+en acts at once and is not timed to clk. With en low the sampler tracks whatever clk does, so en falling during a hold ends that hold, and the enable block pulls vout to vss within tens of ns. en must therefore fall after the converter has taken its last sample. en rising while clk is low starts a hold at en's edge, while the buffer is still waking, and the held value then moves by up to 4 mV over that hold, as the table shows, so that sample must be discarded. The first valid sample after en rises is the one whose track phase begins after the wake time. The powerdown bench raises en in track, in hold and 3 ns before and after each clk edge with the clock running, and the first valid sample after each lies within 0.0011 mV of a settled one at every corner. An en edge near a clk edge cuts a phase short. The clock generator's delay chains pass a rising edge at once and delay a falling one, so such a short phase still leaves the full delay between a main device and its dummy, and the least non-overlap over every edge of the run (en also 2 to 4 ns from clk edges) is 1.69 ns.
+
+Power up vdda first, then vdd, then the input. While vdda is up and vdd is not, en and its complement are both low, and a vdd-present detector in the enable block holds the IP in power-down. One to two microseconds after a 1 us vdda ramp the vdda current is at most 0.054 uA (ff_hot). The startup bench runs this order at both ramps with en tied to vdd, and a record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, ``make off-state-seeds``) shows the off state in every seed.
 
 Electrical characteristics
 --------------------------
 
-Min and Max are the least and greatest figure over the three corners and, where a row asks for them, over both ends of the switch supply and the input levels. Typ is the figure at tt. Each row names its source. Extracted means the whole circuit with the sampler core from its extracted layout (Magic, capacitance only) and the other blocks as schematics. Schematic means a testbench in which no drawn block takes part. Model means the real-number SystemVerilog model, whose parameters come from runs of the same extracted circuit at the same corner. The runs are ``signoff sim`` of each bench at each corner on commit 6da21a6 (sim, 6da21a6 in the table), with the pedestal_mc bench run over its 40 seeds at each level, and the model bench runs of ``make plots`` on the same commit.
+Min and Max are the least and greatest figure over the three corners and, where a row asks for them, over both ends of the switch supply and the input levels. Typ is the figure at tt. Each row names its source. Extracted means the whole circuit with the sampler core from its extracted layout (Magic, capacitance only) and the other blocks as schematics. Schematic means a testbench in which no drawn block takes part. Model means the real-number SystemVerilog model, whose parameters come from runs of the same extracted circuit at the same corner. The runs are ``signoff sim`` of each bench at each corner on commit 79b2195 (sim, 79b2195 in the table), with the pedestal_mc bench run over its 40 seeds at each level, the model bench among them, and the core bench of the sampler configuration on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -272,28 +305,28 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - Run
    * - Pedestal, largest magnitude over 0.2 to 1.0 V
      - 1.5 (stretch 0.7)
-     - 0.0428
-     - 0.0529
+     - 0.0429
+     - 0.0526
      - 0.109
      - mV
      - extracted
-     - sim, 6da21a6
+     - sim, 79b2195
    * - Pedestal at the hold node of the core alone (sampler configuration)
      - 1.5
-     - 0.0443
+     - 0.0444
      - 0.0532
      - 0.114
      - mV
      - extracted
-     - sim, 6da21a6
+     - sim, 79b2195
    * - Pedestal mean plus and minus three sigma, 40 seeds at vdd 1.14 V, at 0.2, 0.6 and 1.0 V
      - -3 to 3
-     - -0.117
-     - -0.073 to 0.157
-     - 0.173
+     - -0.106
+     - -0.065 to 0.151
+     - 0.165
      - mV
      - extracted
-     - sim, 6da21a6
+     - sim, 79b2195
    * - Settling 250 ns after a 0.8 V step in track
      - 0.5
      - 0.0111
@@ -301,7 +334,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.0801
      - mV
      - extracted
-     - sim, 6da21a6
+     - sim, 79b2195
    * - Droop over 600 ns, input at the far end of the range, vdd 1.14 and 1.26 V
      - 0.5
      - 0.0074
@@ -309,7 +342,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.411
      - mV
      - extracted
-     - sim, 6da21a6
+     - sim, 79b2195
    * - Held value moved by a 0.8 V input step 5 ns into hold (project row feedthrough)
      - 1.94
      - 1.17
@@ -317,7 +350,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 1.42
      - mV
      - extracted
-     - sim, 6da21a6
+     - sim, 79b2195
    * - Buffer phase margin with 1 pF, worst of 0.2, 0.6 and 1.0 V out
      - at least 55
      - 68.7
@@ -325,15 +358,15 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 72.4
      - deg
      - schematic
-     - sim, 6da21a6
+     - sim, 79b2195
    * - Bias start-up time after the supply reaches 90 %
      - 10
-     - 0.226
-     - 0.377
-     - 0.542
+     - 0.119
+     - 0.295
+     - 0.463
      - us
      - extracted
-     - sim, 6da21a6
+     - sim, 79b2195
    * - Bias reference current at the end of start-up
      - at least 1
      - 3.83
@@ -341,7 +374,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 6.77
      - uA
      - extracted
-     - sim, 6da21a6
+     - sim, 79b2195
    * - Output noise, sampled kT/C and buffer, estimate from .noise
      - 150 (stretch 105)
      - 73.2
@@ -349,7 +382,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 101
      - uVrms
      - extracted
-     - sim, 6da21a6
+     - sim, 79b2195
    * - SFDR, 497 kHz, 0.8 Vpp, 1024 points
      - at least 62 (stretch 68)
      - 55.3
@@ -357,7 +390,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 71.8
      - dB
      - model
-     - sim, 6da21a6
+     - sim, 79b2195
    * - SFDR at tt and ff_hot (project row sfdr_typical_fast)
      - at least 62
      - 64.8
@@ -365,7 +398,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 71.8
      - dB
      - model
-     - sim, 6da21a6
+     - sim, 79b2195
    * - Power of both supplies at 1 MS/s, tt
      - 480
      -
@@ -373,15 +406,15 @@ Min and Max are the least and greatest figure over the three corners and, where 
      -
      - uW
      - extracted
-     - sim, 6da21a6
+     - sim, 79b2195
    * - Model pedestal against a fresh transistor run at 0.3, 0.5, 0.7 and 0.9 V
      - 0.3
-     - 0.00966
+     - 0.00956
      - 0.0108
      - 0.0128
      - mV
      - model against extracted
-     - sim, 6da21a6
+     - sim, 79b2195
    * - Held output against input, nine levels, tt (function_tt)
      - 3
      -
@@ -389,7 +422,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      -
      - mV
      - extracted
-     - sim, 6da21a6
+     - sim, 79b2195
    * - Held output against input, nine levels, every corner
      - 3
      - 1.11
@@ -397,7 +430,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 1.87
      - mV
      - extracted
-     - sim, 6da21a6
+     - sim, 79b2195
 
 A limit without "at least" is a maximum. The phase timing rows of the project are given in the phase timing table above.
 
