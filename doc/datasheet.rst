@@ -569,7 +569,7 @@ Supply rejection
 
 In hold the hold node floats, so a supply moves the held value through capacitance. From vdd the coupling is 153 to 157 fF into a hold node of 8.1 to 9.7 pF. About 60 % of it is the n-well of the switch PMOS (the hold-side diffusions and the channels of the P dummies, which are on in hold), and the rest is the gates that vdd drives high in hold (ph1b on the main PMOS and ph2 on the N dummy). From vdda the coupling is about 62 fF, through the n-well of the buffer's input pair. A held sample moves by the hold ratio times the change of the supply since the sampling instant. In track the input network sets the hold node, and the buffer's own rejection sets the output.
 
-The psrr testbench holds the input at 0.6 V and clk static, low for hold and high for track, and applies an AC ripple to vdd alone and then to vdda alone. The kit inverter that drives clk is on a supply of its own, so only the IP's pins carry the ripple. The figures are the magnitude of vout over the supply ripple from ``signoff sim`` of the psrr bench at each corner on commit 6da21a6, with the sampler core extracted. A run on commit 79b2195, with the clock gate, gave the same transfers in hold at 1 MHz within 0.02 dB. The split of the vdd coupling between the n-wells and the gate drivers comes from copies of the hold-mode deck run outside the project with those supplies separated, on commit e4a2d43, whose buffer is the earlier one and whose hold node is the same.
+The psrr testbench holds the input at 0.6 V and clk static, low for hold and high for track, and applies an AC ripple to vdd alone and then to vdda alone. The kit inverter that drives clk is on a supply of its own, so only the IP's pins carry the ripple. The figures are the magnitude of vout over the supply ripple from ``signoff sim`` of the psrr bench at each corner on commit 6da21a6, with the sampler core extracted. A run on commit 79b2195, with the clock gate, gave the same transfers in hold at 1 MHz within 0.05 dB. The split of the vdd coupling between the n-wells and the gate drivers comes from copies of the hold-mode deck run outside the project with those supplies separated, on commit e4a2d43, whose buffer is the earlier one and whose hold node is the same.
 
 .. list-table::
    :header-rows: 1
