@@ -88,17 +88,17 @@ It then runs the model for a 1024-point record of a 509/1024 MHz (497 kHz) tone,
 | sfdr_db, 1024 points | 55.3 dB (H3) | 64.8 dB (H3) | 71.8 dB (H3) |
 | sfdr_tracking_db, tracking network alone | 55.3 dB | 64.8 dB | 71.8 dB |
 | sfdr64_db, 64 points | 55.5 dB | 65.0 dB | 72.0 dB |
-| ped_err_mv | 0.010 mV | 0.013 mV | 0.015 mV |
+| ped_err_mv | 0.010 mV | 0.011 mV | 0.013 mV |
 | R_on peak | 260 Ohm at 0.58 V | 113 Ohm at 0.57 V | 82 Ohm at 0.47 V |
 | swing of C_in plus C_H over the input | 0.21 pF | 0.21 pF | 0.23 pF |
 
-These figures are from the model bench runs of `signoff sim` on this tree, which the CI run repeats. The tracking network sets the SFDR at every corner, and pedestal shape, droop, feedthrough and the buffer's transfer move it by 0.03 dB or less.
+These figures are from the model bench runs of `signoff sim` at each corner on commit 79b2195, which the CI run repeats. The tracking network sets the SFDR at every corner, and pedestal shape, droop, feedthrough and the buffer's transfer move it by 0.03 dB or less.
 
 The model follows the transistors. The spectrum record (doc/records/spectrum.rst, made by `make spectrum`) runs a 64-sample coherent spectrum of the whole circuit on transistors, with the core extracted, at tt and ss_cold, and sets it beside the model's sfdr64_db. The transistors give 64.73 dB at tt and 55.47 dB at ss_cold, both third harmonics, within 0.31 dB and 0.07 dB of the model (65.04 dB and 55.54 dB for the same 64-point record).
 
 ## Results
 
-Each figure below is the worst over the corners, from `signoff sim` of each bench at each corner on commit 6da21a6 (pedestal_mc over its 40 seeds a level, the model bench from the `make plots` runs of the same commit). Extracted means the sampler core simulated from its extracted layout (Magic, capacitance only), with the nonoverlap, enable, buffer and bias blocks as schematics. Schematic means a bench in which no drawn block takes part.
+Each figure below is the worst over the corners, from `signoff sim` of each bench at each corner on commit 79b2195 (pedestal_mc over its 40 seeds a level, the model bench and the sampler configuration's core bench among them). Extracted means the sampler core simulated from its extracted layout (Magic, capacitance only), with the nonoverlap, enable, buffer and bias blocks as schematics. Schematic means a bench in which no drawn block takes part.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -106,24 +106,25 @@ Each figure below is the worst over the corners, from `signoff sim` of each benc
 | function | 3 mV | 1.87 mV | ff_hot | function | extracted |
 | pedestal | 1.5 mV | 0.109 mV | ff_hot | pedestal | extracted |
 | core_pedestal (sampler configuration) | 1.5 mV | 0.114 mV | ff_hot | core | extracted |
-| pedestal_3sigma | +-3 mV | 0.173 mV | ff_hot, 1.0 V | pedestal_mc, 40 seeds a level | extracted |
+| pedestal_3sigma | +-3 mV | 0.165 mV | ff_hot, 0.2 V | pedestal_mc, 40 seeds a level | extracted |
 | settling | 0.5 mV | 0.080 mV | ss_cold | settle | extracted |
 | droop | 0.5 mV | 0.411 mV | ff_hot, vdd 1.26 V | droop | extracted |
 | phase_margin | 55 deg | 68.7 deg | ff_hot | loop | schematic |
-| startup_time | 10 us | 0.54 us | ss_cold | startup | extracted |
+| startup_time | 10 us | 0.46 us | ss_cold | startup | extracted |
 | startup_current | 1 uA | 3.83 uA | ss_cold | startup | extracted |
 | noise | 150 uVrms | 101 uVrms (estimate from .noise) | ff_hot | noise | extracted |
 | noise_margin (project, stretch) | 105 uVrms | 101 uVrms | ff_hot | noise | extracted |
 | power | 480 uW | 403 uW | tt | function | extracted |
 | sfdr | 62 dB | 55.3 dB, unmet, out of reach (pending) | ss_cold | model | model |
 | model_pedestal | 0.3 mV | 0.013 mV | ff_hot | model | model against extracted |
-| pd_current (project) | 1 uA | 0.272 uA | ff_hot, 0.2 V in | powerdown | extracted |
-| wake_time (project) | 2 us | 0.319 us | ss_cold, 1.0 V in | powerdown | extracted |
-| vdda_only_current (project) | 1 uA | 0.035 uA | ff_hot | startup | extracted |
+| pd_current (project) | 1 uA | 0.236 uA | ff_hot, 0.2 V in, clk held low | powerdown | extracted |
+| wake_time (project) | 2 us | 0.306 us | ss_cold, 1.0 V in | powerdown | extracted |
+| en_nonoverlap (project) | at least 1 ns | 1.69 ns | tt, 1.0 V in | powerdown | extracted |
+| vdda_only_current (project) | 1 uA | 0.013 uA | ff_hot | startup | extracted |
 
 The SFDR row is met at tt (64.8 dB) and ff_hot (71.8 dB) and missed at ss_cold, where the on-resistance dead zone of the 1.14 V switch at -40 C leaves 55.3 dB against 62 dB. The switch screen's bound and three recorded attempts (doc/records/attempts/sfdr_1.rst to sfdr_3.rst, made by `make attempt-N`) show the row out of reach there, and it stands in signoff/pending with its best figure. The 68 dB stretch row is met at ff_hot only.
 
-The project adds its own rows. The model's SFDR at tt and ff_hot, where the switch meets 62 dB, is held by the row sfdr_typical_fast, which the switch fault is aimed at. On the extracted core the feedthrough is 1.42 mV at ff_hot against 1.94 mV. The phase timing is measured at the switch gates with the switch as their load (bench phases): sampling instant 0.48 ns at ss_cold (1 ns), non-overlap 1.76 to 1.79 ns over the corners (1 to 3 ns), ph1 against ph1b crossing 7.2 ps at ss_cold (20 ps) and gate edges 78 ps at tt (150 ps). The corner crossings are recorded in doc/records/crossings.rst and a 300-seed pedestal record in doc/records/seeds.rst. What is not met or not built yet is listed in signoff/pending, which CI prints.
+The project adds its own rows. The model's SFDR at tt and ff_hot, where the switch meets 62 dB, is held by the row sfdr_typical_fast, which the switch fault is aimed at. On the extracted core the feedthrough is 1.42 mV at ff_hot against 1.94 mV. The phase timing is measured at the switch gates with the switch as their load (bench phases): sampling instant 0.50 ns at ss_cold (1 ns), non-overlap 1.72 to 1.81 ns over the corners (1 to 3 ns), ph1 against ph1b crossing 7.0 ps at ss_cold (20 ps) and gate edges 78 ps at tt (150 ps). The corner crossings, the kit's skew corners among them, are recorded in doc/records/crossings.rst and a 300-seed pedestal record in doc/records/seeds.rst. What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Output noise
 
@@ -175,19 +176,29 @@ en is a vdd-domain input from the converter's controller, high for operation. Th
 
 While vdda is up and vdd is not, en and its complement are both low and the level shifter alone has no defined state. A vdd-present detector in the enable block (an sg13_hv NMOS gated by vdd against a 0.3 by 600 um sg13_hv PMOS, 32 to 82 nA) then holds off high, so the IP stays powered down until vdd is up. A 55 fF cap_cmim holds the latch through a fast vdda ramp while the detector's load charges. The detector's load and the bias's start-up pull-down are single long channels rather than stacks of 50 um devices, because the inner nodes of a stack stopped ngspice's transient operating point at the fs corners (design failures, No operating point at the fs corners).
 
-The powerdown bench (benches/powerdown.sp) drives en from a pulse through a kit inverter on a supply of its own. It holds en low with clk held high and then low, raises en in hold, powers down again, and raises en in track, at input levels of 0.2 and 1.0 V. The figures below are the worse of the two levels, from `signoff sim signoff/quellis.toml powerdown --corner C` on commit 6da21a6, and the vdda-only current from the startup bench in the same way.
+The clock generator takes clk or the complement of en, so with en low the sampler tracks in every clock state, its hold node follows the input, and nothing behind the gate switches while the converter's clock keeps running. The gate holds no state, so en acts at once: en falling in hold ends that hold, and en must fall after the converter's last sample. en rising in hold starts a hold at en's edge, and the first valid sample after en rises is the one whose track phase begins after the wake time. The model follows the same rules. The delay chains of the clock generator pass a rising edge at once and delay a falling one, so a phase that an en edge cuts short still leaves the whole delay between a main device and its dummy.
+
+The powerdown bench (benches/powerdown.sp) drives clk and en through kit inverters on a supply of their own. en falls once in track and once in hold, and each is read at least 2 us later with clk held high, held low and running at 1 MHz. en then rises in track for the wake time, and in a run with the clock running it rises and falls in track, in hold and 2 to 4 ns from clk edges, for the shift of the first valid sample after each edge and the least non-overlap over every edge. Its measures (benches/measure/edges.ctl and nonoverlap.ctl) have their own known-answer cases in tests/measure.tcl. The figures below are the worst of the input levels 0.2 and 1.0 V, from `signoff sim signoff/quellis.toml powerdown --corner C` on commit 79b2195, and the vdda-only current from the startup bench in the same way.
 
 | Figure | Limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| pd_ua, vdd and vdda together, clk held high or low (row pd_current) | 1 uA | 0.059 uA | 0.070 uA | 0.272 uA |
-| of which vdd, clk held low | | 0.0004 uA | 0.006 uA | 0.211 uA |
-| wake_us, en rising in track to vout within 0.5 mV of its final value (row wake_time) | 2 us | 0.319 us | 0.240 us | 0.173 us |
-| held value's shift when en rises in hold | printed | 2.7 mV | 3.3 mV | 4.0 mV |
-| vdda current with vdd absent, settled after a 1 us or 100 us ramp (row vdda_only_current) | 1 uA | 0.019 uA | 0.026 uA | 0.035 uA |
+| vdd and vdda together with en low, clk held high | 1 uA | 0.048 uA | 0.056 uA | 0.230 uA |
+| the same, clk held low | 1 uA | 0.048 uA | 0.055 uA | 0.236 uA |
+| the same, clk running at 1 MHz | 1 uA | 0.048 uA | 0.056 uA | 0.234 uA |
+| of which vdd, worst clock state | | 0.001 uA | 0.006 uA | 0.179 uA |
+| wake_us, en rising in track to vout within 0.5 mV of its final value (row wake_time) | 2 us | 0.306 us | 0.220 us | 0.161 us |
+| shift of the first valid sample after en rises | printed | 0.0006 mV | 0.0011 mV | 0.0003 mV |
+| least non-overlap over every edge of the en run (row en_nonoverlap) | 1 ns | 1.70 ns | 1.69 ns | 1.74 ns |
+| held value's move over a hold that en opens | printed | 2.7 mV | 3.2 mV | 4.0 mV |
+| vdda current with vdd absent, settled after a 1 us or 100 us ramp (row vdda_only_current) | 1 uA | 0.005 uA | 0.008 uA | 0.013 uA |
 
-At ff_hot most of the power-down current, 0.21 uA, is drawn from vdd by the sampler and its clock logic, which stay powered. After a 1 us vdda ramp the detector's stack draws up to 1.08 uA from vdda while it charges (vdda_early_ua at ff_hot, 1 to 2 us after the ramp). An off-state record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, made by `make off-state-seeds`) shows off high before vdd rises in every seed, after both ramps.
+The row pd_current is the worst of the three clock states. With the gate's en input tied high (the planted fault, commit 29af391, 0.2 V in) the clock logic draws 0.89, 0.97 and 1.28 uA with clk running, and before the gate the bench read the current with the clock stopped alone. At ff_hot most of the power-down current, 0.18 uA, is drawn from vdd by the sampler and its clock logic, which stay powered. One to two microseconds after a 1 us vdda ramp the vdda current is at most 0.054 uA (vdda_early_ua at ff_hot). An off-state record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, made by `make off-state-seeds`) shows off high before vdd rises in every seed, after both ramps.
 
-When en rises during hold, the buffer's input pair wakes with the hold node floating, and its gate overlap moves the held value by several mV. The first valid sample after en rises is therefore the one whose track phase begins after the wake time, and the model keeps its output unknown until that track has ended. Power up vdda first, then vdd, then the input. This is the order that the startup bench runs with the whole circuit after both ramps, with en tied to vdd, so the IP is held off until vdd is up and then starts. The input must never come before vdd (Phase timing).
+When en rises during hold, the buffer's input pair wakes with the hold node floating, and its gate overlap moves the held value by several mV over that hold. That sample must be discarded, and the model keeps its output unknown until the first track that begins after the wake time has ended. Power up vdda first, then vdd, then the input. This is the order that the startup bench runs with the whole circuit after both ramps, with en tied to vdd, so the IP is held off until vdd is up and then starts. The input must never come before vdd (Phase timing).
+
+## Kit corners
+
+Besides the three locked corners, every bench runs once at twelve crossings (`make crossings`, doc/records/crossings.rst): the pairings of devices, passives, supplies and temperature that the locked corners leave out, and the kit's skew corners sf and fs at -40 C with 1.14 V and vdda at 3.0 and 3.6 V, at 85 C with 1.26 V and 3.6 V, and fs at 27 C with 1.2 V and 3.3 V. At the fs corners ngspice's own search for an operating point first failed on the whole circuit, because the inner nodes of two 50 um PMOS stacks swung by kilovolts in the model's charge partition. Each stack is now one long channel, and every deck finds its operating point with no bench option (design failures, No operating point at the fs corners). The model bench seeds its DC and AC decks from a supply ramp and checks their operating points against it.
 
 ## Use
 
