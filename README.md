@@ -161,6 +161,7 @@ The psrr and kickback benches are in signoff/quellis.toml with no row of their o
 | Sampling instant | ph1 falling at the main gates, 1 ns or less after clk falls |
 | Non-overlap | a dummy turns on 1 to 3 ns after its main device turns off, and off 1 to 3 ns before it turns on |
 | Output valid | vout is valid from 100 ns into hold until clk rises. The next stage's sampling switch must be fully open before that edge at every corner, because C_in and C_H share charge when the main switch closes and vout moves by 5 to 13 mV within 5 ns (function bench, edge_step_mv) |
+| en | acts at once. en falling ends a hold and turns the output off, so it must fall after the converter's last sample. en rising in hold starts a hold, and the first valid sample is the one whose track began after the wake time |
 | Power-up | vdd must come up before any input, and the input must stay below vdd + 0.3 V, or it forward-biases the switch PMOS drains into their n-well (0.29 mA into vdd at ff_hot with 1.0 V through 1 kOhm, startup bench). vdda comes up first (Power-down) |
 
 ## Power-down
@@ -212,7 +213,7 @@ The sign-off tool `signoff` must be installed on the machine, together with ngsp
 | `make screen` | the switch screen, written to doc/records/switch_screen.rst |
 | `make feedthrough-floor` | the droop bench with the extracted switch alone, written to doc/records/feedthrough_floor.rst |
 | `make dummies` | counts the dummy fingers in the extracted core against the switch schematic |
-| `make crossings` | each block's shortest benches at the corner crossings, written to doc/records/crossings.rst |
+| `make crossings` | every bench with rows, the model bench and pedestal_mc among them, at the twelve corner crossings, the kit's skew corners among them, written to doc/records/crossings.rst (about an hour with six simulations at a time) |
 | `make seeds` | pedestal_3sigma with 300 seeds at ss_cold and ff_hot, written to doc/records/seeds.rst |
 | `make off-state-seeds` | the startup bench over 20 mismatch seeds at tt and ff_hot, showing the enable block's off state while vdd is absent, written to doc/records/off_state_seeds.rst |
 | `make cin-record` | the pedestal at ff_hot with and without C_in on the schematic, written to doc/records/pedestal_c_in.rst |
