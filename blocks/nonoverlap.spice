@@ -47,13 +47,15 @@ xo4p p2 second_bar vdd vdd sg13_lv_pmos w=3.2u l=0.13u
 
 .subckt nonoverlap_delay in out vdd vss
 * a rising input passes at once and a falling one late, so a phase cut short by en still
-* leaves the other phase waiting the whole delay; each stage's slow device sets the gap
-xd1n n1 in vss vss sg13_lv_nmos w=0.5u l=0.13u
-xd1p n1 in vdd vdd sg13_lv_pmos w=1.0u l=1.4u      ; delay about as l squared, 1.5 ns a chain at tt
-xd2n n2 n1 vss vss sg13_lv_nmos w=0.5u l=1.4u
-xd2p n2 n1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
-xd3n n3 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xd3p n3 n2 vdd vdd sg13_lv_pmos w=1.0u l=1.4u
-xd4n out n3 vss vss sg13_lv_nmos w=0.5u l=1.4u
-xd4p out n3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+* leaves the other phase waiting the whole delay. Each stage's long device sets the gap.
+* The short devices are wide so that a pulse of a few hundred ps reaches the far end
+* before it reaches a switch gate, which slow nmos at -40 C otherwise prevents
+xd1n n1 in vss vss sg13_lv_nmos w=1.5u l=0.13u
+xd1p n1 in vdd vdd sg13_lv_pmos w=1.0u l=1.15u      ; delay about as l squared, 1.6 ns a chain at tt
+xd2n n2 n1 vss vss sg13_lv_nmos w=0.5u l=1.15u
+xd2p n2 n1 vdd vdd sg13_lv_pmos w=3.0u l=0.13u
+xd3n n3 n2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xd3p n3 n2 vdd vdd sg13_lv_pmos w=1.0u l=1.15u
+xd4n out n3 vss vss sg13_lv_nmos w=0.5u l=1.15u
+xd4p out n3 vdd vdd sg13_lv_pmos w=3.0u l=0.13u
 .ends nonoverlap_delay
