@@ -68,32 +68,32 @@ The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on onl
      - ns
    * - Sampling instant, ph1 falling after clk falls
      - at most 1
-     - 0.289
-     - 0.376
-     - 0.498
+     - 0.290
+     - 0.377
+     - 0.499
      - ns
    * - Non-overlap, shortest gap between a main device and its dummy
      - at least 1
-     - 1.72
-     - 1.72
-     - 1.76
+     - 1.80
+     - 1.80
+     - 1.84
      - ns
    * - Non-overlap, longest such gap
      - at most 3
-     - 1.76
-     - 1.76
-     - 1.81
+     - 1.83
+     - 1.83
+     - 1.90
      - ns
    * - Crossing of ph1 and ph1b
      - at most 20
-     - 2.60
-     - 2.88
-     - 6.98
+     - 2.64
+     - 2.94
+     - 7.18
      - ps
    * - Slowest switch gate edge, 10 to 90 %, at tt
      - at most 150
      -
-     - 77.9
+     - 78.2
      -
      - ps
    * - Output valid
@@ -109,7 +109,7 @@ The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on onl
      - 12.9
      - mV
 
-The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from ``signoff sim`` of each bench at each corner on commit 79b2195, with the clock gated by en and the delay chains that delay only a falling edge (before the gate, on commit 1c724ca, the phases bench gave 0.284 to 0.484 ns and 1.76 to 1.79 ns).
+The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from ``signoff sim`` of each bench at each corner, the gate timing on commit aa43450 and the output step on commit 79b2195, with the clock gated by en and the delay chains that delay only a falling edge (before the gate, on commit 1c724ca, the phases bench gave 0.284 to 0.484 ns and 1.76 to 1.79 ns).
 
 vdd must come up before any input is applied, and the input must stay below vdd + 0.3 V. An input present while vdd is off forward-biases the drains of the switch PMOS into their n-well. With 1.0 V through 1 kOhm and vdd held at zero, the startup bench in the same way measures a peak of 137 uA into vdd at ss_cold, 203 uA at tt and 295 uA at ff_hot (extracted). vdda comes up first (Power-down below).
 
@@ -220,25 +220,25 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
      - 1
      - 0.048
      - 0.056
-     - 0.230
+     - 0.247
      - uA
    * - The same, clk held low
      - 1
      - 0.048
-     - 0.055
-     - 0.236
+     - 0.056
+     - 0.253
      - uA
    * - The same, clk running at 1 MHz
      - 1
      - 0.048
      - 0.056
-     - 0.234
+     - 0.251
      - uA
    * - Of which vdd, worst clock state
      -
      - 0.001
      - 0.006
-     - 0.179
+     - 0.196
      - uA
    * - Wake, en rising in track to vout within 0.5 mV of its final value (wake_time)
      - 2
@@ -248,15 +248,15 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
      - us
    * - Shift of the first valid sample after en rises, against a settled sample
      - none
-     - 0.0006
-     - 0.0011
      - 0.0003
+     - 0.0009
+     - 0.0010
      - mV
    * - Least non-overlap over every edge, en moving near clk edges (en_nonoverlap)
      - at least 1
-     - 1.70
-     - 1.69
-     - 1.74
+     - 1.81
+     - 1.77
+     - 1.82
      - ns
    * - Held value's move over a hold that en opens, against a settled hold
      - none
@@ -277,12 +277,12 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
      -
      - uW
 
-Each current is the worst of en falling in track and in hold, read from 2 us after en falls and averaged over whole clock periods, and the row pd_current takes the worst of the three clock states. These figures are from ``signoff sim`` of the powerdown and startup benches at each corner, with the sampler core extracted and the other blocks as schematics, on commit 79b2195. Without the gate the clock generator and the switch drivers charge about 0.8 pF from vdd every period. With the gate's en input tied high (the planted fault, commit 29af391, 0.2 V in) the current with clk running is 0.89 uA at ss_cold, 0.97 uA at tt and 1.28 uA at ff_hot. Before the gate (commit 6da21a6) the bench read the current with the clock stopped alone, 0.059, 0.070 and 0.272 uA. At ff_hot 0.18 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The enable block's vdd detector draws 32 to 82 nA from vdda over the corners, in operation and in power-down.
+Each current is the worst of en falling in track and in hold, read from 2 us after en falls and averaged over whole clock periods, and the row pd_current takes the worst of the three clock states. These figures are from ``signoff sim`` of the powerdown bench at each corner on commit aa43450 and of the startup bench on commit 79b2195, with the sampler core extracted and the other blocks as schematics. Without the gate the clock generator and the switch drivers charge about 0.8 pF from vdd every period. With the gate's en input tied high (the planted fault, commit 29af391, 0.2 V in) the current with clk running is 0.89 uA at ss_cold, 0.97 uA at tt and 1.28 uA at ff_hot. Before the gate (commit 6da21a6) the bench read the current with the clock stopped alone, 0.059, 0.070 and 0.272 uA. At ff_hot 0.20 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The enable block's vdd detector draws 32 to 82 nA from vdda over the corners, in operation and in power-down.
 
 en timing
 ~~~~~~~~~
 
-en acts at once and is not timed to clk. With en low the sampler tracks whatever clk does, so en falling during a hold ends that hold, and the enable block pulls vout to vss within tens of ns. en must therefore fall after the converter has taken its last sample. en rising while clk is low starts a hold at en's edge, while the buffer is still waking, and the held value then moves by up to 4 mV over that hold, as the table shows, so that sample must be discarded. The first valid sample after en rises is the one whose track phase begins after the wake time. The powerdown bench raises en in track, in hold and 3 ns before and after each clk edge with the clock running, and the first valid sample after each lies within 0.0011 mV of a settled one at every corner. An en edge near a clk edge cuts a phase short. The clock generator's delay chains pass a rising edge at once and delay a falling one, so such a short phase still leaves the full delay between a main device and its dummy, and the least non-overlap over every edge of the run (en also 2 to 4 ns from clk edges) is 1.69 ns.
+en acts at once and is not timed to clk. With en low the sampler tracks whatever clk does, so en falling during a hold ends that hold, and the enable block pulls vout to vss within tens of ns. en must therefore fall after the converter has taken its last sample. en rising while clk is low starts a hold at en's edge, while the buffer is still waking, and the held value then moves by up to 4 mV over that hold, as the table shows, so that sample must be discarded. The first valid sample after en rises is the one whose track phase begins after the wake time. The powerdown bench raises en in track, in hold and 3 ns before and after each clk edge with the clock running, and the first valid sample after each lies within 0.001 mV of a settled one at every corner. An en edge near a clk edge cuts a phase short. The clock generator's delay chains pass a rising edge at once and delay a falling one, so such a short phase still leaves the full delay between a main device and its dummy, and the least non-overlap over every edge of the run (en also 2 to 4 ns from clk edges) is 1.77 ns at the three corners and 1.62 ns at the skew crossings (sf at -40 C).
 
 Power up vdda first, then vdd, then the input. While vdda is up and vdd is not, en and its complement are both low, and a vdd-present detector in the enable block holds the IP in power-down. One to two microseconds after a 1 us vdda ramp the vdda current is at most 0.054 uA (ff_hot). The startup bench runs this order at both ramps with en tied to vdd, and a record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, ``make off-state-seeds``) shows the off state in every seed.
 

@@ -175,7 +175,7 @@ The stacks are now one long channel each. The detector's load is 0.3 by 600 um, 
 Overlap at an en edge near a clk edge
 -------------------------------------
 
-With the clock gated by en, the powerdown bench's en edges near clk edges left 0.02 to 0.08 ns between a main gate and its dummy at every corner, against 1 ns. en rising 2.2 to 3.0 ns before clk rose (tt) opened a hold shorter than the delay chain. When clk rose, the hold side's delayed copy had not yet risen, so ph1 rose 0.06 ns after ph2 fell, and fell again for about 1.2 ns when the copy arrived. en falling 2 to 2.5 ns after clk fell did the same at the other edge. The delay chains delayed both edges alike, so a phase shorter than the chain never reached the other side in time. Each chain now passes a rising edge at once and delays a falling one, with a short device for the fast edge and a 1.4 um one for the slow edge in each stage, so a phase that en cuts short still makes the other wait the whole delay. The least non-overlap over every edge of the powerdown bench is 1.69 to 1.76 ns at the three corners and both levels, and the phases bench gives 1.72 to 1.81 ns (``signoff sim`` on commit 29af391).
+With the clock gated by en, the powerdown bench's en edges near clk edges left 0.02 to 0.08 ns between a main gate and its dummy at every corner, against 1 ns. en rising 2.2 to 3.0 ns before clk rose (tt) opened a hold shorter than the delay chain. When clk rose, the hold side's delayed copy had not yet risen, so ph1 rose 0.06 ns after ph2 fell, and fell again for about 1.2 ns when the copy arrived. en falling 2 to 2.5 ns after clk fell did the same at the other edge. The delay chains delayed both edges alike, so a phase shorter than the chain never reached the other side in time. Each chain now passes a rising edge at once and delays a falling one, with a short device for the fast edge and a 1.4 um one for the slow edge in each stage, so a phase that en cuts short still makes the other wait the whole delay. The least non-overlap over every edge of the powerdown bench was then 1.69 to 1.76 ns at the three corners (``signoff sim`` on commit 29af391), but the crossings run found 0.07 to 0.13 ns at sf at -40 C and 85 C and at fs at 85 C. There a hold that en cut to about 0.35 ns still lifted p2 and ph2 fully, while the chain's four fast stages, slow with slow NMOS at -40 C, raised their output 0.46 ns after second rose, so the track side saw nothing to wait for and p1 rose as ph2 fell. The short devices of the chain are now three times wider, so that its fast path outruns the path to the dummy gates, and the long devices are 1.15 um to keep the gap near its former value. The least non-overlap over every edge is 1.77 to 1.82 ns at the three corners and 1.62 to 1.94 ns at the four crossings that had failed, and the phases bench gives 1.80 to 1.90 ns (``signoff sim`` on commit aa43450).
 
 Model bench's operating points at the cold corners
 --------------------------------------------------

@@ -117,14 +117,14 @@ Each figure below is the worst over the corners, from `signoff sim` of each benc
 | power | 480 uW | 403 uW | tt | function | extracted |
 | sfdr | 62 dB | 55.3 dB, unmet, out of reach (pending) | ss_cold | model | model |
 | model_pedestal | 0.3 mV | 0.013 mV | ff_hot | model | model against extracted |
-| pd_current (project) | 1 uA | 0.236 uA | ff_hot, 0.2 V in, clk held low | powerdown | extracted |
+| pd_current (project) | 1 uA | 0.253 uA | ff_hot, 0.2 V in, clk held low | powerdown | extracted |
 | wake_time (project) | 2 us | 0.306 us | ss_cold, 1.0 V in | powerdown | extracted |
-| en_nonoverlap (project) | at least 1 ns | 1.69 ns | tt, 1.0 V in | powerdown | extracted |
+| en_nonoverlap (project) | at least 1 ns | 1.77 ns | tt, 1.0 V in | powerdown | extracted |
 | vdda_only_current (project) | 1 uA | 0.013 uA | ff_hot | startup | extracted |
 
 The SFDR row is met at tt (64.8 dB) and ff_hot (71.8 dB) and missed at ss_cold, where the on-resistance dead zone of the 1.14 V switch at -40 C leaves 55.3 dB against 62 dB. The switch screen's bound and three recorded attempts (doc/records/attempts/sfdr_1.rst to sfdr_3.rst, made by `make attempt-N`) show the row out of reach there, and it stands in signoff/pending with its best figure. The 68 dB stretch row is met at ff_hot only.
 
-The project adds its own rows. The model's SFDR at tt and ff_hot, where the switch meets 62 dB, is held by the row sfdr_typical_fast, which the switch fault is aimed at. On the extracted core the feedthrough is 1.42 mV at ff_hot against 1.94 mV. The phase timing is measured at the switch gates with the switch as their load (bench phases): sampling instant 0.50 ns at ss_cold (1 ns), non-overlap 1.72 to 1.81 ns over the corners (1 to 3 ns), ph1 against ph1b crossing 7.0 ps at ss_cold (20 ps) and gate edges 78 ps at tt (150 ps). The corner crossings, the kit's skew corners among them, are recorded in doc/records/crossings.rst and a 300-seed pedestal record in doc/records/seeds.rst. What is not met or not built yet is listed in signoff/pending, which CI prints.
+The project adds its own rows. The model's SFDR at tt and ff_hot, where the switch meets 62 dB, is held by the row sfdr_typical_fast, which the switch fault is aimed at. On the extracted core the feedthrough is 1.42 mV at ff_hot against 1.94 mV. The phase timing is measured at the switch gates with the switch as their load (bench phases): sampling instant 0.50 ns at ss_cold (1 ns), non-overlap 1.80 to 1.90 ns over the corners (1 to 3 ns), ph1 against ph1b crossing 7.2 ps at ss_cold (20 ps) and gate edges 78 ps at tt (150 ps). The phase timing and the power-down figures are from commit aa43450, which changed only the delay chains after 79b2195. The corner crossings, the kit's skew corners among them, are recorded in doc/records/crossings.rst and a 300-seed pedestal record in doc/records/seeds.rst. What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Output noise
 
@@ -179,21 +179,21 @@ While vdda is up and vdd is not, en and its complement are both low and the leve
 
 The clock generator takes clk or the complement of en, so with en low the sampler tracks in every clock state, its hold node follows the input, and nothing behind the gate switches while the converter's clock keeps running. The gate holds no state, so en acts at once: en falling in hold ends that hold, and en must fall after the converter's last sample. en rising in hold starts a hold at en's edge, and the first valid sample after en rises is the one whose track phase begins after the wake time. The model follows the same rules. The delay chains of the clock generator pass a rising edge at once and delay a falling one, so a phase that an en edge cuts short still leaves the whole delay between a main device and its dummy.
 
-The powerdown bench (benches/powerdown.sp) drives clk and en through kit inverters on a supply of their own. en falls once in track and once in hold, and each is read at least 2 us later with clk held high, held low and running at 1 MHz. en then rises in track for the wake time, and in a run with the clock running it rises and falls in track, in hold and 2 to 4 ns from clk edges, for the shift of the first valid sample after each edge and the least non-overlap over every edge. Its measures (benches/measure/edges.ctl and nonoverlap.ctl) have their own known-answer cases in tests/measure.tcl. The figures below are the worst of the input levels 0.2 and 1.0 V, from `signoff sim signoff/quellis.toml powerdown --corner C` on commit 79b2195, and the vdda-only current from the startup bench in the same way.
+The powerdown bench (benches/powerdown.sp) drives clk and en through kit inverters on a supply of their own. en falls once in track and once in hold, and each is read at least 2 us later with clk held high, held low and running at 1 MHz. en then rises in track for the wake time, and in a run with the clock running it rises and falls in track, in hold and 2 to 4 ns from clk edges, for the shift of the first valid sample after each edge and the least non-overlap over every edge. Its measures (benches/measure/edges.ctl and nonoverlap.ctl) have their own known-answer cases in tests/measure.tcl. The figures below are the worst of the input levels 0.2 and 1.0 V, from `signoff sim signoff/quellis.toml powerdown --corner C` on commit aa43450, and the vdda-only current from the startup bench in the same way on commit 79b2195.
 
 | Figure | Limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| vdd and vdda together with en low, clk held high | 1 uA | 0.048 uA | 0.056 uA | 0.230 uA |
-| the same, clk held low | 1 uA | 0.048 uA | 0.055 uA | 0.236 uA |
-| the same, clk running at 1 MHz | 1 uA | 0.048 uA | 0.056 uA | 0.234 uA |
-| of which vdd, worst clock state | | 0.001 uA | 0.006 uA | 0.179 uA |
+| vdd and vdda together with en low, clk held high | 1 uA | 0.048 uA | 0.056 uA | 0.247 uA |
+| the same, clk held low | 1 uA | 0.048 uA | 0.056 uA | 0.253 uA |
+| the same, clk running at 1 MHz | 1 uA | 0.048 uA | 0.056 uA | 0.251 uA |
+| of which vdd, worst clock state | | 0.001 uA | 0.006 uA | 0.196 uA |
 | wake_us, en rising in track to vout within 0.5 mV of its final value (row wake_time) | 2 us | 0.306 us | 0.220 us | 0.161 us |
-| shift of the first valid sample after en rises | printed | 0.0006 mV | 0.0011 mV | 0.0003 mV |
-| least non-overlap over every edge of the en run (row en_nonoverlap) | 1 ns | 1.70 ns | 1.69 ns | 1.74 ns |
+| shift of the first valid sample after en rises | printed | 0.0003 mV | 0.0009 mV | 0.0010 mV |
+| least non-overlap over every edge of the en run (row en_nonoverlap) | 1 ns | 1.81 ns | 1.77 ns | 1.82 ns |
 | held value's move over a hold that en opens | printed | 2.7 mV | 3.2 mV | 4.0 mV |
 | vdda current with vdd absent, settled after a 1 us or 100 us ramp (row vdda_only_current) | 1 uA | 0.005 uA | 0.008 uA | 0.013 uA |
 
-The row pd_current is the worst of the three clock states. With the gate's en input tied high (the planted fault, commit 29af391, 0.2 V in) the clock logic draws 0.89, 0.97 and 1.28 uA with clk running, and before the gate the bench read the current with the clock stopped alone. At ff_hot most of the power-down current, 0.18 uA, is drawn from vdd by the sampler and its clock logic, which stay powered. One to two microseconds after a 1 us vdda ramp the vdda current is at most 0.054 uA (vdda_early_ua at ff_hot). An off-state record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, made by `make off-state-seeds`) shows off high before vdd rises in every seed, after both ramps.
+The row pd_current is the worst of the three clock states. With the gate's en input tied high (the planted fault, commit 29af391, 0.2 V in) the clock logic draws 0.89, 0.97 and 1.28 uA with clk running, and before the gate the bench read the current with the clock stopped alone. At ff_hot most of the power-down current, 0.20 uA, is drawn from vdd by the sampler and its clock logic, which stay powered. One to two microseconds after a 1 us vdda ramp the vdda current is at most 0.054 uA (vdda_early_ua at ff_hot). An off-state record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, made by `make off-state-seeds`) shows off high before vdd rises in every seed, after both ramps.
 
 When en rises during hold, the buffer's input pair wakes with the hold node floating, and its gate overlap moves the held value by several mV over that hold. That sample must be discarded, and the model keeps its output unknown until the first track that begins after the wake time has ended. Power up vdda first, then vdd, then the input. This is the order that the startup bench runs with the whole circuit after both ramps, with en tied to vdd, so the IP is held off until vdd is up and then starts. The input must never come before vdd (Phase timing).
 
