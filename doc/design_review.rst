@@ -155,7 +155,7 @@ The plan was reviewed before design by reading and hand arithmetic, and a second
      - With the clock running at 1 MHz and en low, the clock generator and the switch drivers keep charging about 0.8 pF from vdd every period, 1.02 uA at tt and 1.33 uA at ff_hot against 1 uA. The bench had read pd_current with the clock stopped alone.
      - blocks pd_current with the clock running
      - The generator's clock is clk or the complement of en, taken at its input by both halves, so with en low the sampler tracks in every clock state and nothing behind the gate switches. pd_current is the worst of clk held high, held low and running, after en falls in track and in hold.
-     - pd_current row on the powerdown bench; planted fault nonoverlap_gate_en_tied_high (pd_current, 1.28 uA at ff_hot)
+     - pd_current row on the powerdown bench; planted fault nonoverlap_gate_en_tied_high (pd_current, 1.32 uA at ff_hot on commit aa43450)
      - run
    * - 25
      - At the fs corner at -40 C and 27 C the whole-circuit decks find no operating point, every node NaN, so no row is judged there.

@@ -234,7 +234,7 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 | tests/faults/bias_startup_kick_on_vss.patch | the start-up device of the bias tied to the wrong rail | startup_current |
 | tests/faults/bias_kick_switch_on_enable.patch | the start-up device's power-down switch gated by on instead of off, so it conducts in power-down while kick is held at vss | pd_current |
 | tests/faults/nonoverlap_nor_undelayed.patch | the clock generator's track-side NOR fed from the hold side's output instead of its delayed copy | nonoverlap_min |
-| tests/faults/nonoverlap_gate_en_tied_high.patch | the clock gate's en inverter fed from vdd, so the gate always passes clk and the clock logic keeps switching in power-down | pd_current (1.28 uA at ff_hot) |
+| tests/faults/nonoverlap_gate_en_tied_high.patch | the clock gate's en inverter fed from vdd, so the gate always passes clk and the clock logic keeps switching in power-down | pd_current (1.32 uA at ff_hot, commit aa43450) |
 | tests/faults/sampler_n_dummy_left_out.patch | the layout loop that places the N dummy starts one group late, so the dummy is missing | core_pedestal (2.0 to 3.3 mV) |
 | tests/faults/sampler_p_dummy_left_out.patch | the same slip in the P dummy loop, one of twelve P dummies missing | LVS, since the core pedestal stays near 1 mV |
 | tests/faults/sampler_p_main_finger_left_out.patch | the layout loop that places the main PMOS fingers places one of each pair, so the main PMOS is half its width while its dummies stay whole | sfdr_typical_fast, the model's SFDR at tt (57.8 dB) |
