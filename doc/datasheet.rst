@@ -480,6 +480,160 @@ The power row is judged at tt alone. The function bench of the same runs prints 
 
    Loop gain of the buffer with its 1 pF load at tt, by series injection at the inverting input, at 0.2, 0.6 and 1.0 V out (schematic). The crossover lies between 12.5 and 12.8 MHz. Drawn by scripts/plots.tcl (``make plots``) from the loop bench at tt.
 
+Kit corners
+-----------
+
+Besides the three corners above, every bench with rows, the model bench and pedestal_mc among them, runs once at twelve crossings (doc/records/crossings.rst, ``make crossings``): slow devices hot, fast devices cold, fast devices hot at the low supplies, and each passive corner against the other devices, and the kit's skew corners with typical passives. These are sf (slow NMOS, fast PMOS) and fs (the reverse) at -40 C with 1.14 V and vdda at 3.0 and 3.6 V and at 85 C with 1.26 V and 3.6 V, and fs at 27 C with 1.2 V and 3.3 V. The level shifter's weakest case is sf at -40 C with vdda at 3.6 V, and the transmission gate's balance moves most at sf and fs.
+
+The run on commit aa43450 met every row at the seven skew crossings where its benches ran, except three. The model's SFDR reaches 61.05 dB at sf at -40 C against 62 dB, the dead zone of the 1.14 V switch at -40 C that holds the sfdr row at ss_cold (the row is pending there as out of reach). The power row states the power at tt, and at 85 C with 3.6 V the supply current is higher, as at ff_hot. The 68 dB SFDR stretch is met at fs at 85 C only, of the skew crossings where the model ran. Where the benches converged, the worst figures over the skew crossings are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 20 16 18
+
+   * - Row
+     - Limit
+     - Worst over the skew crossings
+     - Crossing
+     - Status
+   * - sampling_instant
+     - at most 1
+     - 0.415 ns
+     - fs_cold
+     - met at all seven
+   * - nonoverlap_min
+     - at least 1
+     - 1.63 ns
+     - fs_cold
+     - met at all seven
+   * - nonoverlap_max
+     - at most 3
+     - 2 ns
+     - sf_hot
+     - met at all seven
+   * - gate_skew
+     - at most 20
+     - 4.51 ps
+     - sf_cold_high
+     - met at all seven
+   * - gate_edges
+     - at most 150
+     - 87.5 ps
+     - sf_cold
+     - met at all seven
+   * - phase_margin
+     - at least 55
+     - 70.2 deg
+     - sf_hot
+     - met at all seven
+   * - startup_time
+     - at most 10
+     - 0.413 us
+     - fs_cold
+     - met at all seven
+   * - startup_current
+     - at least 1
+     - 4.3 uA
+     - fs_cold
+     - met at all seven
+   * - vdda_only_current
+     - at most 1
+     - 0.011 uA
+     - sf_hot
+     - met at all seven
+   * - pedestal
+     - at most 1.5
+     - 0.0782 mV
+     - fs_hot
+     - met at all seven
+   * - pedestal_stretch
+     - at most 0.7
+     - 0.0782 mV
+     - fs_hot
+     - met at all seven
+   * - droop
+     - at most 0.5
+     - 0.217 mV
+     - fs_hot
+     - met at all seven
+   * - feedthrough
+     - at most 1.94
+     - 1.29 mV
+     - sf_cold_high
+     - met at all seven
+   * - settling
+     - at most 0.5
+     - 0.0534 mV
+     - sf_cold
+     - met at all seven
+   * - noise
+     - at most 150
+     - 95.5 uV
+     - fs_hot
+     - met at all seven
+   * - noise_margin
+     - at most 105
+     - 95.5 uV
+     - fs_hot
+     - met at all seven
+   * - pedestal_3sigma
+     - at least -3, at most 3
+     - 0.154 mV
+     - sf_hot
+     - met at all seven
+   * - sfdr
+     - at least 62
+     - 61 dB
+     - sf_cold
+     - missed at sf_cold, sf_cold_high
+   * - model_pedestal
+     - at most 0.3
+     - 0.0121 mV
+     - sf_cold_high
+     - met at all seven
+   * - sfdr_stretch
+     - at least 68
+     - 61 dB
+     - sf_cold
+     - missed at sf_cold, sf_cold_high, sf_hot
+   * - sfdr_typical_fast
+     - at least 62
+     - 61 dB
+     - sf_cold
+     - missed at sf_cold, sf_cold_high
+   * - power
+     - at most 480
+     - 514.7 uW
+     - sf_hot
+     - missed at sf_hot, fs_hot
+   * - function_tt
+     - at most 3
+     - 1.5 mV
+     - fs_hot
+     - met at all seven
+   * - function
+     - at most 3
+     - 1.5 mV
+     - fs_hot
+     - met at all seven
+   * - pd_current
+     - at most 1
+     - 0.111 uA
+     - sf_hot
+     - met at all seven
+   * - wake_time
+     - at most 2
+     - 0.249 us
+     - sf_cold
+     - met at all seven
+   * - en_nonoverlap
+     - at least 1
+     - 1.62 ns
+     - sf_cold_high
+     - met at all seven
+
+Some runs found no operating point at the fs crossings in that run. The powerdown bench at fs at -40 C (both vdda) with 1.0 V in, the model bench's wake deck at fs at -40 C and its fresh deck at fs at 27 C, and 1 to 7 of the 40 mismatch runs of pedestal_mc at a level at fs_cold, fs_hot, fs_typical and fast_cold stopped with ngspice's transient fallback failing. The same benches ran at every skew crossing on commit 79b2195, whose delay chains had narrower fast devices, except 1 and 2 mismatch runs of pedestal_mc. These runs are open (design failures, Operating points at the fs crossings after the wider chains).
+
 Output noise
 ------------
 

@@ -181,3 +181,8 @@ Model bench's operating points at the cold corners
 --------------------------------------------------
 
 The model bench's track and hold decks take an operating point for a DC sweep and for each of their AC points, and ngspice starts each one afresh. In the crossings run, the track deck stopped at fast_cold when one of its seventeen AC points found no operating point (run again with gear, the point after it read 7.91569 pF, the failed point's figure, against 7.91687 pF with the seeds below), and at the four cold skew crossings the hold deck's first point landed in a wrong state, 8.7 uA into the held node against 0.35 nA, which made the droop table 589 mV and the SFDR 19 dB. Each deck now first ramps both supplies from zero over 1 us and runs 20 us with clk and its sources as the deck sets them (``uic``, gear), seeds its operating point with the node voltages at the ramp's end (``.nodeset``), and fails unless vbp, vbn, kick, p1, p2, hold and vout at its operating point lie within 5 mV of the ramp's end. Both ramps and the agreement are printed in every run, so the evidence for the seeding stands in each run's log at every corner. With the seeds, every operating point of the track deck at fast_cold converged at the first Newton solve.
+
+Operating points at the fs crossings after the wider chains
+-----------------------------------------------------------
+
+The crossings run on commit 79b2195 found every operating point but those of 1 and 2 of the 120 mismatch runs of pedestal_mc at fs_cold and fs_hot. After the delay chains' fast devices were widened (commit aa43450), the crossings run found none for the powerdown bench at fs_cold and fs_cold_high with 1.0 V in, for the model bench's wake deck at fs_cold and fs_cold_high and its fresh deck at fs_typical, and for 1 to 7 of the 40 mismatch runs of pedestal_mc at a level at fs_cold, fs_hot, fs_typical and fast_cold. Each stops with ngspice's gmin and source stepping and then its transient fallback failing, as before the long channels. No circuit node was found that differs between the two chains in a way that explains it, and the outcome moves with small changes anywhere in the circuit, as the ablations in No operating point at the fs corners showed. In one failing pedestal_mc run at fs_hot, a shunt of 1e12 Ohm on every node (``rshunt``) or nodesets on the enable and bias nodes reach the operating point and give the same pedestal, 0.0817 mV, but neither is taken as a bench option without a supply-ramp run of the same decks as its evidence. This stays open.

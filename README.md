@@ -199,7 +199,7 @@ When en rises during hold, the buffer's input pair wakes with the hold node floa
 
 ## Kit corners
 
-Besides the three locked corners, every bench runs once at twelve crossings (`make crossings`, doc/records/crossings.rst): the pairings of devices, passives, supplies and temperature that the locked corners leave out, and the kit's skew corners sf and fs at -40 C with 1.14 V and vdda at 3.0 and 3.6 V, at 85 C with 1.26 V and 3.6 V, and fs at 27 C with 1.2 V and 3.3 V. At the fs corners ngspice's own search for an operating point first failed on the whole circuit, because the inner nodes of two 50 um PMOS stacks swung by kilovolts in the model's charge partition. Each stack is now one long channel, and every deck finds its operating point with no bench option (design failures, No operating point at the fs corners). The model bench seeds its DC and AC decks from a supply ramp and checks their operating points against it.
+Besides the three locked corners, every bench runs once at twelve crossings (`make crossings`, doc/records/crossings.rst): the pairings of devices, passives, supplies and temperature that the locked corners leave out, and the kit's skew corners sf and fs at -40 C with 1.14 V and vdda at 3.0 and 3.6 V, at 85 C with 1.26 V and 3.6 V, and fs at 27 C with 1.2 V and 3.3 V. At the fs corners ngspice's own search for an operating point first failed on the whole circuit, because the inner nodes of two 50 um PMOS stacks swung by kilovolts in the model's charge partition. Each stack is now one long channel (design failures, No operating point at the fs corners), and the model bench seeds its DC and AC decks from a supply ramp and checks their operating points against it. On commit 79b2195 every bench then found its operating point at every crossing but 3 of pedestal_mc's 240 mismatch runs at fs. After the delay chains' fast devices were widened for en_nonoverlap (commit aa43450), the powerdown bench and two model decks at fs at -40 C and 27 C and more of pedestal_mc's runs lost it again. That stays open in signoff/pending. Where the benches ran, every row is met at the skew crossings but the SFDR at sf at -40 C (61.05 dB, the dead zone that holds the sfdr row at ss_cold) and the power row, which binds at tt alone (the datasheet, section Kit corners).
 
 ## Use
 
