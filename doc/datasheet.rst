@@ -580,7 +580,7 @@ The run on commit aa43450 met every row at the seven skew crossings where its be
      - at least -3, at most 3
      - 0.154 mV
      - sf_hot
-     - met at all seven
+     - met at the 4 where it ran
    * - sfdr
      - at least 62
      - 61 dB
@@ -590,7 +590,7 @@ The run on commit aa43450 met every row at the seven skew crossings where its be
      - at most 0.3
      - 0.0121 mV
      - sf_cold_high
-     - met at all seven
+     - met at the 4 where it ran
    * - sfdr_stretch
      - at least 68
      - 61 dB
@@ -620,17 +620,17 @@ The run on commit aa43450 met every row at the seven skew crossings where its be
      - at most 1
      - 0.111 uA
      - sf_hot
-     - met at all seven
+     - met at the 5 where it ran
    * - wake_time
      - at most 2
      - 0.249 us
      - sf_cold
-     - met at all seven
+     - met at the 5 where it ran
    * - en_nonoverlap
      - at least 1
      - 1.62 ns
      - sf_cold_high
-     - met at all seven
+     - met at the 5 where it ran
 
 Some runs found no operating point at the fs crossings in that run. The powerdown bench at fs at -40 C (both vdda) with 1.0 V in, the model bench's wake deck at fs at -40 C and its fresh deck at fs at 27 C, and 1 to 7 of the 40 mismatch runs of pedestal_mc at a level at fs_cold, fs_hot, fs_typical and fast_cold stopped with ngspice's transient fallback failing. The same benches ran at every skew crossing on commit 79b2195, whose delay chains had narrower fast devices, except 1 and 2 mismatch runs of pedestal_mc. These runs are open (design failures, Operating points at the fs crossings after the wider chains).
 
