@@ -30,7 +30,7 @@ xpb2 second first_late second_stack vdd sg13_lv_pmos w=3.0u l=0.13u ; last to fa
 * non-overlap delays
 * the rising phase waits for the other's chain, so the chain sets the gap. ss is read
 * cold and ff hot, where the long-channel delays nearly cancel, so the gap stays near
-* 1.78 ns at the three corners; ss at 85 C gives about 2.4 ns and ff at -40 C about 1.3 ns
+* 1.8 to 1.9 ns at the three corners; ss at 85 C gives about 2.5 ns and ff at -40 C about 1.3 ns
 xdelay1 first first_late vdd vss nonoverlap_delay
 xdelay2 second second_late vdd vss nonoverlap_delay
 
