@@ -236,9 +236,14 @@ append text "dc vinput $first $last $step vh $first $last $step\nwrdata leak.txt
 append text "alter vh ac=1\nac lin 1 1meg 1meg\nlet c_hold = -imag(i(vh)) / (2 * pi * 1e6)\necho \"c_hold_off = \$&c_hold\"\n.endc\n.end\n"
 write_file leak.sp $text
 
+# operating point of the transient decks, as in the project's benches: Newton's method, then
+# gmin and source stepping, then a 5 us transient in which every source ramps from zero over
+# 1 us (design failures, Operating points from a supply ramp)
+set ramp_op "optran 0 1 1 10n 5u 1u\n"
+
 # sampling edges through the whole circuit, as the pedestal bench drives it
 proc edge_deck {name title levels targets readout} {
-    global cells
+    global cells ramp_op
     set count [llength $levels]
     set wave "0 [lindex $levels 0]"
     for {set k 0} {$k < $count} {incr k} {
@@ -258,7 +263,7 @@ proc edge_deck {name title levels targets readout} {
     append text "vclkin clkin 0 pulse(0 {vdd} 1.4u 0.5n 0.5n 599.5n 1u)\nxclk clk clkin vdd 0 sg13g2_inv_1\n"
     append text "vsrc src 0 pwl($wave)\nrsrc src vin 1k\n"
     append text "xdut vin clk vdd vout vdd vdda 0 quellis_th\nxload vout 0 cap_cmim w=25.8u l=25.8u\n"
-    append text ".options method=gear reltol=1e-4\n.control\nsave v(xdut.hold) v(vout)\n"
+    append text ".options method=gear reltol=1e-4\n.control\nsave v(xdut.hold) v(vout)\n$ramp_op"
     append text [format "tran 0.2n %.4fu\n" [expr {1.4 + $count - 1 + 0.31}]]
     for {set k 0} {$k < $count} {incr k} {
         set edge [expr {1.4 + $k}]
@@ -289,7 +294,7 @@ append text "xdut vin clk en vout vdd vdda 0 quellis_th\nxload vout 0 cap_cmim w
 append text ".options method=gear reltol=1e-4\n.control\nsave v(vout) v(en) v(drive)\n"
 foreach level {0.2 1.0} tag {low high} {
     if {$tag eq "high"} { append text "alterparam vlevel=$level\nreset\n" }
-    append text "tran 1n 7.5u 0 2n\nlet half = 0.5 * v(drive)\[0\]\nlet t_en = -1\n"
+    append text "${ramp_op}tran 1n 7.5u 0 2n\nlet half = 0.5 * v(drive)\[0\]\nlet t_en = -1\n"
     append text "meas tran t_en when v(en)=\$&half rise=1 td=3u\nlet final = -1e3\nmeas tran final find v(vout) at=7.45u\n"
     append text "let signal = v(vout)\nlet level = $level\nlet start = t_en\nlet stop = 7.45u\nlet band = 0.5m\nlet woke_band = 10m\n"
     append text "source [file join $root benches measure wake.ctl]\nlet wake_$tag = wake\nlet final_$tag = final - $level\n"
