@@ -485,7 +485,7 @@ Kit corners
 
 Besides the three corners above, every bench with rows, the model bench and pedestal_mc among them, runs once at twelve crossings (doc/records/crossings.rst, ``make crossings``): slow devices hot, fast devices cold, fast devices hot at the low supplies, and each passive corner against the other devices, and the kit's skew corners with typical passives. These are sf (slow NMOS, fast PMOS) and fs (the reverse) at -40 C with 1.14 V and vdda at 3.0 and 3.6 V and at 85 C with 1.26 V and 3.6 V, and fs at 27 C with 1.2 V and 3.3 V. The level shifter's weakest case is sf at -40 C with vdda at 3.6 V, and the transmission gate's balance moves most at sf and fs.
 
-The run on commit aa43450 met every row at the seven skew crossings where its benches ran, except three. The model's SFDR reaches 61.05 dB at sf at -40 C against 62 dB, the dead zone of the 1.14 V switch at -40 C that holds the sfdr row at ss_cold (the row is pending there as out of reach). The power row states the power at tt, and at 85 C with 3.6 V the supply current is higher, as at ff_hot. The 68 dB SFDR stretch is met at fs at 85 C only, of the skew crossings where the model ran. Where the benches converged, the worst figures over the skew crossings are:
+The run on commit 338d37c found the operating point of every bench at every crossing and met every row at the seven skew crossings except three. The model's SFDR reaches 61.05 to 61.24 dB at sf and fs at -40 C against 62 dB, the dead zone of the 1.14 V switch at -40 C that holds the sfdr row at ss_cold (the row is pending there as out of reach). The power row states the power at tt, and at 85 C with 3.6 V the supply current is higher, as at ff_hot. The 68 dB SFDR stretch is met at fs at 85 C alone of the skew crossings. The worst figures over the skew crossings are:
 
 .. list-table::
    :header-rows: 1
@@ -504,7 +504,7 @@ The run on commit aa43450 met every row at the seven skew crossings where its be
    * - nonoverlap_min
      - at least 1
      - 1.63 ns
-     - fs_cold
+     - fs_cold_high
      - met at all seven
    * - nonoverlap_max
      - at most 3
@@ -514,11 +514,11 @@ The run on commit aa43450 met every row at the seven skew crossings where its be
    * - gate_skew
      - at most 20
      - 4.51 ps
-     - sf_cold_high
+     - sf_cold
      - met at all seven
    * - gate_edges
      - at most 150
-     - 87.5 ps
+     - 88.4 ps
      - sf_cold
      - met at all seven
    * - phase_margin
@@ -580,27 +580,27 @@ The run on commit aa43450 met every row at the seven skew crossings where its be
      - at least -3, at most 3
      - 0.154 mV
      - sf_hot
-     - met at the 4 where it ran
+     - met at all seven
    * - sfdr
      - at least 62
-     - 61 dB
+     - 61.05 dB
      - sf_cold
-     - missed at sf_cold, sf_cold_high
+     - missed at sf_cold, sf_cold_high, fs_cold, fs_cold_high
    * - model_pedestal
      - at most 0.3
-     - 0.0121 mV
+     - 0.0117 mV
      - sf_cold_high
-     - met at the 4 where it ran
+     - met at all seven
    * - sfdr_stretch
      - at least 68
-     - 61 dB
+     - 61.05 dB
      - sf_cold
-     - missed at sf_cold, sf_cold_high, sf_hot
+     - missed at sf_cold, sf_cold_high, sf_hot, fs_cold, fs_cold_high, fs_typical
    * - sfdr_typical_fast
      - at least 62
-     - 61 dB
+     - 61.05 dB
      - sf_cold
-     - missed at sf_cold, sf_cold_high
+     - missed at sf_cold, sf_cold_high, fs_cold, fs_cold_high
    * - power
      - at most 480
      - 514.7 uW
@@ -620,19 +620,19 @@ The run on commit aa43450 met every row at the seven skew crossings where its be
      - at most 1
      - 0.111 uA
      - sf_hot
-     - met at the 5 where it ran
+     - met at all seven
    * - wake_time
      - at most 2
-     - 0.249 us
-     - sf_cold
-     - met at the 5 where it ran
+     - 0.263 us
+     - fs_cold
+     - met at all seven
    * - en_nonoverlap
      - at least 1
-     - 1.62 ns
-     - sf_cold_high
-     - met at the 5 where it ran
+     - 1.60 ns
+     - fs_cold
+     - met at all seven
 
-Some runs found no operating point at the fs crossings in that run. The powerdown bench at fs at -40 C (both vdda) with 1.0 V in, the model bench's wake deck at fs at -40 C and its fresh deck at fs at 27 C, and 1 to 7 of the 40 mismatch runs of pedestal_mc at a level at fs_cold, fs_hot, fs_typical and fast_cold stopped with ngspice's transient fallback failing. The same benches ran at every skew crossing on commit 79b2195, whose delay chains had narrower fast devices, except 1 and 2 mismatch runs of pedestal_mc. These runs are open (design failures, Operating points at the fs crossings after the wider chains).
+Each transient deck takes its operating point from Newton's method, gmin stepping or source stepping, and where all three fail, from a 5 us transient in which every supply and source ramps up from zero (design failures, Operating points from a supply ramp). At the fs crossings ngspice's own fallback, with the sources switched on at once, had stopped some runs of the powerdown, model and pedestal_mc benches. With the ramp alone, the benches at fs at -40 C (vdda 3.0 V) and at 27 C give the figures of the crossings run within 0.0003 mV, 0.01 dB and 1.3 ps.
 
 Output noise
 ------------

@@ -160,9 +160,9 @@ The plan was reviewed before design by reading and hand arithmetic, and a second
    * - 25
      - At the fs corner at -40 C and 27 C the whole-circuit decks find no operating point, every node NaN, so no row is judged there.
      - blocks every row at the skew corners
-     - The cause was found in each of ngspice's four methods (design failures, No operating point at the fs corners). The two 50 um PMOS stacks became one long channel each, with no inner node. On commit 79b2195 every bench found its operating point at every crossing but 3 of 240 mismatch runs. After the delay chains were widened, some fs runs lost it again (design failures, Operating points at the fs crossings after the wider chains).
-     - the crossings record (doc/records/crossings.rst), every bench at the twelve crossings
-     - run; open at the fs crossings (signoff/pending)
+     - The cause was found in each of ngspice's four methods (design failures, No operating point at the fs corners). The two 50 um PMOS stacks became one long channel each, with no inner node. On commit 79b2195 every bench found its operating point at every crossing but 3 of 240 mismatch runs. After the delay chains were widened, some fs runs lost it again (design failures, Operating points at the fs crossings after the wider chains). Each transient deck now ends the search with a 5 us transient in which every source ramps up from zero, after Newton's method, gmin and source stepping; with the ramp alone the benches at fs give the same figures (design failures, Operating points from a supply ramp).
+     - the crossings record (doc/records/crossings.rst) on commit 338d37c: every bench found its operating point at the twelve crossings, the 1440 mismatch runs of pedestal_mc among them
+     - run
    * - 26
      - A latch on en for the clock would have no defined state where a deck takes its operating point with clk low, and could put the leakage deck in track and the noise hold run in the wrong phase.
      - blocks the model rows and the noise figure if a latch were used
@@ -172,9 +172,9 @@ The plan was reviewed before design by reading and hand arithmetic, and a second
    * - 27
      - The evidence asked for a bench option can't come from a DC, AC or noise deck, which has no transient figure to set beside a supply ramp.
      - risks the noise and model rows at the skew crossings
-     - For such a deck the evidence is its operating-point voltages within a few mV of the end of a supply-ramp transient that then sets clk and en as the deck does. No bench option has been taken. The model bench's DC and AC decks are seeded from a supply ramp of their own and fail unless their operating point agrees with its end within 5 mV, which is that evidence in every run.
-     - the crossings record; the ramp comparison in design failures, No operating point at the fs corners
-     - no option taken
+     - For such a deck the evidence is its operating-point voltages within a few mV of the end of a supply-ramp transient that then sets clk and en as the deck does. No bench option has been taken in those decks. The model bench's DC and AC decks are seeded from a supply ramp of their own and fail unless their operating point agrees with its end within 5 mV, which is that evidence in every run. The transient decks' one option, ngspice's optran line, sets the order of its methods with a supply ramp last, and the ramp alone gives the same figures at the fs crossings, which is that option's evidence (design failures, Operating points from a supply ramp).
+     - the crossings record; the ramp comparisons in design failures, No operating point at the fs corners and Operating points from a supply ramp
+     - run
    * - 28
      - A latch on en for the clock alone would keep a hold whose output the enable block has already pulled to vss.
      - minor

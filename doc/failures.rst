@@ -185,4 +185,16 @@ The model bench's track and hold decks take an operating point for a DC sweep an
 Operating points at the fs crossings after the wider chains
 -----------------------------------------------------------
 
-The crossings run on commit 79b2195 found every operating point but those of 1 and 2 of the 120 mismatch runs of pedestal_mc at fs_cold and fs_hot. After the delay chains' fast devices were widened (commit aa43450), the crossings run found none for the powerdown bench at fs_cold and fs_cold_high with 1.0 V in, for the model bench's wake deck at fs_cold and fs_cold_high and its fresh deck at fs_typical, and for 1 to 7 of the 40 mismatch runs of pedestal_mc at a level at fs_cold, fs_hot, fs_typical and fast_cold. Each stops with ngspice's gmin and source stepping and then its transient fallback failing, as before the long channels. No circuit node was found that differs between the two chains in a way that explains it, and the outcome moves with small changes anywhere in the circuit, as the ablations in No operating point at the fs corners showed. In one failing pedestal_mc run at fs_hot, a shunt of 1e12 Ohm on every node (``rshunt``) or nodesets on the enable and bias nodes reach the operating point and give the same pedestal, 0.0817 mV, but neither is taken as a bench option without a supply-ramp run of the same decks as its evidence. This stays open.
+The crossings run on commit 79b2195 found every operating point but those of 1 and 2 of the 120 mismatch runs of pedestal_mc at fs_cold and fs_hot. After the delay chains' fast devices were widened (commit aa43450), the crossings run found none for the powerdown bench at fs_cold and fs_cold_high with 1.0 V in, for the model bench's wake deck at fs_cold and fs_cold_high and its fresh deck at fs_typical, and for 1 to 7 of the 40 mismatch runs of pedestal_mc at a level at fs_cold, fs_hot, fs_typical and fast_cold. Each stops with ngspice's gmin and source stepping and then its transient fallback failing, as before the long channels. No circuit node was found that differs between the two chains in a way that explains it, and the outcome moves with small changes anywhere in the circuit, as the ablations in No operating point at the fs corners showed. In one failing pedestal_mc run at fs_hot, a shunt of 1e12 Ohm on every node (``rshunt``) or nodesets on the enable and bias nodes reach the operating point and give the same pedestal, 0.0817 mV, but neither is taken as a bench option without a supply-ramp run of the same decks as its evidence. The next section mends it.
+
+Operating points from a supply ramp
+-----------------------------------
+
+ngspice looks for an operating point with Newton's method, then gmin stepping (dynamic, then true), then source stepping, and last a transient that starts every node at zero with every source at its full value (its transient fallback, with no ramp). On the whole circuit the first three failed at tt as well (the pedestal_mc deck at tt with no mismatch), so the benches took their operating points from that fallback at every corner, and where it failed too the run stopped (previous section). Each transient deck of the whole circuit (droop, function, kickback, overload, pedestal, pedestal_mc, phases, powerdown, settle and spectrum) and the model bench's edge and wake decks now set the order with ngspice's optran command: Newton's method, dynamic gmin stepping, source stepping, and last a 5 us transient, in steps of at most 10 ns, in which every source ramps from zero over the first 1 us. That last method is a power-up of the deck's own circuit. The DC, AC and noise decks, which converge at every corner and crossing, are unchanged.
+
+Runs outside the project on commit 338d37c, with this order and with the ramp alone (``optran 1 0 0``, Newton's method and the stepping skipped):
+
+- pedestal_mc at fs_cold, fs_typical, fast_cold and fs_hot, 40 seeds at each of 0.2, 0.6 and 1.0 V, where 1 to 7 runs a level had stopped: all 480 runs found their operating point, 448 by gmin stepping, 22 by source stepping and 10 by the ramp. The ramp alone, given 440 of these runs (all but fs_cold at 1.0 V), gave the same pedestal within 0.001 mV in 439 (224 to the printed digit). The other, seed 20 at fs_cold with 0.2 V, stopped in its first picoseconds with the time step too small, so the ramp is the last method and not the only one. With the new order that run took gmin stepping, and its pedestal, 0.0189 mV, lies within 0.0001 mV of that of the ramp alone in steps of 5 or 20 ns (0.0188 mV).
+- At tt the node voltages of the pedestal_mc deck from the former fallback, from the ramp alone over 5 us and from the ramp over 20 us agree within 33 uV, except the node between the clk and first_late PMOS of the hold side's three-input nor (0.91 to 1.16 V), where both are off and only their leakage sets it.
+- The pedestal, droop, settle, function, phases, powerdown and model benches at fs_cold and fs_typical with the ramp alone, against the crossings run below: the pedestal within 0.0002 mV, droop and feedthrough within 0.0001 mV, settling to the printed digit, the function errors within 0.0003 mV and the power within 0.01 uW, the powerdown bench's currents and wake times to six digits, its first valid sample within 0.0001 mV and its least non-overlap within 1.1 ps, the model's SFDR to the printed 0.01 dB and its pedestal error within 0.00005 mV, and the phases bench's gaps within 1.3 ps, its gate skew within 0.05 ps and its edges within 0.3 ps.
+- The crossings run on commit 338d37c (doc/records/crossings.rst) found the operating point of every deck at every crossing, the 1440 mismatch runs of pedestal_mc among them: gmin stepping in 1082 of those, source stepping in 116 and the ramp in 242, and in the other transient decks gmin stepping in most, the ramp in ten and source stepping in eight. Newton's method alone found none.

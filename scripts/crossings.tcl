@@ -111,10 +111,8 @@ proc parse_figures {payload} {
 
 proc logged_figure {folder name} {
     foreach log {run.log command.log} {
-        if {[catch {open [file join $folder $log]} fh]} { continue }
-        set text [read $fh]
-        close $fh
-        if {[regexp -line "^$name = (\\S+)\\s*$" $text -> value]} { return $value }
+        set value [printed_figure [file join $folder $log] $name]
+        if {$value ne ""} { return $value }
     }
     return ""
 }

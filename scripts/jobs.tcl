@@ -68,6 +68,16 @@ proc sample_options {arguments label} {
     }
 }
 
+# the value that a log printed as "name = value", or an empty string where the log or the
+# line is missing
+proc printed_figure {log name} {
+    if {[catch {open $log} fh]} { return "" }
+    set text [read $fh]
+    close $fh
+    if {[regexp -line "^$name = (\\S+)\\s*$" $text -> value]} { return $value }
+    return ""
+}
+
 # a sample run's seed and the figures it printed under names, or an empty list where the
 # seed or any figure is missing or not a number
 proc sample_figures {run names} {
@@ -77,13 +87,9 @@ proc sample_figures {run names} {
         regexp -line {^\.option seed=(\d+)} [read $fh] -> seed
         close $fh
     }
-    if {[catch {open [file join $run run.log]} fh]} { return {} }
-    set text [read $fh]
-    close $fh
     foreach name $names {
-        if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value] || $value != $value} {
-            return {}
-        }
+        set value [printed_figure [file join $run run.log] $name]
+        if {![string is double -strict $value] || $value != $value} { return {} }
         lappend values $value
     }
     if {$seed eq ""} { return {} }

@@ -199,7 +199,7 @@ When en rises during hold, the buffer's input pair wakes with the hold node floa
 
 ## Kit corners
 
-Besides the three locked corners, every bench runs once at twelve crossings (`make crossings`, doc/records/crossings.rst): the pairings of devices, passives, supplies and temperature that the locked corners leave out, and the kit's skew corners sf and fs at -40 C with 1.14 V and vdda at 3.0 and 3.6 V, at 85 C with 1.26 V and 3.6 V, and fs at 27 C with 1.2 V and 3.3 V. At the fs corners ngspice's own search for an operating point first failed on the whole circuit, because the inner nodes of two 50 um PMOS stacks swung by kilovolts in the model's charge partition. Each stack is now one long channel (design failures, No operating point at the fs corners), and the model bench seeds its DC and AC decks from a supply ramp and checks their operating points against it. On commit 79b2195 every bench then found its operating point at every crossing but 3 of pedestal_mc's 240 mismatch runs at fs. After the delay chains' fast devices were widened for en_nonoverlap (commit aa43450), the powerdown bench and two model decks at fs at -40 C and 27 C and more of pedestal_mc's runs lost it again. That stays open in signoff/pending. Where the benches ran, every row is met at the skew crossings but the SFDR at sf at -40 C (61.05 dB, the dead zone that holds the sfdr row at ss_cold) and the power row, which binds at tt alone (the datasheet, section Kit corners).
+Besides the three locked corners, every bench runs once at twelve crossings (`make crossings`, doc/records/crossings.rst): the pairings of devices, passives, supplies and temperature that the locked corners leave out, and the kit's skew corners sf and fs at -40 C with 1.14 V and vdda at 3.0 and 3.6 V, at 85 C with 1.26 V and 3.6 V, and fs at 27 C with 1.2 V and 3.3 V. At the fs corners ngspice's own search for an operating point first failed on the whole circuit, because the inner nodes of two 50 um PMOS stacks swung by kilovolts in the model's charge partition. Each stack is now one long channel (design failures, No operating point at the fs corners), and the model bench seeds its DC and AC decks from a supply ramp and checks their operating points against it. ngspice's own transient fallback, which switches every source on at once, still stopped some runs at fs, so each transient deck now ends its search for an operating point with a 5 us transient in which every source ramps up from zero, after Newton's method, gmin stepping and source stepping (design failures, Operating points from a supply ramp). On commit 338d37c every bench found its operating point at every crossing, the 1440 mismatch runs of pedestal_mc among them, and every row is met at the skew crossings but the SFDR at sf and fs at -40 C (61.05 to 61.24 dB, the dead zone that holds the sfdr row at ss_cold) and the power row, which binds at tt alone (the datasheet, section Kit corners).
 
 ## Use
 
@@ -213,7 +213,7 @@ The sign-off tool `signoff` must be installed on the machine, together with ngsp
 | `make screen` | the switch screen, written to doc/records/switch_screen.rst |
 | `make feedthrough-floor` | the droop bench with the extracted switch alone, written to doc/records/feedthrough_floor.rst |
 | `make dummies` | counts the dummy fingers in the extracted core against the switch schematic |
-| `make crossings` | every bench with rows, the model bench and pedestal_mc among them, at the twelve corner crossings, the kit's skew corners among them, written to doc/records/crossings.rst (about an hour with six simulations at a time) |
+| `make crossings` | every bench with rows, the model bench and pedestal_mc among them, at the twelve corner crossings, the kit's skew corners among them, written to doc/records/crossings.rst (46 minutes on commit 338d37c with six simulations at a time) |
 | `make seeds` | pedestal_3sigma with 300 seeds at ss_cold and ff_hot, written to doc/records/seeds.rst |
 | `make off-state-seeds` | the startup bench over 20 mismatch seeds at tt and ff_hot, showing the enable block's off state while vdd is absent, written to doc/records/off_state_seeds.rst |
 | `make cin-record` | the pedestal at ff_hot with and without C_in on the schematic, written to doc/records/pedestal_c_in.rst |
