@@ -243,14 +243,14 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
    * - Wake, en rising in track to vout within 0.5 mV of its final value (wake_time)
      - 2
      - 0.306
-     - 0.220
+     - 0.221
      - 0.161
      - us
    * - Shift of the first valid sample after en rises, against a settled sample
      - none
      - 0.0003
-     - 0.0009
-     - 0.0010
+     - 0.0012
+     - 0.0006
      - mV
    * - Least non-overlap over every edge, en moving near clk edges (en_nonoverlap)
      - at least 1
@@ -277,7 +277,7 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
      -
      - uW
 
-Each current is the worst of en falling in track and in hold, read from 2 us after en falls and averaged over whole clock periods, and the row pd_current takes the worst of the three clock states. These figures are from ``signoff sim`` of the powerdown bench at each corner on commit aa43450 and of the startup bench on commit 79b2195, with the sampler core extracted and the other blocks as schematics. Without the gate the clock generator and the switch drivers charge about 0.8 pF from vdd every period. With the gate's en input tied high (the planted fault, commit 29af391, 0.2 V in) the current with clk running is 0.89 uA at ss_cold, 0.97 uA at tt and 1.28 uA at ff_hot. Before the gate (commit 6da21a6) the bench read the current with the clock stopped alone, 0.059, 0.070 and 0.272 uA. At ff_hot 0.20 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The enable block's vdd detector draws 32 to 82 nA from vdda over the corners, in operation and in power-down.
+Each current is the worst of en falling in track and in hold, read from 2 us after en falls and averaged over whole clock periods, and the row pd_current takes the worst of the three clock states. These figures are from the powerdown and startup benches in the CI run on commit f99791c (``signoff run`` of signoff/quellis.toml), with the sampler core extracted and the other blocks as schematics. Without the gate the clock generator and the switch drivers charge about 0.8 pF from vdd every period. With the gate's en input tied high (the planted fault, commit 29af391, 0.2 V in) the current with clk running is 0.89 uA at ss_cold, 0.97 uA at tt and 1.28 uA at ff_hot. Before the gate (commit 6da21a6) the bench read the current with the clock stopped alone, 0.059, 0.070 and 0.272 uA. At ff_hot 0.20 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The enable block's vdd detector draws 32 to 82 nA from vdda over the corners, in operation and in power-down.
 
 en timing
 ~~~~~~~~~
@@ -289,7 +289,7 @@ Power up vdda first, then vdd, then the input. While vdda is up and vdd is not, 
 Electrical characteristics
 --------------------------
 
-Min and Max are the least and greatest figure over the three corners and, where a row asks for them, over both ends of the switch supply and the input levels. Typ is the figure at tt. Each row names its source. Extracted means the whole circuit with the sampler core from its extracted layout (Magic, capacitance only) and the other blocks as schematics. Schematic means a testbench in which no drawn block takes part. Model means the real-number SystemVerilog model, whose parameters come from runs of the same extracted circuit at the same corner. The runs are ``signoff sim`` of each bench at each corner on commit 79b2195 (sim, 79b2195 in the table), with the pedestal_mc bench run over its 40 seeds at each level, the model bench among them, and the core bench of the sampler configuration on the same design.
+Min and Max are the least and greatest figure over the three corners and, where a row asks for them, over both ends of the switch supply and the input levels. Typ is the figure at tt. Each row names its source. Extracted means the whole circuit with the sampler core from its extracted layout (Magic, capacitance only) and the other blocks as schematics. Schematic means a testbench in which no drawn block takes part. Model means the real-number SystemVerilog model, whose parameters come from runs of the same extracted circuit at the same corner. The runs are those of CI (``.ci/run``, ``signoff run`` of signoff/quellis.toml and signoff/sampler.toml) on commit f99791c (CI, f99791c in the table), with the pedestal_mc bench run over its 40 seeds at each level, the model bench among them. Against the earlier ``signoff sim`` runs of each bench on commit 79b2195, the three pedestal rows moved by at most 0.001 mV and the other rows are the same to the printed digits.
 
 .. list-table::
    :header-rows: 1
@@ -305,20 +305,20 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - Run
    * - Pedestal, largest magnitude over 0.2 to 1.0 V
      - 1.5 (stretch 0.7)
-     - 0.0429
-     - 0.0526
-     - 0.109
+     - 0.0427
+     - 0.0529
+     - 0.108
      - mV
      - extracted
-     - sim, 79b2195
+     - CI, f99791c
    * - Pedestal at the hold node of the core alone (sampler configuration)
      - 1.5
      - 0.0444
-     - 0.0532
+     - 0.0535
      - 0.114
      - mV
      - extracted
-     - sim, 79b2195
+     - CI, f99791c
    * - Pedestal mean plus and minus three sigma, 40 seeds at vdd 1.14 V, at 0.2, 0.6 and 1.0 V
      - -3 to 3
      - -0.106
@@ -326,7 +326,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.165
      - mV
      - extracted
-     - sim, 79b2195
+     - CI, f99791c
    * - Settling 250 ns after a 0.8 V step in track
      - 0.5
      - 0.0111
@@ -334,7 +334,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.0801
      - mV
      - extracted
-     - sim, 79b2195
+     - CI, f99791c
    * - Droop over 600 ns, input at the far end of the range, vdd 1.14 and 1.26 V
      - 0.5
      - 0.0074
@@ -342,7 +342,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.411
      - mV
      - extracted
-     - sim, 79b2195
+     - CI, f99791c
    * - Held value moved by a 0.8 V input step 5 ns into hold (project row feedthrough)
      - 1.94
      - 1.17
@@ -350,7 +350,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 1.42
      - mV
      - extracted
-     - sim, 79b2195
+     - CI, f99791c
    * - Buffer phase margin with 1 pF, worst of 0.2, 0.6 and 1.0 V out
      - at least 55
      - 68.7
@@ -358,7 +358,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 72.4
      - deg
      - schematic
-     - sim, 79b2195
+     - CI, f99791c
    * - Bias start-up time after the supply reaches 90 %
      - 10
      - 0.119
@@ -366,7 +366,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.463
      - us
      - extracted
-     - sim, 79b2195
+     - CI, f99791c
    * - Bias reference current at the end of start-up
      - at least 1
      - 3.83
@@ -374,7 +374,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 6.77
      - uA
      - extracted
-     - sim, 79b2195
+     - CI, f99791c
    * - Output noise, sampled kT/C and buffer, estimate from .noise
      - 150 (stretch 105)
      - 73.2
@@ -382,7 +382,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 101
      - uVrms
      - extracted
-     - sim, 79b2195
+     - CI, f99791c
    * - SFDR, 497 kHz, 0.8 Vpp, 1024 points
      - at least 62 (stretch 68)
      - 55.3
@@ -390,7 +390,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 71.8
      - dB
      - model
-     - sim, 79b2195
+     - CI, f99791c
    * - SFDR at tt and ff_hot (project row sfdr_typical_fast)
      - at least 62
      - 64.8
@@ -398,7 +398,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 71.8
      - dB
      - model
-     - sim, 79b2195
+     - CI, f99791c
    * - Power of both supplies at 1 MS/s, tt
      - 480
      -
@@ -406,15 +406,15 @@ Min and Max are the least and greatest figure over the three corners and, where 
      -
      - uW
      - extracted
-     - sim, 79b2195
+     - CI, f99791c
    * - Model pedestal against a fresh transistor run at 0.3, 0.5, 0.7 and 0.9 V
      - 0.3
-     - 0.00956
-     - 0.0108
-     - 0.0128
+     - 0.00966
+     - 0.0113
+     - 0.0127
      - mV
      - model against extracted
-     - sim, 79b2195
+     - CI, f99791c
    * - Held output against input, nine levels, tt (function_tt)
      - 3
      -
@@ -422,7 +422,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      -
      - mV
      - extracted
-     - sim, 79b2195
+     - CI, f99791c
    * - Held output against input, nine levels, every corner
      - 3
      - 1.11
@@ -430,7 +430,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 1.87
      - mV
      - extracted
-     - sim, 79b2195
+     - CI, f99791c
 
 A limit without "at least" is a maximum. The phase timing rows of the project are given in the phase timing table above.
 

@@ -98,13 +98,13 @@ The model follows the transistors. The spectrum record (doc/records/spectrum.rst
 
 ## Results
 
-Each figure below is the worst over the corners, from `signoff sim` of each bench at each corner on commit 79b2195 (pedestal_mc over its 40 seeds a level, the model bench and the sampler configuration's core bench among them). Extracted means the sampler core simulated from its extracted layout (Magic, capacitance only), with the nonoverlap, enable, buffer and bias blocks as schematics. Schematic means a bench in which no drawn block takes part.
+Each figure below is the worst over the corners, from the CI run (`.ci/run`, `signoff run` of signoff/quellis.toml and signoff/sampler.toml) on commit f99791c (pedestal_mc over its 40 seeds a level, the model bench and the sampler configuration's core bench among them). Extracted means the sampler core simulated from its extracted layout (Magic, capacitance only), with the nonoverlap, enable, buffer and bias blocks as schematics. Schematic means a bench in which no drawn block takes part.
 
 | Row | Limit | Worst figure | Corner | Bench | Source |
 |---|---|---|---|---|---|
 | function_tt | 3 mV | 1.22 mV | tt | function | extracted |
 | function | 3 mV | 1.87 mV | ff_hot | function | extracted |
-| pedestal | 1.5 mV | 0.109 mV | ff_hot | pedestal | extracted |
+| pedestal | 1.5 mV | 0.108 mV | ff_hot | pedestal | extracted |
 | core_pedestal (sampler configuration) | 1.5 mV | 0.114 mV | ff_hot | core | extracted |
 | pedestal_3sigma | +-3 mV | 0.165 mV | ff_hot, 0.2 V | pedestal_mc, 40 seeds a level | extracted |
 | settling | 0.5 mV | 0.080 mV | ss_cold | settle | extracted |
@@ -179,7 +179,7 @@ While vdda is up and vdd is not, en and its complement are both low and the leve
 
 The clock generator takes clk or the complement of en, so with en low the sampler tracks in every clock state, its hold node follows the input, and nothing behind the gate switches while the converter's clock keeps running. The gate holds no state, so en acts at once: en falling in hold ends that hold, and en must fall after the converter's last sample. en rising in hold starts a hold at en's edge, and the first valid sample after en rises is the one whose track phase begins after the wake time. The model follows the same rules. The delay chains of the clock generator pass a rising edge at once and delay a falling one, so a phase that an en edge cuts short still leaves the whole delay between a main device and its dummy.
 
-The powerdown bench (benches/powerdown.sp) drives clk and en through kit inverters on a supply of their own. en falls once in track and once in hold, and each is read at least 2 us later with clk held high, held low and running at 1 MHz. en then rises in track for the wake time, and in a run with the clock running it rises and falls in track, in hold and 2 to 4 ns from clk edges, for the shift of the first valid sample after each edge and the least non-overlap over every edge. Its measures (benches/measure/edges.ctl and nonoverlap.ctl) have their own known-answer cases in tests/measure.tcl. The figures below are the worst of the input levels 0.2 and 1.0 V, from `signoff sim signoff/quellis.toml powerdown --corner C` on commit aa43450, and the vdda-only current from the startup bench in the same way on commit 79b2195.
+The powerdown bench (benches/powerdown.sp) drives clk and en through kit inverters on a supply of their own. en falls once in track and once in hold, and each is read at least 2 us later with clk held high, held low and running at 1 MHz. en then rises in track for the wake time, and in a run with the clock running it rises and falls in track, in hold and 2 to 4 ns from clk edges, for the shift of the first valid sample after each edge and the least non-overlap over every edge. Its measures (benches/measure/edges.ctl and nonoverlap.ctl) have their own known-answer cases in tests/measure.tcl. The figures below are the worst of the input levels 0.2 and 1.0 V, from the powerdown bench in the CI run on commit f99791c, and the vdda-only current from the startup bench in the same run.
 
 | Figure | Limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
@@ -187,8 +187,8 @@ The powerdown bench (benches/powerdown.sp) drives clk and en through kit inverte
 | the same, clk held low | 1 uA | 0.048 uA | 0.056 uA | 0.253 uA |
 | the same, clk running at 1 MHz | 1 uA | 0.048 uA | 0.056 uA | 0.251 uA |
 | of which vdd, worst clock state | | 0.001 uA | 0.006 uA | 0.196 uA |
-| wake_us, en rising in track to vout within 0.5 mV of its final value (row wake_time) | 2 us | 0.306 us | 0.220 us | 0.161 us |
-| shift of the first valid sample after en rises | printed | 0.0003 mV | 0.0009 mV | 0.0010 mV |
+| wake_us, en rising in track to vout within 0.5 mV of its final value (row wake_time) | 2 us | 0.306 us | 0.221 us | 0.161 us |
+| shift of the first valid sample after en rises | printed | 0.0003 mV | 0.0012 mV | 0.0006 mV |
 | least non-overlap over every edge of the en run (row en_nonoverlap) | 1 ns | 1.81 ns | 1.77 ns | 1.82 ns |
 | held value's move over a hold that en opens | printed | 2.7 mV | 3.2 mV | 4.0 mV |
 | vdda current with vdd absent, settled after a 1 us or 100 us ramp (row vdda_only_current) | 1 uA | 0.005 uA | 0.008 uA | 0.013 uA |
