@@ -179,7 +179,7 @@ An input outside the signal range during hold does corrupt the sample being held
      - 2.90
      - mV
 
-These are extracted figures from the overload record (doc/records/overload.rst, ``make overload``) on commit 6da21a6.
+These are extracted figures from the overload record (doc/records/overload.rst, ``make overload``) on commit e40ce3d, the same to the printed digits as its run on commit 6da21a6.
 
 Power-down
 ----------

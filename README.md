@@ -94,7 +94,7 @@ It then runs the model for a 1024-point record of a 509/1024 MHz (497 kHz) tone,
 
 These figures are from the model bench runs of `signoff sim` at each corner on commit 79b2195, which the CI run repeats. The tracking network sets the SFDR at every corner, and pedestal shape, droop, feedthrough and the buffer's transfer move it by 0.03 dB or less.
 
-The model follows the transistors. The spectrum record (doc/records/spectrum.rst, made by `make spectrum`) runs a 64-sample coherent spectrum of the whole circuit on transistors, with the core extracted, at tt and ss_cold, and sets it beside the model's sfdr64_db. The transistors give 64.73 dB at tt and 55.47 dB at ss_cold, both third harmonics, within 0.31 dB and 0.07 dB of the model (65.04 dB and 55.54 dB for the same 64-point record).
+The model follows the transistors. The spectrum record (doc/records/spectrum.rst, made by `make spectrum`) runs a 64-sample coherent spectrum of the whole circuit on transistors, with the core extracted, at tt and ss_cold, and sets it beside the model's sfdr64_db. The transistors give 64.73 dB at tt and 55.48 dB at ss_cold, both third harmonics, within 0.30 dB and 0.06 dB of the model (65.03 dB and 55.54 dB for the same 64-point record), in the record's run on commit e40ce3d.
 
 ## Results
 
