@@ -17,9 +17,7 @@ xload vout 0 cap_cmim w=25.8u l=25.8u
 
 .options method=gear reltol=1e-4
 .control
-* operating point: Newton's method, then gmin and source stepping, then a 5 us transient in which
-* every source ramps from zero over 1 us (design failures, Operating points from a supply ramp)
-optran 0 1 1 10n 5u 1u
+source benches/ramp_op.ctl
 save v(vout)
 tran 0.2n 66u
 

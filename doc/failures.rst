@@ -190,7 +190,7 @@ The crossings run on commit 79b2195 found every operating point but those of 1 a
 Operating points from a supply ramp
 -----------------------------------
 
-ngspice looks for an operating point with Newton's method, then gmin stepping (dynamic, then true), then source stepping, and last a transient that starts every node at zero with every source at its full value (its transient fallback, with no ramp). On the whole circuit the first three failed at tt as well (the pedestal_mc deck at tt with no mismatch), so the benches took their operating points from that fallback at every corner, and where it failed too the run stopped (previous section). Each transient deck of the whole circuit (droop, function, kickback, overload, pedestal, pedestal_mc, phases, powerdown, settle and spectrum) and the model bench's edge and wake decks now set the order with ngspice's optran command: Newton's method, dynamic gmin stepping, source stepping, and last a 5 us transient, in steps of at most 10 ns, in which every source ramps from zero over the first 1 us. That last method is a power-up of the deck's own circuit. The DC, AC and noise decks, which converge at every corner and crossing, are unchanged.
+ngspice looks for an operating point with Newton's method, then gmin stepping (dynamic, then true), then source stepping, and last a transient that starts every node at zero with every source at its full value (its transient fallback, with no ramp). On the whole circuit the first three failed at tt as well (the pedestal_mc deck at tt with no mismatch), so the benches took their operating points from that fallback at every corner, and where it failed too the run stopped (previous section). Each transient deck of the whole circuit (droop, function, kickback, overload, pedestal, pedestal_mc, phases, powerdown, settle and spectrum) and the model bench's edge and wake decks now set the order with ngspice's optran command, in one script that each sources before its transient (benches/ramp_op.ctl): Newton's method, gmin stepping, source stepping, and last a 5 us transient, in steps of at most 10 ns, in which every source ramps from zero over the first 1 us. That last method is a power-up of the deck's own circuit. The DC, AC and noise decks, which converge at every corner and crossing, are unchanged.
 
 Runs outside the project on commit 338d37c, with this order and with the ramp alone (``optran 1 0 0``, Newton's method and the stepping skipped):
 

@@ -236,10 +236,8 @@ append text "dc vinput $first $last $step vh $first $last $step\nwrdata leak.txt
 append text "alter vh ac=1\nac lin 1 1meg 1meg\nlet c_hold = -imag(i(vh)) / (2 * pi * 1e6)\necho \"c_hold_off = \$&c_hold\"\n.endc\n.end\n"
 write_file leak.sp $text
 
-# operating point of the transient decks, as in the project's benches: Newton's method, then
-# gmin and source stepping, then a 5 us transient in which every source ramps from zero over
-# 1 us (design failures, Operating points from a supply ramp)
-set ramp_op "optran 0 1 1 10n 5u 1u\n"
+# the transient decks take their operating point as the project's benches do
+set ramp_op "source [file join $root benches ramp_op.ctl]\n"
 
 # sampling edges through the whole circuit, as the pedestal bench drives it
 proc edge_deck {name title levels targets readout} {
