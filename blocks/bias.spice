@@ -14,9 +14,14 @@ xr degen vss vss rppd w=1u l=85u b=0                  ; 85 squares, 22 kohm at t
 
 * start-up
 * kick starts low, so xkick feeds vbn from the first volts of the supply. Once the
-* mirror runs, xsense lifts kick to vdda and only the pull-down xpd carries current.
-xsense kick vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1   ; mirror unit, outdrives xpd about fifteen times
-xpd vss vss kick vdda sg13_hv_pmos w=0.3u l=100u ng=1   ; about 0.3 uA, one channel with no inner node
+* mirror runs, xsense lifts kick to vdda and only the pull-down carries current.
+xsense kick vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1   ; mirror unit, outdrives the pull-down about fifteen times
+* pull-down, about 0.3 uA: four 25 um devices in series, 100 um of channel that the
+* generator can't draw as one gate
+xpd1 vss vss pull1 vdda sg13_hv_pmos w=0.3u l=25u ng=1
+xpd2 pull1 vss pull2 vdda sg13_hv_pmos w=0.3u l=25u ng=1
+xpd3 pull2 vss pull3 vdda sg13_hv_pmos w=0.3u l=25u ng=1
+xpd4 pull3 vss kick vdda sg13_hv_pmos w=0.3u l=25u ng=1
 xkick vbn kick kick_source vdda sg13_hv_pmos w=1u l=1u ng=1   ; a few uA peak into vbn, off at kick near vdda
 xkick_open kick_source off vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1   ; eight times xkick's w/l, so the kick is not starved
 

@@ -46,11 +46,20 @@ xsource14 out vbp vdda vdda sg13_hv_pmos w=10u l=2u ng=1
 * output as about gm2 rz times kT/C of the output node, so rz is as low as the phase
 * margin allows
 xzero n1 nz vss rppd w=1u l=3u
-xmiller nz out cap_cmim w=44.7u l=44.7u
+* six 18.2 um units, 3.0 pF, one array with xcout's units; the generator draws 30 um at most
+xmiller1 nz out cap_cmim w=18.2u l=18.2u
+xmiller2 nz out cap_cmim w=18.2u l=18.2u
+xmiller3 nz out cap_cmim w=18.2u l=18.2u
+xmiller4 nz out cap_cmim w=18.2u l=18.2u
+xmiller5 nz out cap_cmim w=18.2u l=18.2u
+xmiller6 nz out cap_cmim w=18.2u l=18.2u
 
 * output node, 2 pF beside the 1 pF next stage: the output device's and the zero
 * resistor's noise fall as 1/c there and not with the loop bandwidth
-xcout out vss cap_cmim w=36.4u l=36.4u
+xcout1 out vss cap_cmim w=18.2u l=18.2u   ; four of the miller's units
+xcout2 out vss cap_cmim w=18.2u l=18.2u
+xcout3 out vss cap_cmim w=18.2u l=18.2u
+xcout4 out vss cap_cmim w=18.2u l=18.2u
 
 * power-down, with vbp at vdda: second stage off and the output at vss
 xoff_gate n1 off vss vss sg13_hv_nmos w=1u l=0.5u ng=1   ; small, to keep its drain off the miller node

@@ -14,98 +14,7 @@ set output_dir build/layout
 file mkdir $output_dir
 drc off
 snap internal
-
-proc snap {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc area {x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc place {cell x y} {
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    getcell $cell child 0 0
-}
-
-proc name_net {text layer x y {port 0}} {
-    if {$port} {
-        rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    }
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    label $text c $layer
-    if {$port} {
-        box values [snap [expr {$x - 0.01}]]um [snap [expr {$y - 0.01}]]um \
-            [snap [expr {$x + 0.01}]]um [snap [expr {$y + 0.01}]]um
-        select area label
-        port make
-        select clear
-    }
-}
-
-# one via between metal n and n+1, with pads on both
-proc via {n x y} {
-    set metals {m1 m2 m3 m4 m5 m6}
-    set lower [lindex $metals [expr {$n - 1}]]
-    set upper [lindex $metals $n]
-    if {$n == 5} {
-        rect m5 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
-        rect m6 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
-        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    } else {
-        rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-}
-
-proc stack {from to x y} {
-    for {set n $from} {$n < $to} {incr n} {
-        via $n $x $y
-    }
-}
-
-# substrate or well tie strip along x, with its metal1
-proc tie {kind x1 x2 y} {
-    if {$kind eq "p"} {
-        set diffusion psd
-        set contact psc
-    } else {
-        set diffusion nsd
-        set contact nsc
-    }
-    rect $diffusion [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
-    rect m1 [expr {$x1 - 0.05}] [expr {$y - 0.15}] [expr {$x2 + 0.05}] [expr {$y + 0.15}]
-    rect $contact $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
-}
-
-proc poly_contact {x y} {
-    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-}
-
-# device cell from the kit generator, returns its diffusion box
-proc device {cell kind diffusion settings} {
-    load $cell
-    box values 0 0 0 0
-    set parameters [sg13g2::${kind}_defaults]
-    foreach {key value} $settings {
-        dict set parameters $key $value
-    }
-    sg13g2::${kind}_draw $parameters
-    box values -100um -100um 100um 100um
-    select area $diffusion
-    set extent [select bbox]
-    select clear
-    return $extent
-}
+source layout/common.tcl
 
 proc device_cells_from_netlist {path} {
     set channel [open $path]
@@ -186,9 +95,9 @@ set finger_pitch [expr {$switch_length + 2 * [dict get $rules gate_to_diffcont]}
 set pad_offset [dict get $rules gate_to_polycont]
 
 # switch fingers
-set p_finger [device pfinger sg13_lv_pmos pdiff [list w $p_width l $switch_length nf 1 \
+set p_finger [device sampler_pfinger sg13_lv_pmos pdiff [list w $p_width l $switch_length nf 1 \
     topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
-set n_finger [device nfinger sg13_lv_nmos ndiff [list w $n_width l $switch_length nf 1 \
+set n_finger [device sampler_nfinger sg13_lv_nmos ndiff [list w $n_width l $switch_length nf 1 \
     topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 doports 0]]
 
 # tgate
@@ -223,18 +132,18 @@ proc strap_x {fingers i} {
 
 # main fingers, then the dummies between them
 for {set g 0} {$g < $p_groups} {incr g} {
-    place pfinger [finger_x $p_fingers [expr {3 * $g}]] $p_origin
-    place pfinger [finger_x $p_fingers [expr {3 * $g + 2}]] $p_origin
+    place sampler_pfinger [finger_x $p_fingers [expr {3 * $g}]] $p_origin
+    place sampler_pfinger [finger_x $p_fingers [expr {3 * $g + 2}]] $p_origin
 }
 for {set g 0} {$g < $p_groups} {incr g} {
-    place pfinger [finger_x $p_fingers [expr {3 * $g + 1}]] $p_origin
+    place sampler_pfinger [finger_x $p_fingers [expr {3 * $g + 1}]] $p_origin
 }
 for {set g 0} {$g < $n_groups} {incr g} {
-    place nfinger [finger_x $n_fingers [expr {3 * $g}]] $n_origin
-    place nfinger [finger_x $n_fingers [expr {3 * $g + 2}]] $n_origin
+    place sampler_nfinger [finger_x $n_fingers [expr {3 * $g}]] $n_origin
+    place sampler_nfinger [finger_x $n_fingers [expr {3 * $g + 2}]] $n_origin
 }
 for {set g 0} {$g < $n_groups} {incr g} {
-    place nfinger [finger_x $n_fingers [expr {3 * $g + 1}]] $n_origin
+    place sampler_nfinger [finger_x $n_fingers [expr {3 * $g + 1}]] $n_origin
 }
 
 set west [expr {[strap_x $p_fingers 0] - 1.0}]
@@ -362,9 +271,9 @@ set driver_east [expr {([llength $inverters] - 1) * $column_pitch + 1.5}]
 set k 0
 foreach inverter $inverters {
     lassign $inverter input output nmos_width nmos_length pmos_width pmos_length
-    set n_extent [device drvn$k sg13_lv_nmos ndiff [list w $nmos_width l $nmos_length nf 1 topc 1 botc 0 \
+    set n_extent [device sampler_drvn$k sg13_lv_nmos ndiff [list w $nmos_width l $nmos_length nf 1 topc 1 botc 0 \
         viasrc 100 viadrn 0 viagate 0 doports 0]]
-    set p_extent [device drvp$k sg13_lv_pmos pdiff [list w $pmos_width l $pmos_length nf 1 topc 0 botc 1 \
+    set p_extent [device sampler_drvp$k sg13_lv_pmos pdiff [list w $pmos_width l $pmos_length nf 1 topc 0 botc 1 \
         viasrc 100 viadrn 0 viagate 0 doports 0]]
     lappend driver_cells [list $k $n_extent $p_extent]
     incr k
@@ -376,8 +285,8 @@ foreach inverter $inverters {
     lassign $inverter input output nmos_width nmos_length pmos_width pmos_length
     lassign [lindex $driver_cells $k] -> n_extent p_extent
     set x [expr {$k * $column_pitch}]
-    place drvn$k $x [expr {-[lindex $n_extent 3]}]
-    place drvp$k $x [expr {$gap_top - [lindex $p_extent 1]}]
+    place sampler_drvn$k $x [expr {-[lindex $n_extent 3]}]
+    place sampler_drvp$k $x [expr {$gap_top - [lindex $p_extent 1]}]
     set strap [expr {$nmos_length / 2.0 + [dict get $rules gate_to_diffcont]}]
 
     # supplies from the west straps
@@ -433,7 +342,7 @@ for {set k -1} {$k < [llength $inverters]} {incr k} {
 rect nwell -2.0 [expr {$gap_top - 0.7}] [expr {$driver_east + 0.5}] [expr {$vdd_y + 0.6}]
 
 # hold capacitor unit
-device cunit cap_cmim mimcap [list w $cap_side l $cap_side doports 0]
+device sampler_cunit cap_cmim mimcap [list w $cap_side l $cap_side doports 0]
 
 # sampler
 load sampler
@@ -483,7 +392,7 @@ set row_net {vin hold hold vin}
 for {set r 0} {$r < 4} {incr r} {
     set y [lindex $row_y $r]
     for {set c 0} {$c < $columns} {incr c} {
-        place cunit [expr {$first_column + $c * $cap_pitch}] $y
+        place sampler_cunit [expr {$first_column + $c * $cap_pitch}] $y
     }
     rect m6 [expr {$first_column}] [expr {$y - 2.0}] [expr {$last_column}] [expr {$y + 2.0}]
 }
