@@ -1,4 +1,5 @@
 quellis buffer loop gain with the 1 pF next stage, by series voltage injection at inn
+.include blocks/bias.spice
 
 vdda vdda 0 {vdda}
 * the switch supply is not used by the buffer; it is here so the corner's vdd reaches the deck
