@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all check layout layout-plot dummies feedthrough-floor screen cin-record crossings seeds off-state-seeds spectrum overload plots clean
+.PHONY: all check layout layout-sampler layout-plot dummies feedthrough-floor screen cin-record crossings seeds off-state-seeds spectrum overload plots clean
 
 all: layout
 	$(SIGNOFF) sim signoff/quellis.toml function --corner tt
@@ -20,8 +20,17 @@ check: layout
 	done; \
 	exit $$status
 
+BLOCKS := sampler
+
+layout: $(addprefix layout-,$(BLOCKS))
+
 # magic exits 0 even when its script stops on an error, so the outputs are checked
-layout:
+layout-%:
+	rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	test -s build/layout/$*.gds
+
+layout-sampler:
 	rm -f build/layout/sampler.gds build/layout/tgate.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl < /dev/null
 	test -s build/layout/sampler.gds && test -s build/layout/tgate.gds
