@@ -3,22 +3,43 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all check layout layout-sampler layout-plot dummies feedthrough-floor screen cin-record crossings seeds off-state-seeds spectrum overload plots clean
+.PHONY: all check check-cases layout layout-sampler layout-plot dummies feedthrough-floor screen cin-record crossings seeds off-state-seeds spectrum overload plots clean
 
 all: layout
 	$(SIGNOFF) sim signoff/quellis.toml function --corner tt
 
-# the sampler core's layout is built from its script before the sign-off reads it
+NAMES := $(notdir $(basename $(CONFIGS)))
+CHECKS := cases $(NAMES)
+
+# every configuration and the measurement cases side by side, one target each. Each
+# target leaves its exit status and time in build/check, and the summary fails on any
+# status that is not 0 or is missing
 check: layout
+	@rm -rf build/check && mkdir -p build/check
+	@$(MAKE) --no-print-directory -k -O -j $(words $(CHECKS)) $(addprefix check-,$(CHECKS)) || true
 	@status=0; \
-	tclsh tests/measure.tcl || status=1; \
-	tclsh tests/model_measure.tcl || status=1; \
-	tclsh tests/model.tcl || status=1; \
-	tclsh tests/noise_parts.tcl || status=1; \
-	for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config || status=1; \
+	for name in $(CHECKS); do \
+		code=missing; seconds=-; \
+		if [ -s build/check/$$name.status ]; then read code seconds < build/check/$$name.status; fi; \
+		echo "check $$name: exit $$code after $$seconds s"; \
+		[ "$$code" = 0 ] || status=1; \
 	done; \
 	exit $$status
+
+check-cases:
+	@start=$$(date +%s); code=0; \
+	tclsh tests/measure.tcl || code=1; \
+	tclsh tests/model_measure.tcl || code=1; \
+	tclsh tests/model.tcl || code=1; \
+	tclsh tests/noise_parts.tcl || code=1; \
+	echo "$$code $$(($$(date +%s) - start))" > build/check/cases.status; \
+	exit $$code
+
+check-%:
+	@start=$$(date +%s); \
+	$(SIGNOFF) run signoff/$*.toml; code=$$?; \
+	echo "$$code $$(($$(date +%s) - start))" > build/check/$*.status; \
+	exit $$code
 
 BLOCKS := sampler
 
