@@ -33,5 +33,25 @@ let worst = max(rise_error, fall_error)
 echo "err_rise_mv = $&rise_error"
 echo "err_fall_mv = $&fall_error"
 echo "err_mv = $&worst"
+
+* overshoot of the rising step, and each step's time from the input edge to the last
+* moment vout lies more than 0.5 mV from its final value
+let rise_peak = -1e3
+let fall_dip = 1e3
+meas tran rise_peak max v(vout) from=1u to=1.5u
+meas tran fall_dip min v(vout) from=3u to=3.5u
+let overshoot_rise = (rise_peak - rise_final) * 1000
+let overshoot_fall = (fall_final - fall_dip) * 1000
+let rise_window = (time gt 1u) * (time lt 2.9u)
+let fall_window = (time gt 3u) * (time lt 4.9u)
+let rise_out = (abs(v(vout) - rise_final) gt 0.5m) * rise_window
+let fall_out = (abs(v(vout) - fall_final) gt 0.5m) * fall_window
+let settle_rise = (vecmax(time * rise_out) - 1u) * 1e9
+let settle_fall = (vecmax(time * fall_out) - 3u) * 1e9
+echo "overshoot_rise_mv = $&overshoot_rise"
+echo "overshoot_fall_mv = $&overshoot_fall"
+echo "settle_rise_ns = $&settle_rise"
+echo "settle_fall_ns = $&settle_fall"
+wrdata step_response v(vout)
 .endc
 .end

@@ -35,6 +35,7 @@ file mkdir $data
 set runs {}
 foreach corner $corners { lappend runs [list model_$corner model $corner] }
 lappend runs {loop_tt loop tt}
+foreach corner $corners { lappend runs [list settle_$corner settle $corner] }
 
 source [file join $root scripts jobs.tcl]
 set jobs [lmap run $runs {
@@ -349,6 +350,36 @@ foreach level $loop_levels color {"#1f5fa8" "#2a8a3a" "#c0392b"} {
     append bottom " '$file' using 1:3 with lines lw 2 lc rgb '$color' notitle,"
 }
 set pngs(loop_gain) [draw loop_gain 640,480 "[string trimright $top ,]\n[string trimright $bottom ,]\nunset multiplot"]
+
+# step response, the 0.2 to 1.0 V input step in track at 1 us, from the settle bench's
+# wrdata columns of time and vout
+set commands "set xlabel 'time after the input step (ns)'\nset ylabel 'vout (V)'\nset xrange \[-50:400\]\nset key bottom right\nplot"
+foreach corner $corners {
+    set folder [file join $work settle_$corner spec settle $corner]
+    set log [file join $folder run.log]
+    set text [read_text $log]
+    set overshoot [figure $text $log overshoot_rise_mv]
+    set settle_time [figure $text $log settle_rise_ns]
+    set path [file join $folder step_response]
+    set times {}
+    set levels {}
+    set number 0
+    foreach line [split [string trim [read_text $path]] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2} { fail "$path line $number holds [llength $words] values, expected 2" }
+        lassign $words time level
+        number $time "$path line $number"
+        number $level "$path line $number"
+        if {$time < 0.95e-6 || $time > 1.4e-6} continue
+        lappend times [expr {($time - 1e-6) * 1e9}]
+        lappend levels $level
+    }
+    set file [write_data step_$corner $times $levels]
+    set title [format "%s, overshoot %.0f mV, within 0.5 mV after %.0f ns" $corner $overshoot $settle_time]
+    append commands " '$file' using 1:2 with lines lw 2 lc rgb '[dict get $colors $corner]' title '$title',"
+}
+set pngs(step_response) [draw step_response 640,400 [string trimright $commands ,]]
 
 # copied only once every plot is drawn, so a failed run leaves the committed set whole
 file mkdir $target
