@@ -40,7 +40,7 @@ set fast_ratio = $&fast_ratio
 set fast_ua = $&fast_ua
 set fast_us = $&fast_us
 
-* slow ramp, vdd rising at 120 us. The largest step is 20 ns, as in the start-up bench
+* slow ramp, vdd rising at 120 us, in steps of at most 20 ns
 alterparam tramp=100u
 reset
 tran 50n 130u 0 20n uic

@@ -2,7 +2,7 @@ set netlist blocks/enable.spice
 
 # pitches and clearances (um)
 set column_gap 1.8
-set domain_gap 5.2
+set domain_pitch 5.2
 set gap_top 6.4
 set rail_clearance 1.2
 set stack_pitch 1.3
@@ -81,16 +81,16 @@ set columns {
     sense {}
     hold {}
 }
+# the inverter's n-well is on vdd, so the next column keeps the two wells 1.8 um apart
 set x 0
-set previous ""
+set column_x {}
 foreach {n_role p_role} $columns {
     set half [expr {max([half_width $n_role], [half_width $p_role])}]
-    if {$previous ne ""} {
-        set gap [expr {$previous eq "inv_n" ? $domain_gap : $column_gap}]
-        set x [expr {max($x + $previous_half + $half + $column_gap, $x + $gap)}]
+    if {[llength $column_x] > 0} {
+        set x [expr {$x + $previous_half + $half + $column_gap}]
+        if {[llength $column_x] == 1} {set x [expr {max($x, $domain_pitch)}]}
     }
     lappend column_x $x
-    set previous $n_role
     set previous_half $half
 }
 
@@ -102,7 +102,7 @@ foreach {n_role p_role} $columns {
 }
 set vss_y [expr {-$widest_n - $rail_clearance}]
 set vdda_y [expr {$gap_top + $widest_p + $rail_clearance}]
-set n_pad [expr {0.22}]
+set n_pad 0.22
 set p_pad [expr {$gap_top - 0.22}]
 
 foreach {n_role p_role} $columns x $column_x {
@@ -120,8 +120,7 @@ foreach {n_role p_role} $columns x $column_x {
         place enable_$p_role $x [expr {$gap_top - $bottom}]
         set p_strap [expr {[half_width $p_role] - 0.15}]
         set p_width [lindex $size($p_role) 1]
-        set rail [expr {$vdda_y}]
-        rect m1 [expr {$x - $p_strap - 0.13}] [expr {$gap_top + $p_width - 0.1}] [expr {$x - $p_strap + 0.13}] $rail
+        rect m1 [expr {$x - $p_strap - 0.13}] [expr {$gap_top + $p_width - 0.1}] [expr {$x - $p_strap + 0.13}] $vdda_y
         set drain_top [expr {$gap_top + $p_width + 0.05}]
         via 1 [expr {$x + $p_strap}] $drain_top
         rect m2 $drain_x [expr {$drain_top - 0.2}] [expr {$x + $p_strap}] [expr {$drain_top + 0.2}]
@@ -135,27 +134,14 @@ set track_names {absent vdd en enb onb offb}
 set k 0
 foreach name $track_names {
     set track($name) [expr {1.2 + 0.8 * $k}]
-    set track_west($name) {}
+    set track_points($name) {}
     incr k
 }
 
-proc on_track {name x {layer 2}} {
-    global track track_west
-    if {$layer == 1} {
-        via_stack 1 3 $x $track($name)
-    } else {
-        via 2 $x $track($name)
-    }
-    lappend track_west($name) $x
-}
-
-# metal of a later via covers the cut below it, so the cuts go in again last
-proc via_stack {from to x y} {
-    stack $from $to $x $y
-    for {set n $from} {$n < $to} {incr n} {
-        set half [expr {$n == 5 ? 0.31 : 0.1}]
-        rect via$n [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
+proc on_track {name x {from 2}} {
+    global track track_points
+    stack $from 3 $x $track($name)
+    lappend track_points($name) $x
 }
 
 # gate pads to a track, on metal1 west of the drain's metal2
@@ -267,26 +253,27 @@ rect m1 [expr {$hv_west + 0.8}] [expr {$vdda_y - 0.15}] $hv_east [expr {$vdda_y 
 rect nwell [expr {$stack_x - 1.4}] [expr {$low_tie - 0.8}] [expr {$stack_east + 1.4}] [expr {$high_tie + 0.8}]
 
 # absent from the first unit's free end
-via_stack 1 3 $first_sd $bottom_bar
+stack 1 3 $first_sd $bottom_bar
 rect m3 [expr {$first_sd - 0.15}] $bottom_bar [expr {$first_sd + 0.15}] $track(absent)
-lappend track_west(absent) $first_sd
+lappend track_points(absent) $first_sd
 
-# start-up capacitor over the pull-downs, plate to vss and top to offb
+# start-up capacitor over the pull-downs, plate to vss and top to offb. Its centre is
+# kept on the 0.01 um grid, because a via half a grid step off loses its cut
 set cap_x [expr {round(($x_pull_on + $x_off) * 50.0) / 100.0}]
 set cap_y [expr {$vss_y + $cap_width / 2.0}]
 place enable_start $cap_x $cap_y
-via_stack 1 5 $cap_x $vss_y
+stack 1 5 $cap_x $vss_y
 set cap_half [expr {$cap_width / 2.0}]
 rect m6 [expr {$cap_x - $cap_half}] [expr {$cap_y - $cap_half}] [expr {$cap_x + $cap_half}] [expr {$cap_y + $cap_half}]
 rect m6 [expr {$cap_x - 1.0}] $cap_y [expr {$cap_x + 1.0}] $track(offb)
-via_stack 3 6 $cap_x $track(offb)
-lappend track_west(offb) $cap_x
+stack 3 6 $cap_x $track(offb)
+lappend track_points(offb) $cap_x
 
 # tracks
 set en_west [expr {$x_inv - 2.0}]
-lappend track_west(en) $en_west
+lappend track_points(en) $en_west
 foreach name $track_names {
-    set xs [lsort -real $track_west($name)]
+    set xs [lsort -real $track_points($name)]
     rect m3 [lindex $xs 0] [expr {$track($name) - 0.15}] [lindex $xs end] [expr {$track($name) + 0.15}]
 }
 
