@@ -41,7 +41,7 @@ check-%:
 	echo "$$code $$(($$(date +%s) - start))" > build/check/$*.status; \
 	exit $$code
 
-BLOCKS := sampler
+BLOCKS := sampler buffer bias enable
 
 layout: $(addprefix layout-,$(BLOCKS))
 

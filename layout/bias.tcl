@@ -48,41 +48,14 @@ set extent(bias_kick_open) [device_cell bias_kick_open {xkick_open} bottom]
 set extent(bias_kick) [device_cell bias_kick {xkick} bottom]
 set extent(bias_pd_unit) [device_cell bias_pd_unit $pull_names top]
 
-# Magic writes rppd without its EXTBlock (111/0), so each segment gets a cell of that layer
-# alone, written here as GDS and read back read-only, which keeps the layer on output
-proc record {type data} {
-    if {[string length $data] % 2} {append data \0}
-    binary format SSa* [expr {[string length $data] + 4}] $type $data
-}
-
-proc write_block_cell {path cell layer x1 y1 x2 y2} {
-    set date [binary format S12 {2000 1 1 0 0 0 2000 1 1 0 0 0}]
-    set points {}
-    foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
-        lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
-    }
-    set channel [open $path wb]
-    puts -nonewline $channel [join [list \
-        [record 0x0002 [binary format S 600]] [record 0x0102 $date] [record 0x0206 bias] \
-        [record 0x0305 [binary format H32 3e4189374bc6a7f03944b82fa09b5a54]] \
-        [record 0x0502 $date] [record 0x0606 $cell] [record 0x0800 ""] \
-        [record 0x0d02 [binary format S $layer]] [record 0x0e02 [binary format S 0]] \
-        [record 0x1003 [binary format I* $points]] [record 0x1100 ""] \
-        [record 0x0700 ""] [record 0x0400 ""]] ""]
-    close $channel
-}
-
 set resistor [dict get $devices xr]
 if {[dict get $resistor model] ne "rppd"} {error "xr is no rppd"}
 set segment_length [expr {[dict get $resistor parameters l] / $resistor_segments}]
 set extent(bias_runit) [device bias_runit rppd ppolyres [list w [dict get $resistor parameters w] \
     l $segment_length guard 0 bar 0 doports 0]]
 lassign $extent(bias_runit) x1 y1 x2 y2
-write_block_cell $output_dir/bias_extblock.gds bias_extblock 111 \
+extblock_cell $output_dir/bias_extblock.gds bias_extblock \
     [expr {$x1 - 0.18}] [expr {$y1 - 0.61}] [expr {$x2 + 0.18}] [expr {$y2 + 0.61}]
-gds readonly true
-gds read $output_dir/bias_extblock.gds
-gds readonly false
 
 # rows: device, cell, x, then the nets of gate, west and east diffusion.
 # the pair runs dummy B B A B B dummy, with A as xn1

@@ -87,43 +87,8 @@ if {[parameter $cout w] != [parameter $miller w] || [parameter $cout l] != [para
 }
 cell buffer_zero rppd pres [list w [parameter xzero w] l [parameter xzero l] bar 0 guard 0 doports 0]
 
-# magic leaves the rppd implant block (EXTBlock, GDS 111/0) out of its GDS, so the block
-# is written here as a GDS cell of its own and read back read-only, which keeps the layer
-proc record {type data} {
-    return "[binary format S [expr {[string length $data] + 4}]]$type$data"
-}
-
-proc block_cell {name x1 y1 x2 y2} {
-    global output_dir
-    set nm {}
-    foreach value [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
-        lappend nm [expr {round($value * 1000)}]
-    }
-    set date [binary format S12 {0 1 1 0 0 0 0 1 1 0 0 0}]
-    set text [string range "$name\0" 0 [expr {[string length $name] % 2 ? [string length $name] : [string length $name] - 1}]]
-    set gds [record \x00\x02 [binary format S 600]]
-    append gds [record \x01\x02 $date]
-    append gds [record \x02\x06 buffer]
-    append gds [record \x03\x05 [binary decode hex 3e4189374bc6a7f03944b82fa09b5a54]]
-    append gds [record \x05\x02 $date]
-    append gds [record \x06\x06 $text]
-    append gds [record \x08\x00 ""]
-    append gds [record \x0d\x02 [binary format S 111]]
-    append gds [record \x0e\x02 [binary format S 0]]
-    append gds [record \x10\x03 [binary format I* $nm]]
-    append gds [record \x11\x00 ""]
-    append gds [record \x07\x00 ""]
-    append gds [record \x04\x00 ""]
-    set path $output_dir/$name.gds
-    set channel [open $path wb]
-    puts -nonewline $channel $gds
-    close $channel
-    gds readonly true
-    gds read $path
-    gds readonly false
-}
-
 proc resistor_block {cell} {
+    global output_dir
     load $cell
     select top cell
     box values -100um -100um 100um 100um
@@ -131,7 +96,8 @@ proc resistor_block {cell} {
     lassign [select bbox] x1 y1 x2 y2
     select clear
     # the kit's own output rule grows the block 0.18 um past the resistor poly
-    block_cell ${cell}_block [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
+    extblock_cell $output_dir/${cell}_block.gds ${cell}_block [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] \
+        [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
 }
 
 # xlevel is drawn as two equal segments in series, folded so both ends sit at the top

@@ -118,3 +118,31 @@ proc netlist_devices {path} {
     close $channel
     return $devices
 }
+
+# magic writes rppd without its implant block (EXTBlock, GDS 111/0), so the block is a
+# cell of that layer alone, written here as GDS and read back read-only, which keeps the
+# layer when the block's GDS is written
+proc gds_record {type data} {
+    if {[string length $data] % 2} {append data \0}
+    binary format SSa* [expr {[string length $data] + 4}] $type $data
+}
+
+proc extblock_cell {path cell x1 y1 x2 y2} {
+    set date [binary format S12 {2000 1 1 0 0 0 2000 1 1 0 0 0}]
+    set points {}
+    foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+        lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
+    }
+    set channel [open $path wb]
+    puts -nonewline $channel [join [list \
+        [gds_record 0x0002 [binary format S 600]] [gds_record 0x0102 $date] [gds_record 0x0206 $cell] \
+        [gds_record 0x0305 [binary format H32 3e4189374bc6a7f03944b82fa09b5a54]] \
+        [gds_record 0x0502 $date] [gds_record 0x0606 $cell] [gds_record 0x0800 ""] \
+        [gds_record 0x0d02 [binary format S 111]] [gds_record 0x0e02 [binary format S 0]] \
+        [gds_record 0x1003 [binary format I* $points]] [gds_record 0x1100 ""] \
+        [gds_record 0x0700 ""] [gds_record 0x0400 ""]] ""]
+    close $channel
+    gds readonly true
+    gds read $path
+    gds readonly false
+}

@@ -7,21 +7,7 @@ set config [file join $work crossings.toml]
 set record [file join $root doc records crossings.rst]
 set parallel 6
 
-# name process temp vdd vdda passives
-set crossings {
-    {slow_hot ss 85 1.14 3.0 wcs}
-    {fast_cold ff -40 1.26 3.6 bcs}
-    {fast_hot_low ff 85 1.14 3.0 bcs}
-    {ss_bcs ss -40 1.14 3.0 bcs}
-    {ff_wcs ff 85 1.26 3.6 wcs}
-    {sf_cold sf -40 1.14 3.0 typ}
-    {sf_cold_high sf -40 1.14 3.6 typ}
-    {sf_hot sf 85 1.26 3.6 typ}
-    {fs_cold fs -40 1.14 3.0 typ}
-    {fs_cold_high fs -40 1.14 3.6 typ}
-    {fs_hot fs 85 1.26 3.6 typ}
-    {fs_typical fs 27 1.2 3.3 typ}
-}
+source [file join $root scripts corner_crossings.tcl]
 
 # bench, then the printed figures that go in its table
 set figures {
@@ -70,11 +56,7 @@ foreach bench $benches {
 # configuration with the crossings as corners
 file mkdir $work
 set text "# written by scripts/crossings.tcl\ninclude = \"signoff/quellis.toml\"\nname = \"crossings\"\n"
-foreach crossing $crossings {
-    lassign $crossing name process temp vdd vdda passives
-    append text "\n\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp\n"
-    append text "res = \"$passives\"\ncap = \"$passives\"\nhbt = \"$passives\"\nparams = {vdda = $vdda}\n"
-}
+append text [crossing_corners $crossings]
 set fh [open $config w]
 puts -nonewline $fh $text
 close $fh
