@@ -58,7 +58,7 @@ layout-sampler:
 
 layout-plot: layout
 	@test -n "$(PYTHON_EXE)" || { echo "layout-plot: PYTHON_EXE (Python with the klayout module) is not set"; exit 1; }
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout/sampler.gds doc/sampler_layout.png
+	for block in $(BLOCKS); do $(PYTHON_EXE) scripts/plot_layout.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 dummies: layout
 	tclsh layout/count_dummies.tcl tests/cases/dummies_complete.spice tests/cases/dummies_switch.spice

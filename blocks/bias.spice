@@ -22,6 +22,11 @@ xpd1 vss vss pull1 vdda sg13_hv_pmos w=0.3u l=25u ng=1
 xpd2 pull1 vss pull2 vdda sg13_hv_pmos w=0.3u l=25u ng=1
 xpd3 pull2 vss pull3 vdda sg13_hv_pmos w=0.3u l=25u ng=1
 xpd4 pull3 vss kick vdda sg13_hv_pmos w=0.3u l=25u ng=1
+* about 20 fF on each inner node. With nothing but the channels there, the model's charge
+* partition drove pull3 to -8 V as kick rose on wake, and the time step collapsed
+xpull_cap1 pull1 vss cap_cmim w=3.6u l=3.6u
+xpull_cap2 pull2 vss cap_cmim w=3.6u l=3.6u
+xpull_cap3 pull3 vss cap_cmim w=3.6u l=3.6u
 xkick vbn kick kick_source vdda sg13_hv_pmos w=1u l=1u ng=1   ; a few uA peak into vbn, off at kick near vdda
 xkick_open kick_source off vdda vdda sg13_hv_pmos w=4u l=0.5u ng=1   ; eight times xkick's w/l, so the kick is not starved
 

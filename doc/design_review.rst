@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand arithmetic, and a second reading of the plan added two cases. The first circuit was then reviewed on its netlists and simulations, which added rows 13 to 17, the plan for power-down and the whole macro was reviewed on the landed netlists, which added rows 18 to 23, and the power-down landing was run at the kit's skew corners and the plan for the clock gate read, which added rows 24 to 30. Each row below is a fault shown with a concrete failing case, the fix taken into the design, and the run or row that covers it. Status says what has been run on the first-cut transistors, and "coming with its part" marks a check whose part is not built yet.
+The plan was reviewed before design by reading and hand arithmetic, and a second reading of the plan added two cases. The first circuit was then reviewed on its netlists and simulations, which added rows 13 to 17, the plan for power-down and the whole macro was reviewed on the landed netlists, which added rows 18 to 23, the power-down landing was run at the kit's skew corners and the plan for the clock gate read, which added rows 24 to 30, and the clock-gate landing was run and the plan for drawing the macro read, which added rows 31 to 37. Each row below is a fault shown with a concrete failing case, the fix taken into the design, and the run or row that covers it. Status says what has been run on the first-cut transistors, and "coming with its part" marks a check whose part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -192,4 +192,46 @@ The plan was reviewed before design by reading and hand arithmetic, and a second
      - minor
      - sf and fs at -40 C with 1.14 V and vdda at 3.0 and 3.6 V, at 85 C with 1.26 V and 3.6 V, and fs at 27 C, seven skew crossings and twelve in all.
      - the crossings record
+     - run
+   * - 31
+     - A planted fault that patches the SPICE of a drawn block catches nothing, because every bench simulates the block's extracted netlist, built from the unchanged layout. The start-up fault left startup_current near 3.8 uA at ss_cold once bias had its layout key.
+     - blocks CI
+     - A fault in a drawn block is the same slip planted in its Magic Tcl script, with build = "make layout". The two bias faults are slips in layout/bias.tcl (the start-up device's source strapped to vss, the start-up switch's gate strapped to the on bus). The clock generator's two faults stay in its SPICE until it is drawn.
+     - faults check of signoff/quellis.toml (startup_current, pd_running_current) and of signoff/bias.toml (bias_startup_current)
+     - run
+   * - 32
+     - CI would pass its time once every block is extracted. The two faults aimed at pd_current reran the 76 us powerdown bench at six points each, and the configurations ran one after another.
+     - blocks the CI budget
+     - The power-down faults aim at the pd_running_current row, on a 5 us bench with en falling once and the clock running. ``make check`` runs the cases and every configuration side by side, one make target each, and sums up every exit status and time.
+     - CI time of each configuration, given in the README
+     - run
+   * - 33
+     - Magic's cap_cmim generator draws a side of 30 um at most, and the Miller and output capacitors were single 44.7 and 36.4 um devices. The detector load and the start-up pull-down were single channels 600 and 100 um long.
+     - blocks LVS of buffer, bias and enable
+     - Both capacitors are one array of ten 18.2 um units (six Miller, four output), and both channels are series stacks of 25 um devices (twenty-four and four), written so in the schematic. The stacks' operating points are shown at the three corners and the twelve crossings.
+     - LVS of signoff/buffer.toml, bias.toml and enable.toml; the operating-points record (doc/records/operating_points.rst)
+     - run
+   * - 34
+     - End dummies of the buffer's input pair that share the tail diffusion with their gate at vdda have two nets, so LVS keeps them and finds no partner in the schematic.
+     - blocks the buffer's LVS
+     - Each end dummy is on its own diffusion with gate, source and drain on vdda, which LVS drops. The dummies at the ends of the current-source row are drawn the same way.
+     - LVS of signoff/buffer.toml
+     - run
+   * - 35
+     - Generated cells with plain names (cunit, pfinger) collide when the top cell reads several blocks' layouts, and Magic keeps the later cell for both.
+     - blocks the macro's LVS
+     - Every generated cell is named with its block's name first (sampler_cunit, buffer_cunit, bias_nunit, enable_stack_unit). The top script's stop on Magic's warning comes with the top cell.
+     - the layout scripts; the top cell's LVS, coming with its part
+     - partly run
+   * - 36
+     - The function row mostly measures feedthrough: each level moves 300 ns into the hold of the sample before, so the errors follow the next step, up to 1.87 mV at ff_hot. A converter whose multiplexer changes channel during the conversion sees the same.
+     - minor
+     - The datasheet's converter interface gives the feedthrough ratio and asks that the multiplexer switch at the start of track, and the README says what the function error is made of.
+     - droop bench (feedthrough_mv) and function bench (err_mv)
+     - run
+   * - 37
+     - A rising 0.8 V step in track overshoots by up to a quarter of its size, while the output slews on the source units' current alone.
+     - minor
+     - No change to the circuit, which meets its settling row. The datasheet shows the step response at the three corners with its overshoot and time into 0.5 mV.
+     - settle bench (overshoot_rise_mv, settle_rise_ns), step-response plot
      - run

@@ -198,3 +198,17 @@ Runs outside the project on commit 338d37c, with this order and with the ramp al
 - At tt the node voltages of the pedestal_mc deck from the former fallback, from the ramp alone over 5 us and from the ramp over 20 us agree within 33 uV, except the node between the clk and first_late PMOS of the hold side's three-input nor (0.91 to 1.16 V), where both are off and only their leakage sets it.
 - The pedestal, droop, settle, function, phases, powerdown and model benches at fs_cold and fs_typical with the ramp alone, against the crossings run below: the pedestal within 0.0002 mV, droop and feedthrough within 0.0001 mV, settling to the printed digit, the function errors within 0.0003 mV and the power within 0.01 uW, the powerdown bench's currents and wake times to six digits, its first valid sample within 0.0001 mV and its least non-overlap within 1.1 ps, the model's SFDR to the printed 0.01 dB and its pedestal error within 0.00005 mV, and the phases bench's gaps within 1.3 ps, its gate skew within 0.05 ps and its edges within 0.3 ps.
 - The crossings run on commit 338d37c (doc/records/crossings.rst) found the operating point of every deck at every crossing, the 1440 mismatch runs of pedestal_mc among them: gmin stepping in 1082 of those, source stepping in 116 and the ramp in 242, and in the other transient decks gmin stepping in most, the ramp in ten and source stepping in eight. Newton's method alone found none.
+
+Series stacks and the operating point
+-------------------------------------
+
+The detector load and the start-up pull-down were folded back into series stacks of 25 um devices, twenty-four and four, so that the generator can draw them. With both stacks on the schematic, pedestal_mc at tt (1.14 V, 0.6 V in, 40 seeds) lost the operating point in 2 runs, where gmin and source stepping failed and the supply-ramp transient stopped with the time step too small (``signoff sim`` on commit c82e53f). In the first of them, at seed 2, either stack alone, with the other block's single channel in place, reached its operating point by the ramp. With the buffer, bias and enable block extracted, the same 40 runs all took gmin stepping (``signoff sim`` on commit 6caf98a). The extracted netlist adds the junction and wiring capacitance of each inner node of the stacks, which the schematic's devices lack. The operating-points record (doc/records/operating_points.rst, ``make operating-points``) shows every whole-circuit bench finding its operating point at the three corners and the twelve crossings with the blocks extracted.
+
+Drawing buffer, bias and enable
+-------------------------------
+
+Magic writes rppd without its implant block (EXTBlock, 111/0), so the first LVS of the buffer and bias found no resistor and left their nets split. Each resistor now gets a cell of that layer alone, written as GDS and read back read-only (layout/common.tcl, extblock_cell), which keeps the layer in the block's GDS.
+
+The buffer's n-well reached 0.6 um past the thick-oxide well ties above and below the PMOS rows, against the 0.62 um of rule NW.e1, and is now 0.9 um. Its two power-down devices share a row, and their metal1 straps stopped at a height taken from the wider one, below the diffusion of the 1 um device, whose source and drain were then open in LVS. The straps now end inside every device's diffusion in the row.
+
+In the enable block the capacitor's via stacks were centred half a grid step off the 0.01 um grid, so each 0.2 um cut snapped to 0.195 um, and Magic wrote no Via3 or Via4 cut. LVS found both plates floating. The stacks are now centred on the grid. A metal1 drop that joined an NMOS gate pad to a PMOS gate pad stopped at the PMOS pad's centre line and left a notch, a sliver and an undersized pad (M1.a, M1.b, M1.d), and now runs over the full height of each pad.

@@ -47,6 +47,14 @@ set extent(bias_off_p) [device_cell bias_off_p {xoff_vbp} bottom]
 set extent(bias_kick_open) [device_cell bias_kick_open {xkick_open} bottom]
 set extent(bias_kick) [device_cell bias_kick {xkick} bottom]
 set extent(bias_pd_unit) [device_cell bias_pd_unit $pull_names top]
+set cap_names {xpull_cap1 xpull_cap2 xpull_cap3}
+set pull_cap [size_of [lindex $cap_names 0]]
+foreach name $cap_names {
+    if {[size_of $name] ne $pull_cap} {error "$name differs in size from xpull_cap1"}
+}
+lassign $pull_cap model cap_width cap_length
+if {$model ne "cap_cmim" || $cap_width != $cap_length} {error "the pull-down capacitors want square cap_cmim"}
+device bias_pull_cap cap_cmim mimcap [list w $cap_width l $cap_length guard 0 doports 0]
 
 set resistor [dict get $devices xr]
 if {[dict get $resistor model] ne "rppd"} {error "xr is no rppd"}
@@ -163,6 +171,31 @@ set strip [expr {$pull_west - 0.3}]
 rect m1 [expr {$strip - 0.15}] [expr {$pull_contact(3) - 0.08}] [expr {$strip + 0.15}] [dict get $upper_bus kick]
 via 1 $strip [dict get $upper_bus kick]
 tap upper kick $strip
+
+# inner-node capacitors over the stack, top plate to the node and the bottom plate up to
+# the vss bus. pull1 and pull2 rise from their link strips; pull3 shares the east end with
+# pull1, so it runs west on metal2 and rises beside its capacitor, clear of pull1's topmetal
+set cap_half [expr {$cap_width / 2.0}]
+set vss_bus [dict get $upper_bus vss]
+foreach {node side cap_x} [list 0 $pull_east 39.5 1 $pull_west 22.0 2 $pull_east 31.5] {
+    set strip [expr {$side == $pull_east ? $side + 0.3 : $side - 0.3}]
+    set y [expr {round(($pull_contact($node) + $pull_contact([expr {$node + 1}])) * 50.0) / 100.0}]
+    if {$node == 2} {
+        set rise [expr {$cap_x + $cap_half + 1.6}]
+        via 1 $strip $y
+        rect m2 $rise [expr {$y - 0.15}] $strip [expr {$y + 0.15}]
+        stack 2 6 $rise $y
+    } else {
+        set rise $strip
+        stack 1 6 $rise $y
+    }
+    place bias_pull_cap $cap_x $y
+    rect m6 [expr {$cap_x - $cap_half}] [expr {$y - $cap_half}] [expr {$cap_x + $cap_half}] [expr {$y + $cap_half}]
+    rect m6 [expr {min($rise, $cap_x)}] [expr {$y - 0.9}] [expr {max($rise, $cap_x)}] [expr {$y + 0.9}]
+    rect m5 [expr {$cap_x - 0.5}] $y [expr {$cap_x + 0.5}] $vss_bus
+    stack 2 5 $cap_x $vss_bus
+    tap upper vss $cap_x
+}
 
 # degeneration resistor, equal segments in series from degen to vss
 set resistor_x 48.0

@@ -100,11 +100,11 @@ proc resistor_block {cell} {
         [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
 }
 
-# xlevel is drawn as two equal segments in series, folded so both ends sit at the top
-cell buffer_level_segment rppd pres [list w [parameter xlevel w] l [expr {[parameter xlevel l] / 2.0}] \
-    bar 0 guard 0 doports 0]
+# xlevel is one straight resistor. Split in two, its middle node, joined to nothing but
+# the two rppd ends, left the model bench's DC sweep with a singular matrix
+cell buffer_level rppd pres [list w [parameter xlevel w] l [parameter xlevel l] bar 0 guard 0 doports 0]
 resistor_block buffer_zero
-resistor_block buffer_level_segment
+resistor_block buffer_level
 
 # middle of the top terminal of a resistor cell, above its body
 proc terminal_of {cell} {
@@ -338,28 +338,25 @@ set taps [dict create]
 
 # level resistor, west of the mirror
 set level_x [expr {$bias_west + 3.5}]
-lassign $extent(buffer_level_segment) x1 y1 x2 y2
+lassign $extent(buffer_level) x1 y1 x2 y2
 set level_top [expr {$mirror_tie - 0.5}]
 set level_y [expr {$level_top - $y2}]
-foreach x [list $level_x [expr {$level_x + 2.0}]] {
-    place buffer_level_segment $x $level_y
-    place buffer_level_segment_block $x $level_y
-}
-set terminal [terminal_of buffer_level_segment]
+place buffer_level $level_x $level_y
+place buffer_level_block $level_x $level_y
+set terminal [terminal_of buffer_level]
 load buffer
 set head [expr {$level_y + $terminal}]
 set foot [expr {$level_y - $terminal}]
-rect m2 [expr {$level_x - 0.3}] [expr {$foot - 0.25}] [expr {$level_x + 2.3}] [expr {$foot + 0.25}]
 stack 2 3 $level_x $head
 rect m3 [expr {$level_x - 0.15}] $head [expr {$level_x + 0.15}] [expr {$head + 1.5}]
 via 3 $level_x [expr {$head + 1.5}]
 rect m4 $level_x [expr {$head + 1.3}] [dict get $spine nd] [expr {$head + 1.7}]
 via 3 [dict get $spine nd] [expr {$head + 1.5}]
 dict lappend taps nd [expr {$head + 1.5}]
-stack 2 4 [expr {$level_x + 2.0}] $head
-rect m4 [expr {$level_x + 2.0}] [expr {$head - 0.2}] [dict get $spine ndd] [expr {$head + 0.2}]
-via 3 [dict get $spine ndd] $head
-dict lappend taps ndd $head
+stack 2 4 $level_x $foot
+rect m4 [dict get $spine ndd] [expr {$foot - 0.2}] $level_x [expr {$foot + 0.2}]
+via 3 [dict get $spine ndd] $foot
+dict lappend taps ndd $foot
 
 # capacitor array: the west column and the top east unit are miller units, the
 # rest of the east column the output capacitor

@@ -1,4 +1,4 @@
-# Magic's own plot has no layer colours for this kit, so the core is drawn with KLayout
+# Magic's own plot has no layer colours for this kit, so a block is drawn with KLayout
 # and the kit's layer properties. usage: $PYTHON_EXE scripts/plot_layout.py GDS PNG
 import os
 import struct
@@ -18,7 +18,11 @@ view.load_layout(gds, True)
 view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1200, 560)
+
+# 1200 pixels wide, as tall as the block's aspect asks, within 300 to 900
+box = view.active_cellview().layout().top_cell().dbbox()
+height = max(300, min(900, round(1200 * box.height() / box.width())))
+view.save_image(png, 1200, height)
 
 # name the script in the file, ahead of the image data
 with open(png, "rb") as image:
