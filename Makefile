@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all check check-cases layout layout-sampler layout-plot dummies feedthrough-floor screen cin-record crossings seeds off-state-seeds spectrum overload plots clean
+.PHONY: all check check-cases layout layout-sampler layout-plot dummies feedthrough-floor screen cin-record crossings operating-points seeds off-state-seeds spectrum overload plots clean
 
 all: layout
 	$(SIGNOFF) sim signoff/quellis.toml function --corner tt
@@ -78,6 +78,9 @@ cin-record:
 
 crossings: layout
 	tclsh scripts/crossings.tcl
+
+operating-points: layout
+	tclsh scripts/operating_points.tcl
 
 seeds: layout
 	tclsh scripts/seeds.tcl

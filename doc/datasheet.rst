@@ -42,7 +42,7 @@ The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (ss devices, 1.14 V, 3.0 V, -40
 Phase timing
 ------------
 
-The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on only after their main devices are off and then take their channel charge from the hold node alone. Between the main switch turning off and the dummies turning on, the hold node carries the uncancelled charge, and the pedestal is therefore measured at the output 100 ns into hold, once the buffer has recovered. When clk rises, the main switch turns on and C_in and C_H share their charge, so vout moves by 5 to 13 mV within 5 ns. The next stage must therefore sample vout only between 100 ns into hold and the rising edge of clk, and its sampling switch must be fully open before that edge at every corner.
+The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on only after their main devices are off and then take their channel charge from the hold node alone. Between the main switch turning off and the dummies turning on, the hold node carries the uncancelled charge, and the pedestal is therefore measured at the output 100 ns into hold, once the buffer has recovered. When clk rises, the main switch turns on and C_in and C_H share their charge, so vout moves by 5 to 11 mV within 5 ns. The next stage must therefore sample vout only between 100 ns into hold and the rising edge of clk, and its sampling switch must be fully open before that edge at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -74,8 +74,8 @@ The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on onl
      - ns
    * - Non-overlap, shortest gap between a main device and its dummy
      - at least 1
-     - 1.80
-     - 1.80
+     - 1.79
+     - 1.79
      - 1.84
      - ns
    * - Non-overlap, longest such gap
@@ -87,7 +87,7 @@ The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on onl
    * - Crossing of ph1 and ph1b
      - at most 20
      - 2.64
-     - 2.94
+     - 2.95
      - 7.18
      - ps
    * - Slowest switch gate edge, 10 to 90 %, at tt
@@ -104,14 +104,14 @@ The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on onl
      -
    * - vout step in the 5 ns after clk rises
      - not to be sampled
-     - 5.39
-     - 8.55
-     - 12.9
+     - 4.62
+     - 7.48
+     - 11.4
      - mV
 
-The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from ``signoff sim`` of each bench at each corner, the gate timing on commit aa43450 and the output step on commit 79b2195, with the clock gated by en and the delay chains that delay only a falling edge (before the gate, on commit 1c724ca, the phases bench gave 0.284 to 0.484 ns and 1.76 to 1.79 ns).
+The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from ``make check`` on commit 633d645, with the sampler core, buffer, bias and enable block extracted and the clock generator as its schematic (before the clock gate, on commit 1c724ca, the phases bench gave 0.284 to 0.484 ns and 1.76 to 1.79 ns).
 
-vdd must come up before any input is applied, and the input must stay below vdd + 0.3 V. An input present while vdd is off forward-biases the drains of the switch PMOS into their n-well. With 1.0 V through 1 kOhm and vdd held at zero, the startup bench in the same way measures a peak of 137 uA into vdd at ss_cold, 203 uA at tt and 295 uA at ff_hot (extracted). vdda comes up first (Power-down below).
+vdd must come up before any input is applied, and the input must stay below vdd + 0.3 V. An input present while vdd is off forward-biases the drains of the switch PMOS into their n-well. With 1.0 V through 1 kOhm and vdd held at zero, the startup bench in the same run measures a peak of 137 uA into vdd at ss_cold, 205 uA at tt and 298 uA at ff_hot (extracted). vdda comes up first (Power-down below).
 
 Input
 -----
@@ -181,6 +181,75 @@ An input outside the signal range during hold does corrupt the sample being held
 
 These are extracted figures from the overload record (doc/records/overload.rst, ``make overload``) on commit e40ce3d, the same to the printed digits as its run on commit 6da21a6.
 
+Input moving during hold
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switch's source and drain straps face each other across every finger, so a move of the input during hold reaches the floating hold node. A 0.8 V input step 5 ns into hold moves the held value by the figures below (bench droop, feedthrough_mv, the held value's move across the step less the leakage over the same time).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14 12
+
+   * - Figure (droop bench, 0.8 V step in hold, vdd 1.14 and 1.26 V)
+     - ss_cold
+     - tt
+     - ff_hot
+     - Unit
+   * - Move of the held value, larger of the two directions
+     - 1.17
+     - 1.29
+     - 1.42
+     - mV
+   * - The same as a ratio of the step
+     - -56.7
+     - -55.9
+     - -55.0
+     - dB
+
+These are extracted figures from the CI's test command (``make check``) on commit 633d645. A converter whose input multiplexer changes channel during the conversion sees this error, up to 1.8 LSB of the 0.8 V range at ff_hot for a full-scale change. The multiplexer must therefore switch at the start of track, or while the converter has no sample to keep. The function row measures the same error, because the function bench moves each level 300 ns into the hold of the sample before (1.83 mV at ff_hot before a +0.8 V step, -0.05 mV at tt for the last level, which no step follows).
+
+Output
+------
+
+vout follows the hold node through the buffer in unity gain and drives the converter's 1 pF sampling capacitor. A large step in track makes the output slew. A rising output turns the output device off, so it slews on the fourteen output-source units alone into the load, the output capacitor and the Miller capacitor, and overshoots before the second stage recovers. A falling output is pulled down by the output device and hardly overshoots. The settling row is met with margin at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14 12
+
+   * - Figure (settle bench, 0.8 V steps in track, 1 kOhm source, 1 pF load)
+     - ss_cold
+     - tt
+     - ff_hot
+     - Unit
+   * - Overshoot of the rising step above its final value
+     - 144
+     - 147
+     - 232
+     - mV
+   * - Rising step, from the input edge to the last moment vout lies more than 0.5 mV from its final value
+     - 194
+     - 157
+     - 133
+     - ns
+   * - Falling step, the same
+     - 156
+     - 142
+     - 129
+     - ns
+   * - Error 250 ns after the step, larger of the two (settling row, at most 0.5 mV)
+     - 0.041
+     - 0.029
+     - 0.009
+     - mV
+
+These are extracted figures from ``make check`` on commit 633d645.
+
+.. figure:: plots/step_response.png
+   :width: 640
+
+   Output after a 0.2 to 1.0 V input step in track at the three corners. Drawn by ``make plots`` from the settle bench.
+
 Power-down
 ----------
 
@@ -218,39 +287,39 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
      - Unit
    * - Current of vdd and vdda together with en low, clk held high
      - 1
-     - 0.048
-     - 0.056
-     - 0.247
+     - 0.050
+     - 0.058
+     - 0.249
      - uA
    * - The same, clk held low
      - 1
-     - 0.048
-     - 0.056
-     - 0.253
+     - 0.049
+     - 0.058
+     - 0.254
      - uA
    * - The same, clk running at 1 MHz
      - 1
-     - 0.048
-     - 0.056
-     - 0.251
+     - 0.049
+     - 0.058
+     - 0.252
      - uA
    * - Of which vdd, worst clock state
      -
-     - 0.001
-     - 0.006
+     - 0.0004
+     - 0.005
      - 0.196
      - uA
    * - Wake, en rising in track to vout within 0.5 mV of its final value (wake_time)
      - 2
-     - 0.306
-     - 0.221
+     - 0.289
+     - 0.215
      - 0.161
      - us
    * - Shift of the first valid sample after en rises, against a settled sample
      - none
-     - 0.0003
-     - 0.0012
-     - 0.0006
+     - 0.0004
+     - 0.0002
+     - 0.0010
      - mV
    * - Least non-overlap over every edge, en moving near clk edges (en_nonoverlap)
      - at least 1
@@ -260,36 +329,36 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
      - ns
    * - Held value's move over a hold that en opens, against a settled hold
      - none
-     - 2.69
-     - 3.21
-     - 3.96
+     - 1.66
+     - 2.02
+     - 2.54
      - mV
    * - vdda current with vdd absent, after a 1 us and a 100 us vdda ramp (vdda_only_current)
      - 1
-     - 0.005
-     - 0.008
-     - 0.013
+     - 0.020
+     - 0.027
+     - 0.035
      - uA
    * - Power of both supplies at 1 MS/s with en high, for comparison
      -
      -
-     - 403
+     - 395
      -
      - uW
 
-Each current is the worst of en falling in track and in hold, read from 2 us after en falls and averaged over whole clock periods, and the row pd_current takes the worst of the three clock states. These figures are from the powerdown and startup benches in the CI run on commit f99791c (``signoff run`` of signoff/quellis.toml), with the sampler core extracted and the other blocks as schematics. Without the gate the clock generator and the switch drivers charge about 0.8 pF from vdd every period. With the gate's en input tied high (the planted fault, commit 29af391, 0.2 V in) the current with clk running is 0.89 uA at ss_cold, 0.97 uA at tt and 1.28 uA at ff_hot. Before the gate (commit 6da21a6) the bench read the current with the clock stopped alone, 0.059, 0.070 and 0.272 uA. At ff_hot 0.20 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The enable block's vdd detector draws 32 to 82 nA from vdda over the corners, in operation and in power-down.
+Each current is the worst of en falling in track and in hold, read from 2 us after en falls and averaged over whole clock periods, and the row pd_current takes the worst of the three clock states. These figures are from the powerdown and startup benches in ``make check`` on commit 633d645, with the sampler core, buffer, bias and enable block extracted and the clock generator as its schematic. The current with the clock running is also the row pd_running_current, on a 5 us bench (pd_running) at which the planted power-down faults are aimed, 0.049, 0.058 and 0.253 uA in the same run. Without the gate the clock generator and the switch drivers charge about 0.8 pF from vdd every period. With the gate's en input tied high (the planted fault, commit 29af391, 0.2 V in) the current with clk running is 0.89 uA at ss_cold, 0.97 uA at tt and 1.28 uA at ff_hot. Before the gate (commit 6da21a6) the bench read the current with the clock stopped alone, 0.059, 0.070 and 0.272 uA. At ff_hot 0.20 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The vdda part of the power-down current, 49 to 58 nA over the corners, is mostly the enable block's vdd detector.
 
 en timing
 ~~~~~~~~~
 
 en acts at once and is not timed to clk. With en low the sampler tracks whatever clk does, so en falling during a hold ends that hold, and the enable block pulls vout to vss within tens of ns. en must therefore fall after the converter has taken its last sample. en rising while clk is low starts a hold at en's edge, while the buffer is still waking, and the held value then moves by up to 4 mV over that hold, as the table shows, so that sample must be discarded. The first valid sample after en rises is the one whose track phase begins after the wake time. The powerdown bench raises en in track, in hold and 3 ns before and after each clk edge with the clock running, and the first valid sample after each lies within 0.001 mV of a settled one at every corner. An en edge near a clk edge cuts a phase short. The clock generator's delay chains pass a rising edge at once and delay a falling one, so such a short phase still leaves the full delay between a main device and its dummy, and the least non-overlap over every edge of the run (en also 2 to 4 ns from clk edges) is 1.77 ns at the three corners and 1.62 ns at the skew crossings (sf at -40 C).
 
-Power up vdda first, then vdd, then the input. While vdda is up and vdd is not, en and its complement are both low, and a vdd-present detector in the enable block holds the IP in power-down. One to two microseconds after a 1 us vdda ramp the vdda current is at most 0.054 uA (ff_hot). The startup bench runs this order at both ramps with en tied to vdd, and a record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, ``make off-state-seeds``) shows the off state in every seed.
+Power up vdda first, then vdd, then the input. While vdda is up and vdd is not, en and its complement are both low, and a vdd-present detector in the enable block holds the IP in power-down. One to two microseconds after a 1 us vdda ramp the vdda current is at most 0.138 uA (ff_hot), while the inner nodes of the detector's twenty-four device load still charge, and 20 us after the ramp it is 0.035 uA. The startup bench runs this order at both ramps with en tied to vdd, and a record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, ``make off-state-seeds``) shows the off state in every seed.
 
 Electrical characteristics
 --------------------------
 
-Min and Max are the least and greatest figure over the three corners and, where a row asks for them, over both ends of the switch supply and the input levels. Typ is the figure at tt. Each row names its source. Extracted means the whole circuit with the sampler core from its extracted layout (Magic, capacitance only) and the other blocks as schematics. Schematic means a testbench in which no drawn block takes part. Model means the real-number SystemVerilog model, whose parameters come from runs of the same extracted circuit at the same corner. The runs are those of CI (``.ci/run``, ``signoff run`` of signoff/quellis.toml and signoff/sampler.toml) on commit f99791c (CI, f99791c in the table), with the pedestal_mc bench run over its 40 seeds at each level, the model bench among them. Against the earlier ``signoff sim`` runs of each bench on commit 79b2195, the three pedestal rows moved by at most 0.001 mV and the other rows are the same to the printed digits.
+Min and Max are the least and greatest figure over the three corners and, where a row asks for them, over both ends of the switch supply and the input levels. Typ is the figure at tt. Each row names its source. Extracted means the whole circuit with the sampler core, buffer, bias and enable block from their extracted layouts (Magic, capacitance only) and the clock generator as its schematic. Model means the real-number SystemVerilog model, whose parameters come from runs of the same extracted circuit at the same corner. The runs are those of the CI's test command (``make check``, ``signoff run`` of every configuration side by side) on commit 633d645 (make check, 633d645 in the table), with the pedestal_mc bench run over its 40 seeds at each level and the model bench among them.
 
 .. list-table::
    :header-rows: 1
@@ -305,12 +374,12 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - Run
    * - Pedestal, largest magnitude over 0.2 to 1.0 V
      - 1.5 (stretch 0.7)
-     - 0.0427
-     - 0.0529
+     - 0.0428
+     - 0.0524
      - 0.108
      - mV
      - extracted
-     - CI, f99791c
+     - make check, 633d645
    * - Pedestal at the hold node of the core alone (sampler configuration)
      - 1.5
      - 0.0444
@@ -318,31 +387,31 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.114
      - mV
      - extracted
-     - CI, f99791c
+     - make check, 633d645
    * - Pedestal mean plus and minus three sigma, 40 seeds at vdd 1.14 V, at 0.2, 0.6 and 1.0 V
      - -3 to 3
      - -0.106
      - -0.065 to 0.151
-     - 0.165
+     - 0.166
      - mV
      - extracted
-     - CI, f99791c
+     - make check, 633d645
    * - Settling 250 ns after a 0.8 V step in track
      - 0.5
-     - 0.0111
-     - 0.0535
-     - 0.0801
+     - 0.0086
+     - 0.0292
+     - 0.0411
      - mV
      - extracted
-     - CI, f99791c
+     - make check, 633d645
    * - Droop over 600 ns, input at the far end of the range, vdd 1.14 and 1.26 V
      - 0.5
-     - 0.0074
-     - 0.0430
+     - 0.0091
+     - 0.0432
      - 0.411
      - mV
      - extracted
-     - CI, f99791c
+     - make check, 633d645
    * - Held value moved by a 0.8 V input step 5 ns into hold (project row feedthrough)
      - 1.94
      - 1.17
@@ -350,87 +419,87 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 1.42
      - mV
      - extracted
-     - CI, f99791c
+     - make check, 633d645
    * - Buffer phase margin with 1 pF, worst of 0.2, 0.6 and 1.0 V out
      - at least 55
-     - 68.7
-     - 70.8
-     - 72.4
+     - 68.3
+     - 70.4
+     - 72.0
      - deg
-     - schematic
-     - CI, f99791c
+     - extracted buffer and bias
+     - make check, 633d645
    * - Bias start-up time after the supply reaches 90 %
      - 10
-     - 0.119
-     - 0.295
-     - 0.463
+     - 0.066
+     - 0.189
+     - 0.356
      - us
      - extracted
-     - CI, f99791c
+     - make check, 633d645
    * - Bias reference current at the end of start-up
      - at least 1
-     - 3.83
-     - 5.07
-     - 6.77
+     - 3.75
+     - 4.97
+     - 6.63
      - uA
      - extracted
-     - CI, f99791c
+     - make check, 633d645
    * - Output noise, sampled kT/C and buffer, estimate from .noise
      - 150 (stretch 105)
-     - 73.2
-     - 86.6
-     - 101
+     - 72.3
+     - 85.5
+     - 99.3
      - uVrms
      - extracted
-     - CI, f99791c
+     - make check, 633d645
    * - SFDR, 497 kHz, 0.8 Vpp, 1024 points
      - at least 62 (stretch 68)
      - 55.3
-     - 64.8
+     - 65.1
      - 71.8
      - dB
      - model
-     - CI, f99791c
+     - make check, 633d645
    * - SFDR at tt and ff_hot (project row sfdr_typical_fast)
      - at least 62
-     - 64.8
-     - 64.8
+     - 65.1
+     - 65.1
      - 71.8
      - dB
      - model
-     - CI, f99791c
+     - make check, 633d645
    * - Power of both supplies at 1 MS/s, tt
      - 480
      -
-     - 403
+     - 395
      -
      - uW
      - extracted
-     - CI, f99791c
+     - make check, 633d645
    * - Model pedestal against a fresh transistor run at 0.3, 0.5, 0.7 and 0.9 V
      - 0.3
-     - 0.00966
-     - 0.0113
+     - 0.00941
+     - 0.0110
      - 0.0127
      - mV
      - model against extracted
-     - CI, f99791c
+     - make check, 633d645
    * - Held output against input, nine levels, tt (function_tt)
      - 3
      -
-     - 1.22
+     - 1.21
      -
      - mV
      - extracted
-     - CI, f99791c
+     - make check, 633d645
    * - Held output against input, nine levels, every corner
      - 3
      - 1.11
-     - 1.22
-     - 1.87
+     - 1.21
+     - 1.83
      - mV
      - extracted
-     - CI, f99791c
+     - make check, 633d645
 
 A limit without "at least" is a maximum. The phase timing rows of the project are given in the phase timing table above.
 
@@ -468,7 +537,7 @@ Every row is met except SFDR at ss_cold, which reaches 55.3 dB against 62 dB. Th
 
 The first attempt spends the droop margin on a smaller C_H. The second shortens the channel to 0.13 um, which raises the threshold at ss_cold and the off-current at 1.14 V, so it breaks the droop row and was undone. The third takes the screen's best gate with C_H scaled to its droop, and leaves the feedthrough 0.02 mV inside its row. None comes within 5 dB of 62 dB at ss_cold, and the design keeps its margins. The 68 dB stretch is met at ff_hot only.
 
-The power row is judged at tt alone. The function bench of the same runs prints 277 uW at ss_cold and 586 uW at ff_hot (vdda 3.6 V), which no row judges.
+The power row is judged at tt alone. The function bench of the same runs prints 272 uW at ss_cold and 575 uW at ff_hot (vdda 3.6 V), which no row judges.
 
 .. figure:: plots/pedestal.png
    :width: 640
@@ -682,6 +751,8 @@ Most of the noise is the buffer's. Its output device and its Miller zero resisto
      - output device 42.4, input device xin_n 40.3, zero resistor 39.1
 
 The figures are extracted (sampler core from its layout), from ``signoff sim`` of the noise bench at each corner, on commit 6da21a6 for the present buffer (a run on commit 79b2195, with the clock gate, gave the same totals within 0.1 uVrms) and on commit ea625ad for the buffer before the rework (ten output units, a 1.6 kOhm zero resistor, no output capacitor). The input pair's other device (xin_p) and the output source units follow at 28.6 to 38.9 uVrms and the mirror at 22.1 to 33.3 uVrms. In track the kT/C is shared between the switch (15.8 to 17.7 uVrms) and the 1 kOhm source (12.2 to 17.2 uVrms). The attempts that led to this buffer are in the design failures (section Output node reworked for noise margin).
+
+With the buffer, bias and enable block extracted (``make check`` on commit 633d645), the totals are 72.3, 85.5 and 99.3 uVrms at ss_cold, tt and ff_hot, of which the kT/C in track is 20.0, 22.4 and 24.8 uVrms and the buffer in hold 69.5, 82.5 and 96.2 uVrms. The extracted devices are renumbered, so the noise bench's contributions then name blocks rather than devices. In hold the buffer gives 68.9, 81.8 and 94.5 uVrms, the bias 9.3, 10.1 and 10.2 uVrms, and the sampler 1.0, 3.4 and 14.4 uVrms.
 
 SFDR against input frequency
 ----------------------------
@@ -934,9 +1005,51 @@ The phases are those of the classic gate. The main devices turn off together on 
 Layout
 ------
 
-The sampler core is drawn with Magic Tcl from the kit's device generators. The switch fingers lie in two rows, NMOS and PMOS, with every dummy between two main fingers so that main device and dummy share a centroid. The 68 capacitor cells form four rows of 17 in the order vin, hold, hold, vin, with vss-tied TopMetal1 between every hold row and vin row. The core measures about 300 um by 65 um.
+The sampler core, the buffer, the bias and the enable block are drawn with Magic Tcl from the kit's device generators, each by a script of its own that takes its sizes from the block's netlist. The clock generator is not drawn yet and is simulated from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 48
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Matching
+   * - sampler
+     - 313 by 65
+     - 20,238
+     - switch fingers in two rows, every dummy between two main fingers, 68 capacitor cells in rows vin, hold, hold, vin with vss-tied TopMetal1 between hold and vin rows
+   * - buffer
+     - 108 by 117
+     - 12,566
+     - input pair A B B A A B B A with a shorted dummy at each end, mirror interdigitated, tail and output-source units in one row, Miller and output capacitors in one array of ten 18.2 um units
+   * - bias
+     - 63 by 28
+     - 1,789
+     - 1 to 4 NMOS pair as B B A B B between dummies, the 85-square rppd as five equal segments, mirror units side by side
+   * - enable
+     - 60 by 30
+     - 1,791
+     - cross-coupled loads side by side in one orientation, and the pull-downs likewise, the detector's load stack in one row
+
+Areas are the sign-off's LVS figures. The blocks are not yet assembled into a top cell, so the macro's size, pins and LEF are not given here.
 
 .. figure:: sampler_layout.png
    :width: 640
 
    The sampler core. Drawn by ``make layout-plot`` from the layout that ``make layout`` builds.
+
+.. figure:: buffer_layout.png
+   :width: 480
+
+   The buffer, with the input pair and the current-source row in the n-well at the top left, the output device at the bottom and the capacitor array on the right.
+
+.. figure:: bias_layout.png
+   :width: 480
+
+   The bias, with the PMOS row and the start-up pull-down stack in the n-well, the NMOS pair below and the resistor segments on the right.
+
+.. figure:: enable_layout.png
+   :width: 480
+
+   The enable block, with the en inverter and the level shifter on the left and the vdd detector's load stack on the right.

@@ -212,3 +212,13 @@ Magic writes rppd without its implant block (EXTBlock, 111/0), so the first LVS 
 The buffer's n-well reached 0.6 um past the thick-oxide well ties above and below the PMOS rows, against the 0.62 um of rule NW.e1, and is now 0.9 um. Its two power-down devices share a row, and their metal1 straps stopped at a height taken from the wider one, below the diffusion of the 1 um device, whose source and drain were then open in LVS. The straps now end inside every device's diffusion in the row.
 
 In the enable block the capacitor's via stacks were centred half a grid step off the 0.01 um grid, so each 0.2 um cut snapped to 0.195 um, and Magic wrote no Via3 or Via4 cut. LVS found both plates floating. The stacks are now centred on the grid. A metal1 drop that joined an NMOS gate pad to a PMOS gate pad stopped at the PMOS pad's centre line and left a notch, a sliver and an undersized pad (M1.a, M1.b, M1.d), and now runs over the full height of each pad.
+
+Pull-down stack swinging on wake, once extracted
+------------------------------------------------
+
+With the buffer, bias and enable block extracted, the powerdown bench stopped at tt with 0.2 V in, 72.08 us into the run, with the time step too small (``signoff run`` on commit 6caf98a). That is 80 ns after en rises in the last of its short blocks. A run of the same deck that kept the bias's nodes showed kick rising by 3 V in about 30 ns as the beta-multiplier restarted, and the inner node pull3 of the start-up pull-down, between kick and the next 25 um device, falling to -7.9 V, the swing of the model's charge partition already seen on the 50 um stack (Bias start-up stack swinging on wake). The extracted inner node carries only its junction and a few fF of wiring. A 20 fF cap_cmim on each of the three inner nodes, in the schematic and drawn over the stack, keeps pull3 above 0.98 V in the same run, and the powerdown bench then runs at the three corners and both levels (``signoff sim`` on commit 633d645). Where earlier a capacitor on the stack had cost the planted kick-switch fault its operating point, that fault's bench now ends its search with a supply ramp, and the fault is caught at every corner (96.7 uA at ff_hot).
+
+Singular matrix at a resistor's middle node
+-------------------------------------------
+
+The buffer's leveller was first drawn as two 30 um rppd segments in series, folded so that both ends sit at the top. The model bench's leakage deck then reported a singular matrix at the node between the two segments at tt and ff_hot, and the bench, which fails on that warning, gave no SFDR or pedestal figure (``signoff run`` on commit 6caf98a). The node is joined to nothing but the two resistor ends. With the extracted netlist edited to one 60 um resistor, the deck ran without the warning. The leveller is now one straight resistor, and the buffer grew from 104 to 117 um in height.

@@ -1,6 +1,6 @@
 # Quellis
 
-Quellis is a buffered track-and-hold for the input of a microcontroller's 10-bit, 1 MS/s SAR ADC on IHP SG13G2. A dummy-compensated CMOS transmission gate on sg13_lv devices samples the input onto a cap_cmim hold capacitor C_H. A matched cap_cmim C_in on the input side of the gate makes the switch's channel charge split evenly, so the half-width dummies cancel it whatever the edge rate. A two-stage Miller op-amp on sg13_hv devices, in unity gain from the 3.3 V supply, drives the converter's 1 pF sampling capacitor. A non-overlapping clock generator turns the converter's sample clock into the switch and dummy phases, and a beta-multiplier biases the buffer. An enable pin (en) shifts a power-down request into the 3.3 V domain, so that the IP draws only leakage while the converter is idle. The pedestal is untrimmed. The sampler core (switch, clock drivers and both capacitors) is drawn and signed off from its extracted layout.
+Quellis is a buffered track-and-hold for the input of a microcontroller's 10-bit, 1 MS/s SAR ADC on IHP SG13G2. A dummy-compensated CMOS transmission gate on sg13_lv devices samples the input onto a cap_cmim hold capacitor C_H. A matched cap_cmim C_in on the input side of the gate makes the switch's channel charge split evenly, so the half-width dummies cancel it whatever the edge rate. A two-stage Miller op-amp on sg13_hv devices, in unity gain from the 3.3 V supply, drives the converter's 1 pF sampling capacitor. A non-overlapping clock generator turns the converter's sample clock into the switch and dummy phases, and a beta-multiplier biases the buffer. An enable pin (en) shifts a power-down request into the 3.3 V domain, so that the IP draws only leakage while the converter is idle. The pedestal is untrimmed. The sampler core (switch, clock drivers and both capacitors), the buffer, the bias and the enable block are drawn and signed off from their extracted layouts, and every whole-circuit bench simulates them extracted.
 
 ## Block diagram
 
@@ -48,13 +48,34 @@ The switch couples the input into the floating hold node through its own source 
 
 ## Layout
 
-The sampler core (tgate, clkdrv and chold) is drawn by layout/sampler.tcl, a Magic Tcl script that places the kit's device generators and wires them, and is built by `make layout` into build/layout/sampler.gds, with the switch alone in build/layout/tgate.gds. The script takes the finger and capacitor counts and sizes from blocks/tgate.spice and blocks/chold.spice, and the clock drivers from blocks/clkdrv.spice, so a resize is made in the schematic alone. It stops unless the main fingers are even in number with exactly half as many dummies.
+Every analog block but the clock generator is drawn by a Magic Tcl script of its own, which places the kit's device generators and wires them. The procedures that the scripts share (rectangles, vias, ties, labelled pins, a generator call, the netlist reader and the rppd implant-block cell) are in layout/common.tcl. `make layout` builds every block into build/layout/. Each script reads its device sizes from the block's netlist, so a resize is made in the schematic alone, and stops where the netlist no longer fits its floorplan. Every cell that a script generates is named with its block's name first (sampler_cunit, buffer_cunit, bias_nunit), so that a top cell can read every block without one cell overwriting another. Each block has a configuration of its own, in which the sign-off runs DRC, LVS and extraction and simulates the extracted block on a bench of its own. signoff/quellis.toml gives every drawn block its layout key, so every whole-circuit bench simulates them extracted. The clock generator (nonoverlap) is still simulated from its schematic.
+
+| Block | Script | Size | Area (LVS figure) | Own row, bench |
+|---|---|---|---|---|
+| sampler | layout/sampler.tcl | 313 by 65 um | 20,238 um2 | core_pedestal (specification), core |
+| buffer | layout/buffer.tcl | 108 by 117 um | 12,566 um2 | buffer_phase_margin, loop |
+| bias | layout/bias.tcl | 63 by 28 um | 1,789 um2 | bias_startup_current, bias_startup |
+| enable | layout/enable.tcl | 60 by 30 um | 1,791 um2 | enable_off_state, enable_off |
+
+The switch fingers of the sampler lie in two rows, NMOS and PMOS, each in one orientation, with every dummy between two main fingers (main, dummy, main) so that main and dummy share a centroid. Source and drain straps are on Metal1 over the fingers, and vin and hold leave at the finger ends, with hold on Metal2 buses beside the rows. The 68 capacitor cells form four rows of 17 in the order vin, hold, hold, vin, a common centroid for both sides, with vss-tied TopMetal1 between every hold row and vin row. The script takes the finger and capacitor counts and sizes from blocks/tgate.spice and blocks/chold.spice, and the clock drivers from blocks/clkdrv.spice, and stops unless the main fingers are even in number with exactly half as many dummies. It also writes the switch alone into build/layout/tgate.gds.
 
 ![sampler core](doc/sampler_layout.png)
 
-The switch fingers lie in two rows, NMOS and PMOS, each in one orientation, with every dummy between two main fingers (main, dummy, main) so that main and dummy share a centroid. Source and drain straps are on Metal1 over the fingers, and vin and hold leave at the finger ends, with hold on Metal2 buses beside the rows. The 68 capacitor cells form four rows of 17 in the order vin, hold, hold, vin, a common centroid for both sides, with vss-tied TopMetal1 between every hold row and vin row. The core measures about 300 um by 65 um (20,238 um2 by the sign-off's LVS figure).
+The buffer's input pair is one row of eight 18 um fingers in the order A B B A A B B A, a common centroid around a shared tail, with an end dummy on its own diffusion at each side. Each end dummy has its gate, source and drain on vdda, so LVS drops it. The mirror's six 10 um fingers are interdigitated (D O O D D O). The eight tail and fourteen output-source units form one row of 10/2 um fingers, with a dummy of the same kind at each end. The Miller and output capacitors are one 2 by 5 array of 18.2 um cap_cmim units, six on the Miller side and four on the output, because the generator draws a side of 30 um at most. The zero resistor sits beside the array, so nz is a few um of wire, and n1 is one Metal3 line from the input pair's drains to the output device's gates. The leveller is one straight 60 um rppd.
 
-The kit's LU.b and wide-line spacing rules are judged by the sign-off's DRC, which runs the kit's deck with them. No second check of them is written, because the project writes none of the checks that `signoff` makes. The extracted netlist keeps all 13 dummy fingers (`make dummies`, which counts the devices with both source and drain on hold). LVS also reports a missing dummy finger, by the merged width of the dummies, as the two layout faults show.
+![buffer](doc/buffer_layout.png)
+
+The bias's 1 to 4 NMOS pair is one row, dummy B B A B B dummy, with xn1 (A) in the middle, every unit the same cell in one orientation. The 85-square degeneration rppd is five 17 um segments side by side, joined in series, which LVS merges into the schematic's one resistor. The two mirror units sit side by side with the start-up sense unit. The start-up pull-down is four 25 um devices in series, one above the other, with a 20 fF cap_cmim over the stack on each inner node (design failures, Series stacks and the operating point).
+
+![bias](doc/bias_layout.png)
+
+The enable block's cross-coupled loads are one cell placed twice, side by side in one orientation, and so are its two pull-downs, and both halves are wired by the same loop. The twenty-four devices of the vdd detector's load stand side by side in one row in an n-well of their own on vdda, and the en inverter keeps its own n-well on vdd, apart from the 3.3 V wells.
+
+![enable](doc/enable_layout.png)
+
+Magic writes rppd without its implant block (EXTBlock, 111/0), without which LVS finds no resistor. Each script that draws an rppd places a cell of that layer alone over it, written as GDS and read back read-only (extblock_cell in layout/common.tcl).
+
+The kit's LU.b and wide-line spacing rules are judged by the sign-off's DRC, which runs the kit's deck with them. No second check of them is written, because the project writes none of the checks that `signoff` makes. The extracted core keeps all 13 dummy fingers (`make dummies`, which counts the devices with both source and drain on hold). LVS also reports a missing dummy finger, by the merged width of the dummies, as the two layout faults show.
 
 ## Model
 
@@ -98,33 +119,42 @@ The model follows the transistors. The spectrum record (doc/records/spectrum.rst
 
 ## Results
 
-Each figure below is the worst over the corners, from the CI run (`.ci/run`, `signoff run` of signoff/quellis.toml and signoff/sampler.toml) on commit f99791c (pedestal_mc over its 40 seeds a level, the model bench and the sampler configuration's core bench among them). Extracted means the sampler core simulated from its extracted layout (Magic, capacitance only), with the nonoverlap, enable, buffer and bias blocks as schematics. Schematic means a bench in which no drawn block takes part.
+Each figure below is the worst over the corners, from `make check` (the CI's test command, `signoff run` of every configuration side by side) on commit 633d645, with pedestal_mc over its 40 seeds a level and the model bench among them. Extracted means the sampler core, buffer, bias and enable block simulated from their extracted layouts (Magic, capacitance only), with the clock generator as its schematic. The column Before gives the same row from the CI run on commit f99791c, in which only the sampler core was extracted.
 
-| Row | Limit | Worst figure | Corner | Bench | Source |
-|---|---|---|---|---|---|
-| function_tt | 3 mV | 1.22 mV | tt | function | extracted |
-| function | 3 mV | 1.87 mV | ff_hot | function | extracted |
-| pedestal | 1.5 mV | 0.108 mV | ff_hot | pedestal | extracted |
-| core_pedestal (sampler configuration) | 1.5 mV | 0.114 mV | ff_hot | core | extracted |
-| pedestal_3sigma | +-3 mV | 0.165 mV | ff_hot, 0.2 V | pedestal_mc, 40 seeds a level | extracted |
-| settling | 0.5 mV | 0.080 mV | ss_cold | settle | extracted |
-| droop | 0.5 mV | 0.411 mV | ff_hot, vdd 1.26 V | droop | extracted |
-| phase_margin | 55 deg | 68.7 deg | ff_hot | loop | schematic |
-| startup_time | 10 us | 0.46 us | ss_cold | startup | extracted |
-| startup_current | 1 uA | 3.83 uA | ss_cold | startup | extracted |
-| noise | 150 uVrms | 101 uVrms (estimate from .noise) | ff_hot | noise | extracted |
-| noise_margin (project, stretch) | 105 uVrms | 101 uVrms | ff_hot | noise | extracted |
-| power | 480 uW | 403 uW | tt | function | extracted |
-| sfdr | 62 dB | 55.3 dB, unmet, out of reach (pending) | ss_cold | model | model |
-| model_pedestal | 0.3 mV | 0.013 mV | ff_hot | model | model against extracted |
-| pd_current (project) | 1 uA | 0.253 uA | ff_hot, 0.2 V in, clk held low | powerdown | extracted |
-| wake_time (project) | 2 us | 0.306 us | ss_cold, 1.0 V in | powerdown | extracted |
-| en_nonoverlap (project) | at least 1 ns | 1.77 ns | tt, 1.0 V in | powerdown | extracted |
-| vdda_only_current (project) | 1 uA | 0.013 uA | ff_hot | startup | extracted |
+| Row | Limit | Worst figure | Corner | Bench | Source | Before |
+|---|---|---|---|---|---|---|
+| function_tt | 3 mV | 1.21 mV | tt | function | extracted | 1.22 mV |
+| function | 3 mV | 1.83 mV | ff_hot | function | extracted | 1.87 mV |
+| pedestal | 1.5 mV | 0.108 mV | ff_hot | pedestal | extracted | 0.108 mV |
+| core_pedestal (sampler configuration) | 1.5 mV | 0.114 mV | ff_hot | core | extracted core | 0.114 mV |
+| pedestal_3sigma | +-3 mV | 0.166 mV | ff_hot, 0.2 V | pedestal_mc, 40 seeds a level | extracted | 0.165 mV |
+| settling | 0.5 mV | 0.041 mV | ss_cold | settle | extracted | 0.080 mV |
+| droop | 0.5 mV | 0.411 mV | ff_hot, vdd 1.26 V | droop | extracted | 0.411 mV |
+| phase_margin | 55 deg | 68.3 deg | ff_hot | loop | extracted buffer and bias | 68.7 deg (schematic) |
+| startup_time | 10 us | 0.36 us | ss_cold | startup | extracted | 0.46 us |
+| startup_current | 1 uA | 3.75 uA | ss_cold | startup | extracted | 3.83 uA |
+| noise | 150 uVrms | 99.3 uVrms (estimate from .noise) | ff_hot | noise | extracted | 101 uVrms |
+| noise_margin (project, stretch) | 105 uVrms | 99.3 uVrms | ff_hot | noise | extracted | 101 uVrms |
+| power | 480 uW | 395 uW | tt | function | extracted | 403 uW |
+| sfdr | 62 dB | 55.3 dB, unmet, out of reach (pending) | ss_cold | model | model | 55.3 dB |
+| model_pedestal | 0.3 mV | 0.013 mV | ff_hot | model | model against extracted | 0.013 mV |
+| feedthrough (project) | 1.94 mV | 1.42 mV | ff_hot, vdd 1.26 V | droop | extracted | 1.42 mV |
+| pd_current (project) | 1 uA | 0.254 uA | ff_hot, 0.2 V in | powerdown | extracted | 0.253 uA |
+| pd_running_current (project) | 1 uA | 0.253 uA | ff_hot | pd_running | extracted | new row |
+| wake_time (project) | 2 us | 0.289 us | ss_cold, 1.0 V in | powerdown | extracted | 0.306 us |
+| en_nonoverlap (project) | at least 1 ns | 1.77 ns | tt, 1.0 V in | powerdown | extracted | 1.77 ns |
+| vdda_only_current (project) | 1 uA | 0.035 uA | ff_hot | startup | extracted | 0.013 uA |
+| buffer_phase_margin (buffer configuration) | at least 55 deg | 68.4 deg | ff_hot | loop | extracted buffer | new row |
+| bias_startup_current (bias configuration) | at least 1 uA | 3.75 uA | ss_cold | bias_startup | extracted bias | new row |
+| enable_off_state (enable configuration) | at least 0.95 | 1.00 | every corner | enable_off | extracted enable block | new row |
 
-The SFDR row is met at tt (64.8 dB) and ff_hot (71.8 dB) and missed at ss_cold, where the on-resistance dead zone of the 1.14 V switch at -40 C leaves 55.3 dB against 62 dB. The switch screen's bound and three recorded attempts (doc/records/attempts/sfdr_1.rst to sfdr_3.rst, made by `make attempt-N`) show the row out of reach there, and it stands in signoff/pending with its best figure. The 68 dB stretch row is met at ff_hot only.
+The sign-off's table still says "on the schematic" for the rows of signoff/quellis.toml, because the clock generator is not drawn yet. The loop bench holds only the buffer and bias, both drawn, and its row is judged on their extracted netlists. The settling row and the start-up time moved most, because the buffer and bias now carry their own wiring and the bias's rppd its contacts. The power fell by 2 %, as the five contacted segments of the bias resistor add about 1.3 % to its resistance and so lower every bias current. The vdda-only current rose to 0.035 uA at ff_hot after the 1 us ramp, against 0.007 uA after the 100 us ramp, because 20 us after a fast ramp the inner nodes of the detector's twenty-four device stack are still charging, where the single channel had none. It stays far inside its 1 uA.
 
-The project adds its own rows. The model's SFDR at tt and ff_hot, where the switch meets 62 dB, is held by the row sfdr_typical_fast, which the switch fault is aimed at. On the extracted core the feedthrough is 1.42 mV at ff_hot against 1.94 mV. The phase timing is measured at the switch gates with the switch as their load (bench phases): sampling instant 0.50 ns at ss_cold (1 ns), non-overlap 1.80 to 1.90 ns over the corners (1 to 3 ns), ph1 against ph1b crossing 7.2 ps at ss_cold (20 ps) and gate edges 78 ps at tt (150 ps). The phase timing and the power-down figures are from commit aa43450, which changed only the delay chains after 79b2195. The corner crossings, the kit's skew corners among them, are recorded in doc/records/crossings.rst and a 300-seed pedestal record in doc/records/seeds.rst. What is not met or not built yet is listed in signoff/pending, which CI prints.
+The function error is mostly feedthrough. The function bench moves each level 300 ns into the hold of the sample before, so each error follows the step to the next level by the feedthrough ratio (at tt +1.21 mV before a +0.8 V step, and -0.05 mV for the last level, which no step follows). A converter that changes its input channel during the conversion sees the same error (Converter interface).
+
+The SFDR row is met at tt (65.1 dB) and ff_hot (71.8 dB) and missed at ss_cold, where the on-resistance dead zone of the 1.14 V switch at -40 C leaves 55.3 dB against 62 dB. The switch screen's bound and three recorded attempts (doc/records/attempts/sfdr_1.rst to sfdr_3.rst, made by `make attempt-N`) show the row out of reach there, and it stands in signoff/pending with its best figure. The 68 dB stretch row is met at ff_hot only.
+
+The project adds its own rows. The model's SFDR at tt and ff_hot, where the switch meets 62 dB, is held by the row sfdr_typical_fast, which the switch fault is aimed at. The phase timing is measured at the switch gates with the switch as their load (bench phases): sampling instant 0.50 ns at ss_cold (1 ns), non-overlap 1.79 to 1.90 ns over the corners (1 to 3 ns), ph1 against ph1b crossing 7.2 ps at ss_cold (20 ps) and gate edges 78 ps at tt (150 ps), in the same run on commit 633d645. The corner crossings, the kit's skew corners among them, are recorded in doc/records/crossings.rst and a 300-seed pedestal record in doc/records/seeds.rst. What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Output noise
 
@@ -149,6 +179,8 @@ The datasheet (doc/datasheet.rst) gives what a converter designer reads before p
 | SFDR against input frequency, 10.7 to 497 kHz | model, `make plots` (doc/plots/sfdr_frequency.png) | 62 dB reached up to 229 kHz at ss_cold, at every tone at tt and ff_hot |
 | Supply rejection in hold at 1 MHz | psrr | -34.2 dB from vdd and -42.4 dB from vdda at ff_hot, so vdd must carry less than 10.6 mV of 1 MHz ripple for 0.5 LSB |
 | Input kickback, 0.8 V change between samples | kickback | the vin pin jumps by 372 mV at ff_hot and is within 0.39 mV after 137 ns (ss_cold) |
+| Input moving during hold, 0.8 V step 5 ns into hold | droop (feedthrough_mv) | the held value follows by 1.42 mV at ff_hot (1.8 LSB of the 0.8 V range), so a multiplexer must change channel at the start of track and not during the conversion |
+| Output step in track, 0.2 to 1.0 V | settle, `make plots` (doc/plots/step_response.png) | overshoot of 232 mV at ff_hot on the rising step, within 0.5 mV after 194 ns at ss_cold |
 | Overload, input at 0 V or vdd | overload record (doc/records/overload.rst, `make overload`) | no memory after three periods at 0 V or vdd (0.03 mV or less); during a hold, 0 V at the input moves a held 1.0 V by -16.6 mV at ff_hot, so that sample must be discarded |
 
 The psrr and kickback benches are in signoff/quellis.toml with no row of their own, so `signoff run` passes them over and CI does not run them. `signoff sim signoff/quellis.toml psrr --corner C` (or kickback) prints their figures at a corner.
@@ -208,8 +240,8 @@ The sign-off tool `signoff` must be installed on the machine, together with ngsp
 | Command | What it does |
 |---|---|
 | `make` | builds the layout and runs the whole circuit at tt, printing its figures |
-| `make layout` | draws the sampler core into build/layout/ |
-| `make check` | runs the known-answer cases of the benches' own measurement scripts (tests/measure.tcl), of the model's spectrum, worst-of and crossing code (tests/model_measure.tcl), of the model itself (tests/model.tcl) and of the noise bench's contributions (tests/noise_parts.tcl), then `signoff run` on each configuration in signoff/. It builds the layout first. This is the test command, which CI runs |
+| `make layout` | draws the sampler core, buffer, bias and enable block into build/layout/ (`make layout-buffer` and so on for one block) |
+| `make check` | builds the layout, then runs side by side, one make target each, the known-answer cases of the benches' own measurement scripts (tests/measure.tcl), of the model's spectrum, worst-of and crossing code (tests/model_measure.tcl), of the model itself (tests/model.tcl) and of the noise bench's contributions (tests/noise_parts.tcl), and `signoff run` on each configuration in signoff/. It ends with a line for each of them, its exit status and time, and fails if any status is not 0 or is missing. This is the test command, which CI runs |
 | `make screen` | the switch screen, written to doc/records/switch_screen.rst |
 | `make feedthrough-floor` | the droop bench with the extracted switch alone, written to doc/records/feedthrough_floor.rst |
 | `make dummies` | counts the dummy fingers in the extracted core against the switch schematic |
@@ -217,24 +249,31 @@ The sign-off tool `signoff` must be installed on the machine, together with ngsp
 | `make seeds` | pedestal_3sigma with 300 seeds at ss_cold and ff_hot, written to doc/records/seeds.rst |
 | `make off-state-seeds` | the startup bench over 20 mismatch seeds at tt and ff_hot, showing the enable block's off state while vdd is absent, written to doc/records/off_state_seeds.rst |
 | `make cin-record` | the pedestal at ff_hot with and without C_in on the schematic, written to doc/records/pedestal_c_in.rst |
-| `make layout-plot` | redraws doc/sampler_layout.png with KLayout (needs PYTHON_EXE, a Python with the klayout module) |
+| `make layout-plot` | redraws doc/sampler_layout.png, doc/buffer_layout.png, doc/bias_layout.png and doc/enable_layout.png with KLayout (needs PYTHON_EXE, a Python with the klayout module) |
+| `make operating-points` | every whole-circuit bench cut to its operating point (the DC, AC and noise decks and the model bench whole) at the three corners and the twelve crossings, written to doc/records/operating_points.rst |
 | `make spectrum` | a 64-sample spectrum of the whole circuit on transistors at tt and ss_cold beside the model's, written to doc/records/spectrum.rst |
 | `make attempt-N` | applies doc/records/attempts/sfdr_N.patch to a copy, draws it and runs the model, droop and pedestal benches, written to doc/records/attempts/sfdr_N.rst |
-| `make plots` | runs the model and loop benches and draws the datasheet's plots into doc/plots/, SFDR against input frequency among them (needs gnuplot, the Debian package gnuplot-nox) |
+| `make plots` | runs the model, loop and settle benches and draws the datasheet's plots into doc/plots/, SFDR against input frequency and the step response among them (needs gnuplot, the Debian package gnuplot-nox) |
 | `make overload` | the overload bench at the three corners, the input at 0 V or vdd in hold and for three periods, written to doc/records/overload.rst |
 
 The records are generated files, committed with the scripts that write them. None of these targets but `make check` runs in CI.
 
-There are two sign-off configurations. signoff/quellis.toml includes signoff/quellis.limits.toml, an equal copy of the locked limits, and names the cells, benches, the project's own rows and five planted faults. Its sampler cell has its layout key, so every whole-circuit bench simulates the extracted core. signoff/sampler.toml includes signoff/sampler.limits.toml, also an equal copy of the locked file, and signs off the drawn core alone: DRC, LVS, extraction and the core_pedestal row on bench core, in which the clock generator drives the core and the buffer loads its hold node.
+There are five sign-off configurations. signoff/quellis.toml includes signoff/quellis.limits.toml, an equal copy of the locked limits, and names the cells, benches, the project's own rows and five planted faults. Its sampler, buffer, bias and enable cells have their layout keys, so every whole-circuit bench simulates them extracted, and only the clock generator is simulated from its schematic. signoff/sampler.toml includes signoff/sampler.limits.toml, also an equal copy of the locked file, and signs off the drawn core alone: DRC, LVS, extraction and the core_pedestal row on bench core, in which the clock generator drives the core and the buffer loads its hold node. signoff/buffer.toml, signoff/bias.toml and signoff/enable.toml sign off the other drawn blocks the same way, each with one row of the project's own on a bench of the block alone, and take the locked corners from signoff/include/corners.toml, which `make check` does not take for a configuration.
 
-Each planted fault is a patch that the sign-off applies to a copy of the project.
+| Configuration | Row | Limit | Bench |
+|---|---|---|---|
+| buffer | buffer_phase_margin | at least 55 deg | loop: the extracted buffer in its loop with the 1 pF next stage, bias from its schematic, at 0.2, 0.6 and 1.0 V out |
+| bias | bias_startup_current | at least 1 uA | bias_startup: the extracted bias from a vdda ramped from zero in 1 us and in 100 us, with the buffer's schematic on vbp, read through one more current-source unit |
+| enable | enable_off_state | at least 0.95 | enable_off: off over vdda with vdda up and vdd absent, after both ramps, with the bias and buffer schematics as its load. At 0.95 the gate of the bias's start-up switch lies within 0.18 V of vdda, where that hv PMOS passes about 1.5 nA at ff_hot |
+
+Each planted fault is a patch that the sign-off applies to a copy of the project. A fault in a drawn block is a slip in its layout script, rebuilt by `make layout`, because every bench simulates the block's extracted netlist.
 
 | Fault | Slip | Row that must fail |
 |---|---|---|
-| tests/faults/bias_startup_kick_on_vss.patch | the start-up device of the bias tied to the wrong rail | startup_current |
-| tests/faults/bias_kick_switch_on_enable.patch | the start-up device's power-down switch gated by on instead of off, so it conducts in power-down while kick is held at vss | pd_current |
+| tests/faults/bias_startup_kick_on_vss.patch | in layout/bias.tcl, the start-up device's source strapped to the vss bus, so it can only pull vbn down | startup_current, and bias_startup_current in signoff/bias.toml |
+| tests/faults/bias_kick_switch_on_enable.patch | in layout/bias.tcl, the gate of the start-up device's power-down switch strapped to the on bus instead of off, so it conducts in power-down while kick is held at vss | pd_running_current |
 | tests/faults/nonoverlap_nor_undelayed.patch | the clock generator's track-side NOR fed from the hold side's output instead of its delayed copy | nonoverlap_min |
-| tests/faults/nonoverlap_gate_en_tied_high.patch | the clock gate's en inverter fed from vdd, so the gate always passes clk and the clock logic keeps switching in power-down | pd_current (1.32 uA at ff_hot, commit aa43450) |
+| tests/faults/nonoverlap_gate_en_tied_high.patch | the clock gate's en inverter fed from vdd, so the gate always passes clk and the clock logic keeps switching in power-down | pd_running_current (1.32 uA at ff_hot, `signoff sim` on commit 35fa927) |
 | tests/faults/sampler_n_dummy_left_out.patch | the layout loop that places the N dummy starts one group late, so the dummy is missing | core_pedestal (2.0 to 3.3 mV) |
 | tests/faults/sampler_p_dummy_left_out.patch | the same slip in the P dummy loop, one of twelve P dummies missing | LVS, since the core pedestal stays near 1 mV |
 | tests/faults/sampler_p_main_finger_left_out.patch | the layout loop that places the main PMOS fingers places one of each pair, so the main PMOS is half its width while its dummies stay whole | sfdr_typical_fast, the model's SFDR at tt (57.8 dB) |
