@@ -143,7 +143,7 @@ The vin pin carries C_in, the input-side twin of C_H, so the source sees about 8
      - 116
      - ns
 
-These are extracted figures from ``signoff sim`` of the kickback bench at each corner on commit 6da21a6. A run on commit 79b2195 gave the same jumps and recoveries within 0.1 mV and 0.1 ns.
+These are extracted figures from ``signoff sim`` of the kickback bench at each corner on commit 23d804e, with the sampler core, buffer, bias and enable block extracted, the same to the printed digits as the run on commit 6da21a6 with the core alone extracted.
 
 The signal range is 0.2 to 1.0 V. The pin may go anywhere between 0 V and vdd without harm, with vdd up. Beyond -0.3 V or vdd + 0.3 V the switch junctions are forward-biased, as at power-up (Phase timing). An overload leaves no memory: after the input has been held at 0 V or at vdd for three periods, the first sample after it returns into the range agrees with a clean sample of the same level within 0.03 mV at every corner.
 
@@ -794,7 +794,7 @@ Supply rejection
 
 In hold the hold node floats, so a supply moves the held value through capacitance. From vdd the coupling is 153 to 157 fF into a hold node of 8.1 to 9.7 pF. About 60 % of it is the n-well of the switch PMOS (the hold-side diffusions and the channels of the P dummies, which are on in hold), and the rest is the gates that vdd drives high in hold (ph1b on the main PMOS and ph2 on the N dummy). From vdda the coupling is about 62 fF, through the n-well of the buffer's input pair. A held sample moves by the hold ratio times the change of the supply since the sampling instant. In track the input network sets the hold node, and the buffer's own rejection sets the output.
 
-The psrr testbench holds the input at 0.6 V and clk static, low for hold and high for track, and applies an AC ripple to vdd alone and then to vdda alone. The kit inverter that drives clk is on a supply of its own, so only the IP's pins carry the ripple. The figures are the magnitude of vout over the supply ripple from ``signoff sim`` of the psrr bench at each corner on commit 6da21a6, with the sampler core extracted. A run on commit 79b2195, with the clock gate, gave the same transfers in hold at 1 MHz within 0.05 dB. The split of the vdd coupling between the n-wells and the gate drivers comes from copies of the hold-mode deck run outside the project with those supplies separated, on commit e4a2d43, whose buffer is the earlier one and whose hold node is the same.
+The psrr testbench holds the input at 0.6 V and clk static, low for hold and high for track, and applies an AC ripple to vdd alone and then to vdda alone. The kit inverter that drives clk is on a supply of its own, so only the IP's pins carry the ripple. The figures are the magnitude of vout over the supply ripple from ``signoff sim`` of the psrr bench at each corner on commit 23d804e, with the sampler core, buffer, bias and enable block extracted. Against the run on commit 6da21a6, with the sampler core alone extracted, the transfers from vdd moved by 0.1 dB or less and the rejection of vdda improved by 0.6 to 1.7 dB. The split of the vdd coupling between the n-wells and the gate drivers comes from copies of the hold-mode deck run outside the project with those supplies separated, on commit e4a2d43, whose buffer is the earlier one and whose hold node is the same.
 
 .. list-table::
    :header-rows: 1
@@ -807,8 +807,8 @@ The psrr testbench holds the input at 0.6 V and clk static, low for hold and hig
      - ff_hot
    * - Hold, from vdd
      - 100 kHz
-     - -36.0
-     - -35.2
+     - -35.9
+     - -35.1
      - -34.2
    * - Hold, from vdd
      - 1 MHz
@@ -822,19 +822,19 @@ The psrr testbench holds the input at 0.6 V and clk static, low for hold and hig
      - -34.6
    * - Hold, from vdda
      - 100 kHz
+     - -44.6
      - -44.0
-     - -43.4
-     - -42.5
+     - -43.0
    * - Hold, from vdda
      - 1 MHz
-     - -44.4
-     - -43.6
-     - -42.4
+     - -45.0
+     - -44.2
+     - -43.1
    * - Hold, from vdda
      - 100 MHz
-     - -30.6
-     - -30.4
-     - -30.0
+     - -32.3
+     - -31.9
+     - -31.5
    * - Track, from vdd
      - 1 MHz
      - -56.1
@@ -843,20 +843,20 @@ The psrr testbench holds the input at 0.6 V and clk static, low for hold and hig
    * - Track, from vdd
      - 10 MHz
      - -41.5
-     - -41.2
+     - -41.1
      - -40.5
    * - Track, from vdda
      - 1 MHz
-     - -60.0
-     - -61.0
-     - -61.2
+     - -60.8
+     - -61.9
+     - -62.1
    * - Track, from vdda
      - 100 MHz
-     - -30.6
-     - -30.3
-     - -30.0
+     - -32.2
+     - -31.9
+     - -31.5
 
-Below about 10 kHz the hold figures follow the leakage of a node that is held for good (-26.3 dB from vdd at 1 kHz at ff_hot), which a hold of 600 ns never reaches. The worst track figures over 1 kHz to 100 MHz are -39.8 dB from vdd, near 10 MHz, and -30.0 dB from vdda, at 100 MHz.
+Below about 10 kHz the hold figures follow the leakage of a node that is held for good (-26.3 dB from vdd at 1 kHz at ff_hot), which a hold of 600 ns never reaches. The worst track figures over 1 kHz to 100 MHz are -39.8 dB from vdd, near 10 MHz, and -31.5 dB from vdda, at 100 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -867,23 +867,23 @@ Below about 10 kHz the hold figures follow the leakage of a node that is held fo
      - tt
      - ff_hot
    * - on vdd, moving vout by 0.39 mV (0.5 LSB) in hold
-     - 24.7
+     - 24.5
      - 22.4
      - 20.1
    * - on vdd, keeping every held value within 0.39 mV of its sample
-     - 13.0
+     - 12.9
      - 11.8
      - 10.6
    * - on vdda, moving vout by 0.39 mV in hold
-     - 64.7
-     - 59.1
-     - 51.8
+     - 69.9
+     - 63.6
+     - 55.6
    * - on vdda, keeping every held value within 0.39 mV of its sample
-     - 34.0
-     - 31.1
-     - 27.2
+     - 36.8
+     - 33.5
+     - 29.3
 
-The second row of each supply is the first divided by 1.90, the largest change of a 1 MHz sine over a hold of 600 ns relative to its amplitude. vdd must therefore be a quiet supply for the switch and its clock, decoupled at the macro and not shared with switching logic, with its ripple below 10 mV peak near 1 MHz. vdda must also be decoupled at the macro. Its rejection falls to -30 dB at 100 MHz, so 10 mV of ripple there moves vout by about 0.3 mV while the converter samples it.
+The second row of each supply is the first divided by 1.90, the largest change of a 1 MHz sine over a hold of 600 ns relative to its amplitude. vdd must therefore be a quiet supply for the switch and its clock, decoupled at the macro and not shared with switching logic, with its ripple below 10 mV peak near 1 MHz. vdda must also be decoupled at the macro. Its rejection falls to -31.5 dB at 100 MHz, so 10 mV of ripple there moves vout by about 0.27 mV while the converter samples it.
 
 What changed at 1.2 V
 ---------------------

@@ -177,7 +177,7 @@ The datasheet (doc/datasheet.rst) gives what a converter designer reads before p
 | Figure | Bench or run | Worst figure |
 |---|---|---|
 | SFDR against input frequency, 10.7 to 497 kHz | model, `make plots` (doc/plots/sfdr_frequency.png) | 62 dB reached up to 229 kHz at ss_cold, at every tone at tt and ff_hot |
-| Supply rejection in hold at 1 MHz | psrr | -34.2 dB from vdd and -42.4 dB from vdda at ff_hot, so vdd must carry less than 10.6 mV of 1 MHz ripple for 0.5 LSB |
+| Supply rejection in hold at 1 MHz | psrr | -34.2 dB from vdd and -43.1 dB from vdda at ff_hot, so vdd must carry less than 10.6 mV of 1 MHz ripple for 0.5 LSB |
 | Input kickback, 0.8 V change between samples | kickback | the vin pin jumps by 372 mV at ff_hot and is within 0.39 mV after 137 ns (ss_cold) |
 | Input moving during hold, 0.8 V step 5 ns into hold | droop (feedthrough_mv) | the held value follows by 1.42 mV at ff_hot (1.8 LSB of the 0.8 V range), so a multiplexer must change channel at the start of track and not during the conversion |
 | Output step in track, 0.2 to 1.0 V | settle, `make plots` (doc/plots/step_response.png) | overshoot of 232 mV at ff_hot on the rising step, within 0.5 mV after 194 ns at ss_cold |
