@@ -7,10 +7,7 @@ drc off
 snap internal
 source layout/common.tcl
 
-set devices [dict create]
-foreach device [netlist_devices $bias_netlist] {
-    dict set devices [dict get $device name] $device
-}
+set devices [netlist_devices $bias_netlist]
 
 # each cell is drawn from the first device named for it, and every other device
 # placed in it must have the same size

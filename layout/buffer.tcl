@@ -20,11 +20,9 @@ set contact_offset [dict get $rules gate_to_diffcont]
 set pad_offset [dict get $rules gate_to_polycont]
 
 # sizes and unit counts from the netlist
-set devices [dict create]
+set devices [netlist_devices $netlist]
 set units [dict create]
-foreach entry [netlist_devices $netlist] {
-    set name [dict get $entry name]
-    dict set devices $name $entry
+foreach name [dict keys $devices] {
     regsub {[0-9]+$} $name "" group
     dict lappend units $group $name
 }
@@ -124,20 +122,6 @@ proc pitch_of {cell} {
     expr {$length + 2 * $contact_offset}
 }
 
-# hv substrate or well tie strip along x
-proc hv_tie {kind x1 x2 y} {
-    if {$kind eq "p"} {
-        set diffusion hvpsd
-        set contact hvpsc
-    } else {
-        set diffusion hvnsd
-        set contact hvnsc
-    }
-    rect $diffusion [expr {$x1 - 0.1}] [expr {$y - 0.25}] [expr {$x2 + 0.1}] [expr {$y + 0.25}]
-    rect m1 [expr {$x1 - 0.05}] [expr {$y - 0.2}] [expr {$x2 + 0.05}] [expr {$y + 0.2}]
-    rect $contact $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
-}
-
 load buffer
 set buses {}
 
@@ -194,7 +178,7 @@ proc row_top {tie_y gate_nets} {
 
 proc tie_row {kind net x1 x2 y} {
     global buses
-    hv_tie $kind $x1 $x2 $y
+    tie $kind $x1 $x2 $y thick
     lappend buses [list $net m1 $y [expr {$x1 - 0.05}] [expr {$x2 + 0.05}]]
 }
 
@@ -219,7 +203,6 @@ set bias_pitch [pitch_of buffer_bias_unit]
 set count [expr {2 * $pairs + 2}]
 set xs [finger_positions $count $bias_pitch]
 set fingers {}
-set straps {}
 for {set j 0} {$j < $count} {incr j} {
     set gate [expr {$j == 0 || $j == $count - 1 ? "vdda" : "vbp"}]
     lappend fingers [list buffer_bias_unit [lindex $xs $j] $gate]
@@ -241,6 +224,22 @@ set low [row [row_top $top_tie {vbp vdda}] $fingers $straps {vbp vdda} {vdda out
 set tie_y [expr {$low - $tie_gap}]
 tie_row n vdda $bias_west $bias_east $tie_y
 
+# straps of a row whose neighbours share every other diffusion: the shared net on the
+# odd straps, and the two drains taking turns on the even ones
+proc shared_straps {xs pitch shared first second} {
+    set straps {}
+    for {set j 0} {$j <= [llength $xs]} {incr j} {
+        set x [expr {[lindex $xs 0] + ($j - 0.5) * $pitch}]
+        if {$j % 2} {
+            set net $shared
+        } else {
+            set net [expr {(($j / 2) % 2) ? $second : $first}]
+        }
+        lappend straps [list $x $net]
+    }
+    return $straps
+}
+
 # input pair, common centroid
 # finger j lies between straps j and j+1 and belongs to device (j+1)/2 mod 2, so
 # neighbours share a tail or a drain and the fingers run abba. a dummy on its own
@@ -251,20 +250,11 @@ set xs [finger_positions $count $input_pitch]
 lassign $extent(buffer_input_finger) x1 y1 x2 y2
 set dummy_offset [expr {$x2 - $x1 + 0.6}]
 set fingers {}
-set straps {}
 for {set j 0} {$j < $count} {incr j} {
     set gate [expr {(($j + 1) / 2) % 2 ? "inn" : "inp"}]
     lappend fingers [list buffer_input_finger [lindex $xs $j] $gate]
 }
-for {set j 0} {$j <= $count} {incr j} {
-    set x [expr {[lindex $xs 0] + ($j - 0.5) * $input_pitch}]
-    if {$j % 2} {
-        set net tail
-    } else {
-        set net [expr {(($j / 2) % 2) ? "nd" : "n1"}]
-    }
-    lappend straps [list $x $net]
-}
+set straps [shared_straps $xs $input_pitch tail n1 nd]
 foreach side {-1 1} {
     set x [expr {$side > 0 ? [lindex $xs end] + $dummy_offset : [lindex $xs 0] - $dummy_offset}]
     lappend fingers [list buffer_input_finger $x vdda]
@@ -281,19 +271,10 @@ set mirror_pitch [pitch_of buffer_mirror_finger]
 set count [expr {2 * [parameter xmirror_d ng]}]
 set xs [finger_positions $count $mirror_pitch]
 set fingers {}
-set straps {}
 for {set j 0} {$j < $count} {incr j} {
     lappend fingers [list buffer_mirror_finger [lindex $xs $j] nd]
 }
-for {set j 0} {$j <= $count} {incr j} {
-    set x [expr {[lindex $xs 0] + ($j - 0.5) * $mirror_pitch}]
-    if {$j % 2} {
-        set net vss
-    } else {
-        set net [expr {(($j / 2) % 2) ? "n1" : "ndd"}]
-    }
-    lappend straps [list $x $net]
-}
+set straps [shared_straps $xs $mirror_pitch vss ndd n1]
 set mirror_west [expr {[lindex $xs 0] - $mirror_pitch}]
 set mirror_east [expr {[lindex $xs end] + $mirror_pitch}]
 set mirror_tie $tie_y

@@ -55,17 +55,18 @@ proc stack {from to x y} {
     }
 }
 
-# substrate or well tie strip along x, with its metal1
-proc tie {kind x1 x2 y} {
-    if {$kind eq "p"} {
-        set diffusion psd
-        set contact psc
+# substrate or well tie strip along x, with its metal1, thin or thick oxide
+proc tie {kind x1 x2 y {oxide thin}} {
+    set prefix [expr {$oxide eq "thick" ? "hv" : ""}]
+    set diffusion ${prefix}[expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact ${prefix}[expr {$kind eq "p" ? "psc" : "nsc"}]
+    if {$oxide eq "thick"} {
+        rect $diffusion [expr {$x1 - 0.1}] [expr {$y - 0.25}] [expr {$x2 + 0.1}] [expr {$y + 0.25}]
+        rect m1 [expr {$x1 - 0.05}] [expr {$y - 0.2}] [expr {$x2 + 0.05}] [expr {$y + 0.2}]
     } else {
-        set diffusion nsd
-        set contact nsc
+        rect $diffusion [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
+        rect m1 [expr {$x1 - 0.05}] [expr {$y - 0.15}] [expr {$x2 + 0.05}] [expr {$y + 0.15}]
     }
-    rect $diffusion [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
-    rect m1 [expr {$x1 - 0.05}] [expr {$y - 0.15}] [expr {$x2 + 0.05}] [expr {$y + 0.15}]
     rect $contact $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
 }
 
@@ -91,11 +92,11 @@ proc device {cell kind diffusion settings} {
     return $extent
 }
 
-# devices of a netlist's subcircuit lines, each a dict of name, nets, model and its
-# size parameters in um (w, l) or as written (ng, b)
+# devices of a netlist's subcircuit lines by name, each a dict of name, nets, model and
+# its size parameters in um (w, l) or as written (ng, b)
 proc netlist_devices {path} {
     set channel [open $path]
-    set devices {}
+    set devices [dict create]
     while {[gets $channel line] >= 0} {
         regsub {;.*$} $line "" line
         set fields [regexp -all -inline {\S+} $line]
@@ -113,7 +114,7 @@ proc netlist_devices {path} {
         }
         set model [lindex $nets end]
         set nets [lrange $nets 0 end-1]
-        lappend devices [dict create name [lindex $fields 0] nets $nets model $model parameters $parameters]
+        dict set devices [lindex $fields 0] [dict create name [lindex $fields 0] nets $nets model $model parameters $parameters]
     }
     close $channel
     return $devices

@@ -14,10 +14,7 @@ drc off
 snap internal
 source layout/common.tcl
 
-set devices [dict create]
-foreach device [netlist_devices $netlist] {
-    dict set devices [dict get $device name] $device
-}
+set devices [netlist_devices $netlist]
 
 # one size for a group of netlist devices, as model, w and l
 proc group_size {names} {
