@@ -17,6 +17,7 @@ xdut vin clk vdd vout vdd vdda 0 quellis_th
 xload vout 0 cap_cmim w=25.8u l=25.8u
 
 .control
+source benches/ramp_op.ctl
 * phases at the operating point, since a noise figure of the other state would pass unseen
 op
 let p1 = v(xdut.p1)
@@ -40,6 +41,7 @@ end
 
 alterparam clkhold = 1
 reset
+source benches/ramp_op.ctl
 op
 let p1 = v(xdut.p1)
 let p2 = v(xdut.p2)

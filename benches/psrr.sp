@@ -21,6 +21,7 @@ xload vout 0 cap_cmim w=25.8u l=25.8u
 iprobe 0 xdut.hold dc 0 ac {probe}
 
 .control
+source benches/ramp_op.ctl
 
 * hold: clk low and the hold node floating, so its voltage is set by leakage alone. Below
 * about 10 kHz the hold figures follow the leakage of a node that floats for good, which a
@@ -50,6 +51,7 @@ set ratio_vdd = "$&gain_1meg"
 alterparam ripple_vdd = 0
 alterparam ripple_vdda = 1
 reset
+source benches/ramp_op.ctl
 ac dec 20 1k 100meg
 let valid = $hold_ok
 let transfer = v(vout) / v(vdda)
@@ -64,6 +66,7 @@ set ratio_vdda = "$&gain_1meg"
 alterparam ripple_vdda = 0
 alterparam probe = 1
 reset
+source benches/ramp_op.ctl
 if $hold_ok
   ac dec 20 1k 100meg
   let impedance = mag(v(xdut.hold))
@@ -98,6 +101,7 @@ alterparam probe = 0
 alterparam clkhold = 0
 alterparam ripple_vdd = 1
 reset
+source benches/ramp_op.ctl
 op
 let p1 = v(xdut.p1)
 let p2 = v(xdut.p2)
@@ -117,6 +121,7 @@ source benches/measure/rejection.ctl
 alterparam ripple_vdd = 0
 alterparam ripple_vdda = 1
 reset
+source benches/ramp_op.ctl
 ac dec 20 1k 100meg
 let valid = $track_ok
 let transfer = v(vout) / v(vdda)
