@@ -18,6 +18,7 @@ vinj inn out dc 0 ac 1
 xload out 0 cap_cmim w=25.8u l=25.8u
 
 .control
+source benches/ramp_op.ctl
 let least = 1000
 compose levels values 0.2 0.6 1.0
 let k = 0

@@ -222,3 +222,8 @@ Singular matrix at a resistor's middle node
 -------------------------------------------
 
 The buffer's leveller was first drawn as two 30 um rppd segments in series, folded so that both ends sit at the top. The model bench's leakage deck then reported a singular matrix at the node between the two segments at tt and ff_hot, and the bench, which fails on that warning, gave no SFDR or pedestal figure (``signoff run`` on commit 6caf98a). The node is joined to nothing but the two resistor ends. With the extracted netlist edited to one 60 um resistor, the deck ran without the warning. The leveller is now one straight resistor, and the buffer grew from 104 to 117 um in height.
+
+Hold operating point of the AC decks at sf and -40 C
+----------------------------------------------------
+
+The operating-points check on commit 23d804e found every bench's operating point at the three corners and the twelve crossings except the noise and psrr decks at sf at -40 C (both vdda), where the operating point in hold failed in gmin stepping, source stepping and ngspice's own transient fallback, naming node load9 of the detector's stack. Along a stack whose gates are all at vss, the devices near absent see their source near absent and a raised threshold, so they conduct far less than those near vdda, which leaves their inner nodes poorly defined at DC. The single channel that the stack replaces had no such nodes, and these decks had converged at every crossing. Both decks, and the loop deck, whose operating point at fs at -40 C had come from ngspice's own transient fallback, now source benches/ramp_op.ctl before their first operating point and after each reset, as the transient decks do. With that order the hold operating point of the noise deck at sf at -40 C is found by gmin stepping, and the noise is 75.4 uVrms there. At the three corners the noise figures equal those of ``make check`` on commit 633d645 within 0.002 uVrms, the psrr transfers at 1 MHz in hold those of commit 23d804e within 0.02 dB, and the loop's phase margins those of ``make check`` to the printed digit.
