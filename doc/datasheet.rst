@@ -554,7 +554,7 @@ Kit corners
 
 Besides the three corners above, every bench with rows, the model bench and pedestal_mc among them, runs once at twelve crossings (doc/records/crossings.rst, ``make crossings``): slow devices hot, fast devices cold, fast devices hot at the low supplies, and each passive corner against the other devices, and the kit's skew corners with typical passives. These are sf (slow NMOS, fast PMOS) and fs (the reverse) at -40 C with 1.14 V and vdda at 3.0 and 3.6 V and at 85 C with 1.26 V and 3.6 V, and fs at 27 C with 1.2 V and 3.3 V. The level shifter's weakest case is sf at -40 C with vdda at 3.6 V, and the transmission gate's balance moves most at sf and fs.
 
-The run on commit 338d37c found the operating point of every bench at every crossing and met every row at the seven skew crossings except three. The model's SFDR reaches 61.05 to 61.24 dB at sf and fs at -40 C against 62 dB, the dead zone of the 1.14 V switch at -40 C that holds the sfdr row at ss_cold (the row is pending there as out of reach). The power row states the power at tt, and at 85 C with 3.6 V the supply current is higher, as at ff_hot. The 68 dB SFDR stretch is met at fs at 85 C alone of the skew crossings. The worst figures over the skew crossings are:
+The crossings run on commit 338d37c, with the sampler core alone extracted, found the operating point of every bench at every crossing and met every row at the seven skew crossings except three. The model's SFDR reaches 61.05 to 61.24 dB at sf and fs at -40 C against 62 dB, the dead zone of the 1.14 V switch at -40 C that holds the sfdr row at ss_cold (the row is pending there as out of reach). The power row states the power at tt, and at 85 C with 3.6 V the supply current is higher, as at ff_hot. The 68 dB SFDR stretch is met at fs at 85 C alone of the skew crossings. The worst figures over the skew crossings are:
 
 .. list-table::
    :header-rows: 1
@@ -702,6 +702,8 @@ The run on commit 338d37c found the operating point of every bench at every cros
      - met at all seven
 
 Each transient deck takes its operating point from Newton's method, gmin stepping or source stepping, and where all three fail, from a 5 us transient in which every supply and source ramps up from zero (design failures, Operating points from a supply ramp). At the fs crossings ngspice's own fallback, with the sources switched on at once, had stopped some runs of the powerdown, model and pedestal_mc benches. With the ramp alone, the benches at fs at -40 C (vdda 3.0 V) and at 27 C give the figures of the crossings run within 0.0003 mV, 0.01 dB and 1.3 ps.
+
+With the buffer, bias and enable block extracted and both long channels drawn as series stacks, the operating-points record (doc/records/operating_points.rst, ``make operating-points``) shows every whole-circuit bench, the loop deck and the model bench finding their operating points at the three corners and at every crossing. The rows at the crossings have not been run again on the extracted blocks.
 
 Output noise
 ------------

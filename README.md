@@ -106,14 +106,14 @@ It then runs the model for a 1024-point record of a 509/1024 MHz (497 kHz) tone,
 
 | Model bench figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| sfdr_db, 1024 points | 55.3 dB (H3) | 64.8 dB (H3) | 71.8 dB (H3) |
-| sfdr_tracking_db, tracking network alone | 55.3 dB | 64.8 dB | 71.8 dB |
-| sfdr64_db, 64 points | 55.5 dB | 65.0 dB | 72.0 dB |
-| ped_err_mv | 0.010 mV | 0.011 mV | 0.013 mV |
+| sfdr_db, 1024 points | 55.3 dB (H3) | 65.1 dB (H3) | 71.8 dB (H3) |
+| sfdr_tracking_db, tracking network alone | 55.3 dB | 65.1 dB | 71.8 dB |
+| sfdr64_db, 64 points | 55.6 dB | 65.3 dB | 72.0 dB |
+| ped_err_mv | 0.009 mV | 0.011 mV | 0.013 mV |
 | R_on peak | 260 Ohm at 0.58 V | 113 Ohm at 0.57 V | 82 Ohm at 0.47 V |
-| swing of C_in plus C_H over the input | 0.21 pF | 0.21 pF | 0.23 pF |
+| swing of C_in plus C_H over the input | 0.21 pF | 0.29 pF | 0.23 pF |
 
-These figures are from the model bench runs of `signoff sim` at each corner on commit 79b2195, which the CI run repeats. The tracking network sets the SFDR at every corner, and pedestal shape, droop, feedthrough and the buffer's transfer move it by 0.03 dB or less.
+These figures are from the model bench in `make check` on commit 633d645, with the sampler core, buffer, bias and enable block extracted. The tracking network sets the SFDR at every corner, and pedestal shape, droop, feedthrough and the buffer's transfer move it by 0.03 dB or less.
 
 The model follows the transistors. The spectrum record (doc/records/spectrum.rst, made by `make spectrum`) runs a 64-sample coherent spectrum of the whole circuit on transistors, with the core extracted, at tt and ss_cold, and sets it beside the model's sfdr64_db. The transistors give 64.73 dB at tt and 55.48 dB at ss_cold, both third harmonics, within 0.30 dB and 0.06 dB of the model (65.03 dB and 55.54 dB for the same 64-point record), in the record's run on commit e40ce3d.
 
@@ -231,7 +231,9 @@ When en rises during hold, the buffer's input pair wakes with the hold node floa
 
 ## Kit corners
 
-Besides the three locked corners, every bench runs once at twelve crossings (`make crossings`, doc/records/crossings.rst): the pairings of devices, passives, supplies and temperature that the locked corners leave out, and the kit's skew corners sf and fs at -40 C with 1.14 V and vdda at 3.0 and 3.6 V, at 85 C with 1.26 V and 3.6 V, and fs at 27 C with 1.2 V and 3.3 V. At the fs corners ngspice's own search for an operating point first failed on the whole circuit, because the inner nodes of two 50 um PMOS stacks swung by kilovolts in the model's charge partition. Each stack is now one long channel (design failures, No operating point at the fs corners), and the model bench seeds its DC and AC decks from a supply ramp and checks their operating points against it. ngspice's own transient fallback, which switches every source on at once, still stopped some runs at fs, so each transient deck now ends its search for an operating point with a 5 us transient in which every source ramps up from zero, after Newton's method, gmin stepping and source stepping (design failures, Operating points from a supply ramp). On commit 338d37c every bench found its operating point at every crossing, the 1440 mismatch runs of pedestal_mc among them, and every row is met at the skew crossings but the SFDR at sf and fs at -40 C (61.05 to 61.24 dB, the dead zone that holds the sfdr row at ss_cold) and the power row, which binds at tt alone (the datasheet, section Kit corners).
+Besides the three locked corners, every bench runs once at twelve crossings (`make crossings`, doc/records/crossings.rst): the pairings of devices, passives, supplies and temperature that the locked corners leave out, and the kit's skew corners sf and fs at -40 C with 1.14 V and vdda at 3.0 and 3.6 V, at 85 C with 1.26 V and 3.6 V, and fs at 27 C with 1.2 V and 3.3 V. At the fs corners ngspice's own search for an operating point first failed on the whole circuit, because the inner nodes of two 50 um PMOS stacks swung by kilovolts in the model's charge partition. Each stack was then made one long channel (design failures, No operating point at the fs corners), and the model bench seeds its DC and AC decks from a supply ramp and checks their operating points against it. ngspice's own transient fallback, which switches every source on at once, still stopped some runs at fs, so each transient deck now ends its search for an operating point with a 5 us transient in which every source ramps up from zero, after Newton's method, gmin stepping and source stepping (design failures, Operating points from a supply ramp). On commit 338d37c every bench found its operating point at every crossing, the 1440 mismatch runs of pedestal_mc among them, and every row is met at the skew crossings but the SFDR at sf and fs at -40 C (61.05 to 61.24 dB, the dead zone that holds the sfdr row at ss_cold) and the power row, which binds at tt alone (the datasheet, section Kit corners).
+
+Both long channels are series stacks of 25 um devices again, so that the generator can draw them, and the bias's stack carries 20 fF on each inner node. With the sampler, buffer, bias and enable block extracted, every whole-circuit bench, the loop deck and the model bench find their operating points at the three corners and the twelve crossings (doc/records/operating_points.rst, made by `make operating-points`), each transient deck cut to its operating point and pedestal_mc with three seeds at each level. The noise, psrr and loop decks now take the same order as the transient decks, because the noise and psrr decks' hold operating point had failed at sf at -40 C on the detector's stack (design failures, Hold operating point of the AC decks at sf and -40 C).
 
 ## Use
 
