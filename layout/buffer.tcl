@@ -373,23 +373,20 @@ foreach y [lrange $cap_rows 0 end-1] {
     via 5 $gap_x $y
 }
 
-# bottom plates of the output capacitor to vss, under the array on metal4
-set vss_y [lindex $cap_rows 0]
-set vss_tab [expr {$east_column + $half + 2.0}]
-rect m5 $east_column [expr {$vss_y - 1.0}] [expr {$vss_tab + 0.45}] [expr {$vss_y + 1.0}]
-via 4 $vss_tab $vss_y
-rect m4 [dict get $spine vss] [expr {$vss_y - 0.2}] $vss_tab [expr {$vss_y + 0.2}]
-via 3 [dict get $spine vss] $vss_y
-dict lappend taps vss $vss_y
+# a metal5 tab from a column of bottom plates, down to metal4 and along it to a spine
+proc plate_tab {net y column tab} {
+    global spine taps
+    rect m5 [expr {min($column, $tab - 0.45)}] [expr {$y - 1.0}] [expr {max($column, $tab + 0.45)}] [expr {$y + 1.0}]
+    via 4 $tab $y
+    rect m4 [dict get $spine $net] [expr {$y - 0.2}] $tab [expr {$y + 0.2}]
+    via 3 [dict get $spine $net] $y
+    dict lappend taps $net $y
+}
 
-# out from its spine to the west bottom plates
-set out_y [lindex $cap_rows 3]
-set out_tab [expr {$cap_west - $half - 2.0}]
-rect m5 [expr {$out_tab - 0.45}] [expr {$out_y - 1.0}] $cap_west [expr {$out_y + 1.0}]
-via 4 $out_tab $out_y
-rect m4 [dict get $spine out] [expr {$out_y - 0.2}] $out_tab [expr {$out_y + 0.2}]
-via 3 [dict get $spine out] $out_y
-dict lappend taps out $out_y
+# bottom plates of the output capacitor to vss, and out from its spine to the west
+# bottom plates, each under the array on metal4
+plate_tab vss [lindex $cap_rows 0] $east_column [expr {$east_column + $half + 2.0}]
+plate_tab out [lindex $cap_rows 3] $cap_west [expr {$cap_west - $half - 2.0}]
 
 # zero resistor beside the array, so nz stays a few um long
 set nz_y [lindex $cap_rows 1]

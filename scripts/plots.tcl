@@ -119,6 +119,20 @@ proc tag {level} {
     return [string map {. v} $level]
 }
 
+# rows of an ngspice wrdata file, each of count numbers
+proc wrdata_rows {path count} {
+    set rows {}
+    set number 0
+    foreach line [split [string trim [read_text $path]] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $count} { fail "$path line $number holds [llength $words] values, expected $count" }
+        foreach value $words { number $value "$path line $number" }
+        lappend rows $words
+    }
+    return $rows
+}
+
 # equal columns, one row a line
 proc write_data {name args} {
     global data
@@ -331,12 +345,9 @@ foreach level $loop_levels color {"#1f5fa8" "#2a8a3a" "#c0392b"} {
     set gains {}
     set phases {}
     set number 0
-    foreach line [split [string trim [read_text $path]] \n] {
+    foreach words [wrdata_rows $path 4] {
         incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 4} { fail "$path line $number holds [llength $words] values, expected 4" }
         lassign $words frequency gain frequency_again phase
-        foreach value $words { number $value "$path line $number" }
         if {$frequency != $frequency_again} { fail "$path line $number: the two frequency columns differ" }
         if {[llength $frequencies] > 0 && $frequency <= [lindex $frequencies end]} { fail "$path line $number: frequency does not rise" }
         lappend frequencies $frequency
@@ -363,14 +374,8 @@ foreach corner $corners {
     set path [file join $folder step_response]
     set times {}
     set levels {}
-    set number 0
-    foreach line [split [string trim [read_text $path]] \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2} { fail "$path line $number holds [llength $words] values, expected 2" }
+    foreach words [wrdata_rows $path 2] {
         lassign $words time level
-        number $time "$path line $number"
-        number $level "$path line $number"
         if {$time < 0.95e-6 || $time > 1.4e-6} continue
         lappend times [expr {($time - 1e-6) * 1e9}]
         lappend levels $level
