@@ -547,7 +547,7 @@ The power row is judged at tt alone. The function bench of the same runs prints 
 .. figure:: plots/loop_gain.png
    :width: 640
 
-   Loop gain of the buffer with its 1 pF load at tt, by series injection at the inverting input, at 0.2, 0.6 and 1.0 V out (schematic). The crossover lies between 12.5 and 12.8 MHz. Drawn by scripts/plots.tcl (``make plots``) from the loop bench at tt.
+   Loop gain of the buffer with its 1 pF load at tt, by series injection at the inverting input, at 0.2, 0.6 and 1.0 V out, with the buffer and bias extracted. The crossover lies between 12.4 and 12.6 MHz. Drawn by scripts/plots.tcl (``make plots``) from the loop bench at tt.
 
 Kit corners
 -----------
@@ -759,7 +759,7 @@ With the buffer, bias and enable block extracted (``make check`` on commit 633d6
 SFDR against input frequency
 ----------------------------
 
-The model gives the SFDR at 14 coherent tones from 10.7 kHz to 497 kHz (bins 11 to 509 of a 1024-point record at 1 MS/s), 0.8 Vpp about 0.6 V, each corner with the parameters of its own model bench run. The third harmonic is the largest spur at every tone and corner. At tt and ff_hot every tone meets the 62 dB row, and the lowest figures are 64.8 dB and 71.8 dB at 497 kHz. At ss_cold the held value lags the input through the on-resistance dead zone of the switch, and the resulting third harmonic grows with frequency, so the SFDR reaches 62 dB only up to 229 kHz. That frequency is interpolated in dB against log frequency between the tones at 196 kHz (63.3 dB) and 245 kHz (61.4 dB). At ff_hot below about 40 kHz the tracking error no longer sets the spur, and the curve levels off near 86.5 dB.
+The model gives the SFDR at 14 coherent tones from 10.7 kHz to 497 kHz (bins 11 to 509 of a 1024-point record at 1 MS/s), 0.8 Vpp about 0.6 V, each corner with the parameters of its own model bench run. The third harmonic is the largest spur at every tone and corner. At tt and ff_hot every tone meets the 62 dB row, and the lowest figures are 65.1 dB and 71.8 dB at 497 kHz. At ss_cold the held value lags the input through the on-resistance dead zone of the switch, and the resulting third harmonic grows with frequency, so the SFDR reaches 62 dB only up to 229 kHz. That frequency is interpolated in dB against log frequency between the tones at 196 kHz (63.3 dB) and 245 kHz (61.4 dB). At ff_hot below about 40 kHz the tracking error no longer sets the spur, and the curve levels off near 86.5 dB.
 
 .. list-table::
    :header-rows: 1
@@ -775,21 +775,21 @@ The model gives the SFDR at 14 coherent tones from 10.7 kHz to 497 kHz (bins 11 
      - every tone to 497 kHz
    * - SFDR at 98.6 kHz
      - 69.3 dB
-     - 78.8 dB
+     - 79.1 dB
      - 82.6 dB
    * - SFDR at 245 kHz
      - 61.4 dB
-     - 70.9 dB
+     - 71.2 dB
      - 76.9 dB
    * - SFDR at 497 kHz
      - 55.3 dB
-     - 64.8 dB
+     - 65.1 dB
      - 71.8 dB
 
 .. figure:: plots/sfdr_frequency.png
    :width: 640
 
-   SFDR of the model against input frequency at the three corners. Each point is a 1024-point coherent record at 1 MS/s with a 0.8 Vpp tone, and the dashed line is the 62 dB limit. The dotted marker shows where ss_cold falls through the limit (229 kHz). Drawn by scripts/plots.tcl (``make plots``) from the model runs on commit 6da21a6.
+   SFDR of the model against input frequency at the three corners. Each point is a 1024-point coherent record at 1 MS/s with a 0.8 Vpp tone, and the dashed line is the 62 dB limit. The dotted marker shows where ss_cold falls through the limit (229 kHz). Drawn by scripts/plots.tcl (``make plots``) from the model runs on commit 617142f, with the sampler core, buffer, bias and enable block extracted.
 
 Supply rejection
 ----------------
