@@ -207,25 +207,26 @@ en is a vdd-domain input from the converter's controller, high for operation. Th
 | buffer | follows the hold node | second stage off, vout at vss |
 | nonoverlap, sampler | track and hold with clk | clock gated, the sampler tracks in every clock state and draws only leakage |
 
-While vdda is up and vdd is not, en and its complement are both low and the level shifter alone has no defined state. A vdd-present detector in the enable block (an sg13_hv NMOS gated by vdd against a 0.3 by 600 um sg13_hv PMOS, 32 to 82 nA) then holds off high, so the IP stays powered down until vdd is up. A 55 fF cap_cmim holds the latch through a fast vdda ramp while the detector's load charges. The detector's load and the bias's start-up pull-down are single long channels rather than stacks of 50 um devices, because the inner nodes of a stack stopped ngspice's transient operating point at the fs corners (design failures, No operating point at the fs corners).
+While vdda is up and vdd is not, en and its complement are both low and the level shifter alone has no defined state. A vdd-present detector in the enable block (an sg13_hv NMOS gated by vdd against a stack of twenty-four 0.3 by 25 um sg13_hv PMOS, 49 to 58 nA of vdda current in power-down) then holds off high, so the IP stays powered down until vdd is up. A 55 fF cap_cmim holds the latch through a fast vdda ramp while the detector's load charges. The detector's load and the bias's start-up pull-down are single long channels rather than stacks of 50 um devices, because the inner nodes of a stack stopped ngspice's transient operating point at the fs corners (design failures, No operating point at the fs corners).
 
 The clock generator takes clk or the complement of en, so with en low the sampler tracks in every clock state, its hold node follows the input, and nothing behind the gate switches while the converter's clock keeps running. The gate holds no state, so en acts at once: en falling in hold ends that hold, and en must fall after the converter's last sample. en rising in hold starts a hold at en's edge, and the first valid sample after en rises is the one whose track phase begins after the wake time. The model follows the same rules. The delay chains of the clock generator pass a rising edge at once and delay a falling one, so a phase that an en edge cuts short still leaves the whole delay between a main device and its dummy.
 
-The powerdown bench (benches/powerdown.sp) drives clk and en through kit inverters on a supply of their own. en falls once in track and once in hold, and each is read at least 2 us later with clk held high, held low and running at 1 MHz. en then rises in track for the wake time, and in a run with the clock running it rises and falls in track, in hold and 2 to 4 ns from clk edges, for the shift of the first valid sample after each edge and the least non-overlap over every edge. Its measures (benches/measure/edges.ctl and nonoverlap.ctl) have their own known-answer cases in tests/measure.tcl. The figures below are the worst of the input levels 0.2 and 1.0 V, from the powerdown bench in the CI run on commit f99791c, and the vdda-only current from the startup bench in the same run.
+The powerdown bench (benches/powerdown.sp) drives clk and en through kit inverters on a supply of their own. en falls once in track and once in hold, and each is read at least 2 us later with clk held high, held low and running at 1 MHz. en then rises in track for the wake time, and in a run with the clock running it rises and falls in track, in hold and 2 to 4 ns from clk edges, for the shift of the first valid sample after each edge and the least non-overlap over every edge. Its measures (benches/measure/edges.ctl and nonoverlap.ctl) have their own known-answer cases in tests/measure.tcl. The figures below are the worst of the input levels 0.2 and 1.0 V, from the powerdown bench in `make check` on commit 633d645 with the sampler core, buffer, bias and enable block extracted, and the vdda-only current from the startup bench in the same run. The 5 us pd_running bench, on which the planted power-down faults are judged, reads the current with the clock running after en falls in track at 0.2 V.
 
 | Figure | Limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| vdd and vdda together with en low, clk held high | 1 uA | 0.048 uA | 0.056 uA | 0.247 uA |
-| the same, clk held low | 1 uA | 0.048 uA | 0.056 uA | 0.253 uA |
-| the same, clk running at 1 MHz | 1 uA | 0.048 uA | 0.056 uA | 0.251 uA |
-| of which vdd, worst clock state | | 0.001 uA | 0.006 uA | 0.196 uA |
-| wake_us, en rising in track to vout within 0.5 mV of its final value (row wake_time) | 2 us | 0.306 us | 0.221 us | 0.161 us |
-| shift of the first valid sample after en rises | printed | 0.0003 mV | 0.0012 mV | 0.0006 mV |
+| vdd and vdda together with en low, clk held high | 1 uA | 0.050 uA | 0.058 uA | 0.249 uA |
+| the same, clk held low | 1 uA | 0.049 uA | 0.058 uA | 0.254 uA |
+| the same, clk running at 1 MHz | 1 uA | 0.049 uA | 0.058 uA | 0.252 uA |
+| the same, 5 us bench pd_running (row pd_running_current) | 1 uA | 0.049 uA | 0.058 uA | 0.253 uA |
+| of which vdd, worst clock state | | 0.0004 uA | 0.005 uA | 0.196 uA |
+| wake_us, en rising in track to vout within 0.5 mV of its final value (row wake_time) | 2 us | 0.289 us | 0.215 us | 0.161 us |
+| shift of the first valid sample after en rises | printed | 0.0004 mV | 0.0002 mV | 0.0010 mV |
 | least non-overlap over every edge of the en run (row en_nonoverlap) | 1 ns | 1.81 ns | 1.77 ns | 1.82 ns |
-| held value's move over a hold that en opens | printed | 2.7 mV | 3.2 mV | 4.0 mV |
-| vdda current with vdd absent, settled after a 1 us or 100 us ramp (row vdda_only_current) | 1 uA | 0.005 uA | 0.008 uA | 0.013 uA |
+| held value's move over a hold that en opens | printed | 1.7 mV | 2.0 mV | 2.5 mV |
+| vdda current with vdd absent, settled after a 1 us or 100 us ramp (row vdda_only_current) | 1 uA | 0.020 uA | 0.027 uA | 0.035 uA |
 
-The row pd_current is the worst of the three clock states. With the gate's en input tied high (the planted fault, commit 29af391, 0.2 V in) the clock logic draws 0.89, 0.97 and 1.28 uA with clk running, and before the gate the bench read the current with the clock stopped alone. At ff_hot most of the power-down current, 0.20 uA, is drawn from vdd by the sampler and its clock logic, which stay powered. One to two microseconds after a 1 us vdda ramp the vdda current is at most 0.054 uA (vdda_early_ua at ff_hot). An off-state record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, made by `make off-state-seeds`) shows off high before vdd rises in every seed, after both ramps.
+The row pd_current is the worst of the three clock states. With the gate's en input tied high (the planted fault, 0.2 V in) the clock logic draws 0.92, 1.00 and 1.32 uA with clk running on the pd_running bench (`make check` faults on commit 633d645), and before the gate the bench read the current with the clock stopped alone. At ff_hot most of the power-down current, 0.20 uA, is drawn from vdd by the sampler and its clock logic, which stay powered. One to two microseconds after a 1 us vdda ramp the vdda current is at most 0.138 uA (vdda_early_ua at ff_hot), while the inner nodes of the detector's stack still charge. An off-state record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, made by `make off-state-seeds` on the single-channel detector load, commit 79b2195) shows off high before vdd rises in every seed, after both ramps. The enable configuration's own row shows the same off state on the extracted block at the three corners.
 
 When en rises during hold, the buffer's input pair wakes with the hold node floating, and its gate overlap moves the held value by several mV over that hold. That sample must be discarded, and the model keeps its output unknown until the first track that begins after the wake time has ended. Power up vdda first, then vdd, then the input. This is the order that the startup bench runs with the whole circuit after both ramps, with en tied to vdd, so the IP is held off until vdd is up and then starts. The input must never come before vdd (Phase timing).
 
@@ -275,7 +276,7 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 | tests/faults/bias_startup_kick_on_vss.patch | in layout/bias.tcl, the start-up device's source strapped to the vss bus, so it can only pull vbn down | startup_current, and bias_startup_current in signoff/bias.toml |
 | tests/faults/bias_kick_switch_on_enable.patch | in layout/bias.tcl, the gate of the start-up device's power-down switch strapped to the on bus instead of off, so it conducts in power-down while kick is held at vss | pd_running_current |
 | tests/faults/nonoverlap_nor_undelayed.patch | the clock generator's track-side NOR fed from the hold side's output instead of its delayed copy | nonoverlap_min |
-| tests/faults/nonoverlap_gate_en_tied_high.patch | the clock gate's en inverter fed from vdd, so the gate always passes clk and the clock logic keeps switching in power-down | pd_running_current (1.32 uA at ff_hot, `signoff sim` on commit 35fa927) |
+| tests/faults/nonoverlap_gate_en_tied_high.patch | the clock gate's en inverter fed from vdd, so the gate always passes clk and the clock logic keeps switching in power-down | pd_running_current (1.32 uA at ff_hot in the faults check of `make check` on commit 633d645) |
 | tests/faults/sampler_n_dummy_left_out.patch | the layout loop that places the N dummy starts one group late, so the dummy is missing | core_pedestal (2.0 to 3.3 mV) |
 | tests/faults/sampler_p_dummy_left_out.patch | the same slip in the P dummy loop, one of twelve P dummies missing | LVS, since the core pedestal stays near 1 mV |
 | tests/faults/sampler_p_main_finger_left_out.patch | the layout loop that places the main PMOS fingers places one of each pair, so the main PMOS is half its width while its dummies stay whole | sfdr_typical_fast, the model's SFDR at tt (57.8 dB) |
