@@ -269,6 +269,23 @@ There are five sign-off configurations. signoff/quellis.toml includes signoff/qu
 | bias | bias_startup_current | at least 1 uA | bias_startup: the extracted bias from a vdda ramped from zero in 1 us and in 100 us, with the buffer's schematic on vbp, read through one more current-source unit |
 | enable | enable_off_state | at least 0.95 | enable_off: off over vdda with vdda up and vdd absent, after both ramps, with the bias and buffer schematics as its load. At 0.95 the gate of the bias's start-up switch lies within 0.18 V of vdda, where that hv PMOS passes about 1.5 nA at ff_hot |
 
+`make check` runs its targets side by side, so the CI's time is that of quellis, the longest. The table gives each part's time in the CI run of a fresh clone on commit 6497d8c (19 min 52 s in all on 8 cores), beside the clone's run before the buffer, bias and enable block were drawn (24 min 44 s, the configurations one after another, Quellis architecture, section Project layout and run time). A fault's time runs from the first to the last file in its run folder. The faults before are from `signoff run --only faults` of signoff/quellis.toml on commit 668eaa4, on the same machine.
+
+| Part | Before | After |
+|---|---|---|
+| quellis, rows | 621 s | 832 s |
+| quellis, planted faults | 773 s | 356 s |
+| bias_kick_switch_on_enable (pd_current, then pd_running_current) | 539 s | 29 s |
+| nonoverlap_gate_en_tied_high (pd_current, then pd_running_current) | 677 s | 45 s |
+| nonoverlap_nor_undelayed | 38 s | 60 s |
+| bias_startup_kick_on_vss | 87 s | 180 s |
+| sampler_p_main_finger_left_out (model bench) | 201 s | 355 s |
+| quellis, whole target | about 1,400 s | 1,190 s |
+| sampler | 95 s | 188 s |
+| buffer, bias, enable | not built | 35, 54 and 49 s |
+
+The rows of quellis, and the faults that rerun the model and startup benches, take longer, because every whole-circuit bench now simulates the extracted buffer, bias and enable block. The two power-down faults now rerun the 5 us pd_running bench in place of the 76 us powerdown bench.
+
 Each planted fault is a patch that the sign-off applies to a copy of the project. A fault in a drawn block is a slip in its layout script, rebuilt by `make layout`, because every bench simulates the block's extracted netlist.
 
 | Fault | Slip | Row that must fail |
