@@ -703,7 +703,7 @@ The crossings run on commit 338d37c, with the sampler core alone extracted, foun
 
 Each transient deck takes its operating point from Newton's method, gmin stepping or source stepping, and where all three fail, from a 5 us transient in which every supply and source ramps up from zero (design failures, Operating points from a supply ramp). At the fs crossings ngspice's own fallback, with the sources switched on at once, had stopped some runs of the powerdown, model and pedestal_mc benches. With the ramp alone, the benches at fs at -40 C (vdda 3.0 V) and at 27 C give the figures of the crossings run within 0.0003 mV, 0.01 dB and 1.3 ps.
 
-With the buffer, bias and enable block extracted and both long channels drawn as series stacks, the operating-points record (doc/records/operating_points.rst, ``make operating-points``) shows every whole-circuit bench, the loop deck and the model bench finding their operating points at the three corners and at every crossing. The rows at the crossings have not been run again on the extracted blocks.
+With the buffer, bias and enable block extracted and both long channels drawn as series stacks, the operating-points record (doc/records/operating_points.rst, ``make operating-points`` on commit a694fc4) shows every whole-circuit bench, the loop deck and the model bench finding their operating points at the three corners and at every crossing. The rows at the crossings have not been run again on the extracted blocks.
 
 Output noise
 ------------

@@ -202,7 +202,7 @@ Runs outside the project on commit 338d37c, with this order and with the ramp al
 Series stacks and the operating point
 -------------------------------------
 
-The detector load and the start-up pull-down were folded back into series stacks of 25 um devices, twenty-four and four, so that the generator can draw them. With both stacks on the schematic, pedestal_mc at tt (1.14 V, 0.6 V in, 40 seeds) lost the operating point in 2 runs, where gmin and source stepping failed and the supply-ramp transient stopped with the time step too small (``signoff sim`` on commit c82e53f). In the first of them, at seed 2, either stack alone, with the other block's single channel in place, reached its operating point by the ramp. With the buffer, bias and enable block extracted, the same 40 runs all took gmin stepping (``signoff sim`` on commit 6caf98a). The extracted netlist adds the junction and wiring capacitance of each inner node of the stacks, which the schematic's devices lack. The operating-points record (doc/records/operating_points.rst, ``make operating-points``) shows every whole-circuit bench finding its operating point at the three corners and the twelve crossings with the blocks extracted.
+The detector load and the start-up pull-down were folded back into series stacks of 25 um devices, twenty-four and four, so that the generator can draw them. With both stacks on the schematic, pedestal_mc at tt (1.14 V, 0.6 V in, 40 seeds) lost the operating point in 2 runs, where gmin and source stepping failed and the supply-ramp transient stopped with the time step too small (``signoff sim`` on commit c82e53f). In the first of them, at seed 2, either stack alone, with the other block's single channel in place, reached its operating point by the ramp. With the buffer, bias and enable block extracted, the same 40 runs all took gmin stepping (``signoff sim`` on commit 6caf98a). The extracted netlist differs from the schematic by the wiring capacitance of every node, the stacks' inner nodes among them, and which difference decides these runs was not isolated. With the bias's stack capacitors added later (Pull-down stack swinging on wake, once extracted), the operating-points record (doc/records/operating_points.rst, ``make operating-points`` on commit a694fc4) shows every whole-circuit bench finding its operating point at the three corners and the twelve crossings with the blocks extracted.
 
 Drawing buffer, bias and enable
 -------------------------------
@@ -226,4 +226,4 @@ The buffer's leveller was first drawn as two 30 um rppd segments in series, fold
 Hold operating point of the AC decks at sf and -40 C
 ----------------------------------------------------
 
-The operating-points check on commit 23d804e found every bench's operating point at the three corners and the twelve crossings except the noise and psrr decks at sf at -40 C (both vdda), where the operating point in hold failed in gmin stepping, source stepping and ngspice's own transient fallback, naming node load9 of the detector's stack. Along a stack whose gates are all at vss, the devices near absent see their source near absent and a raised threshold, so they conduct far less than those near vdda, which leaves their inner nodes poorly defined at DC. The single channel that the stack replaces had no such nodes, and these decks had converged at every crossing. Both decks, and the loop deck, whose operating point at fs at -40 C had come from ngspice's own transient fallback, now source benches/ramp_op.ctl before their first operating point and after each reset, as the transient decks do. With that order the hold operating point of the noise deck at sf at -40 C is found by gmin stepping, and the noise is 75.4 uVrms there. At the three corners the noise figures equal those of ``make check`` on commit 633d645 within 0.002 uVrms, the psrr transfers at 1 MHz in hold those of commit 23d804e within 0.02 dB, and the loop's phase margins those of ``make check`` to the printed digit.
+The operating-points check on commit 633d645 found every bench's operating point at the three corners and the twelve crossings except the noise and psrr decks at sf at -40 C (both vdda), where the operating point in hold failed in gmin stepping, source stepping and ngspice's own transient fallback, naming node load9 of the detector's stack. Along a stack whose gates are all at vss, the devices near absent see their source near absent and a raised threshold, so they conduct far less than those near vdda, which leaves their inner nodes poorly defined at DC. The single channel that the stack replaces had no such nodes, and these decks had converged at every crossing. Both decks, and the loop deck, whose operating point at fs at -40 C had come from ngspice's own transient fallback, now source benches/ramp_op.ctl before their first operating point and after each reset, as the transient decks do. With that order the hold operating point of the noise deck at sf at -40 C is found by gmin stepping, and the noise is 75.4 uVrms there. At the three corners the noise figures equal those of ``make check`` on commit 633d645 within 0.002 uVrms, the psrr transfers at 1 MHz in hold those of commit 23d804e within 0.02 dB, and the loop's phase margins those of ``make check`` to the printed digit.

@@ -234,7 +234,7 @@ When en rises during hold, the buffer's input pair wakes with the hold node floa
 
 Besides the three locked corners, every bench runs once at twelve crossings (`make crossings`, doc/records/crossings.rst): the pairings of devices, passives, supplies and temperature that the locked corners leave out, and the kit's skew corners sf and fs at -40 C with 1.14 V and vdda at 3.0 and 3.6 V, at 85 C with 1.26 V and 3.6 V, and fs at 27 C with 1.2 V and 3.3 V. At the fs corners ngspice's own search for an operating point first failed on the whole circuit, because the inner nodes of two 50 um PMOS stacks swung by kilovolts in the model's charge partition. Each stack was then made one long channel (design failures, No operating point at the fs corners), and the model bench seeds its DC and AC decks from a supply ramp and checks their operating points against it. ngspice's own transient fallback, which switches every source on at once, still stopped some runs at fs, so each transient deck now ends its search for an operating point with a 5 us transient in which every source ramps up from zero, after Newton's method, gmin stepping and source stepping (design failures, Operating points from a supply ramp). On commit 338d37c every bench found its operating point at every crossing, the 1440 mismatch runs of pedestal_mc among them, and every row is met at the skew crossings but the SFDR at sf and fs at -40 C (61.05 to 61.24 dB, the dead zone that holds the sfdr row at ss_cold) and the power row, which binds at tt alone (the datasheet, section Kit corners).
 
-Both long channels are series stacks of 25 um devices again, so that the generator can draw them, and the bias's stack carries 20 fF on each inner node. With the sampler, buffer, bias and enable block extracted, every whole-circuit bench, the loop deck and the model bench find their operating points at the three corners and the twelve crossings (doc/records/operating_points.rst, made by `make operating-points`), each transient deck cut to its operating point and pedestal_mc with three seeds at each level. The noise, psrr and loop decks now take the same order as the transient decks, because the noise and psrr decks' hold operating point had failed at sf at -40 C on the detector's stack (design failures, Hold operating point of the AC decks at sf and -40 C).
+Both long channels are series stacks of 25 um devices again, so that the generator can draw them, and the bias's stack carries 20 fF on each inner node. With the sampler, buffer, bias and enable block extracted, every whole-circuit bench, the loop deck and the model bench find their operating points at the three corners and the twelve crossings (doc/records/operating_points.rst, made by `make operating-points` on commit a694fc4), each transient deck cut to its operating point and pedestal_mc with three seeds at each level. The noise, psrr and loop decks now take the same order as the transient decks, because the noise and psrr decks' hold operating point had failed at sf at -40 C on the detector's stack (design failures, Hold operating point of the AC decks at sf and -40 C).
 
 ## Use
 
