@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all check check-cases layout layout-sampler layout-plot dummies feedthrough-floor screen cin-record crossings operating-points seeds off-state-seeds spectrum overload plots clean
+.PHONY: all check check-cases layout layout-sampler layout-quellis_th layout-plot dummies feedthrough-floor screen cin-record crossings operating-points seeds off-state-seeds spectrum overload plots clean
 
 all: layout
 	$(SIGNOFF) sim signoff/quellis.toml function --corner tt
@@ -32,6 +32,7 @@ check-cases:
 	tclsh tests/model_measure.tcl || code=1; \
 	tclsh tests/model.tcl || code=1; \
 	tclsh tests/noise_parts.tcl || code=1; \
+	tclsh tests/wired.tcl || code=1; \
 	echo "$$code $$(($$(date +%s) - start))" > build/check/cases.status; \
 	exit $$code
 
@@ -43,7 +44,13 @@ check-%:
 
 BLOCKS := sampler buffer bias enable
 
-layout: $(addprefix layout-,$(BLOCKS))
+layout: layout-quellis_th
+
+# the top cell reads every block's GDS, and Magic writes its LEF beside its GDS
+layout-quellis_th: $(addprefix layout-,$(BLOCKS))
+	rm -f build/layout/quellis_th.gds build/layout/quellis_th.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/quellis_th.tcl < /dev/null
+	test -s build/layout/quellis_th.gds && test -s build/layout/quellis_th.lef
 
 # magic exits 0 even when its script stops on an error, so the outputs are checked
 layout-%:
@@ -58,7 +65,7 @@ layout-sampler:
 
 layout-plot: layout
 	@test -n "$(PYTHON_EXE)" || { echo "layout-plot: PYTHON_EXE (Python with the klayout module) is not set"; exit 1; }
-	for block in $(BLOCKS); do $(PYTHON_EXE) scripts/plot_layout.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
+	for block in $(BLOCKS) quellis_th; do $(PYTHON_EXE) scripts/plot_layout.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 dummies: layout
 	tclsh layout/count_dummies.tcl tests/cases/dummies_complete.spice tests/cases/dummies_switch.spice

@@ -1,5 +1,5 @@
 quellis droop: 600 ns holds with the input at the far end of the range
-.include blocks/quellis_th.spice
+.include benches/quellis_th_wired.spice
 
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}

@@ -1,5 +1,5 @@
 quellis function: nine held levels at 1 MS/s with 400 ns of track
-.include blocks/quellis_th.spice
+.include benches/quellis_th_wired.spice
 
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}

@@ -1,5 +1,5 @@
 quellis kickback: the vin pin and its driver as track begins after a full-scale change in hold
-.include blocks/quellis_th.spice
+.include benches/quellis_th_wired.spice
 
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}

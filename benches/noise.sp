@@ -1,5 +1,5 @@
 quellis noise: sampled kT/C in track at the hold node, buffer in hold at the output
-.include blocks/quellis_th.spice
+.include benches/quellis_th_wired.spice
 .param clkhold=0
 
 vdd vdd 0 {vdd}

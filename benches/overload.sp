@@ -1,5 +1,5 @@
 quellis overload: the input at 0 V or vdd during a hold and for three periods, then back in range
-.include blocks/quellis_th.spice
+.include benches/quellis_th_wired.spice
 .param vlevel=0.2 overload=0
 
 * overload 0 drives the input to 0 V, overload 1 to vdd. Each is set against the same hold

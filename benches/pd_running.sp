@@ -1,5 +1,5 @@
 quellis power-down current with the clock running, read soon after en falls
-.include blocks/quellis_th.spice
+.include benches/quellis_th_wired.spice
 
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}

@@ -1,5 +1,5 @@
 quellis pedestal: five levels, one sampling edge each
-.include blocks/quellis_th.spice
+.include benches/quellis_th_wired.spice
 
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}

@@ -1,5 +1,5 @@
 quellis pedestal at one level, one sampling edge, for mismatch seeds
-.include blocks/quellis_th.spice
+.include benches/quellis_th_wired.spice
 
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}

@@ -1,5 +1,5 @@
 quellis phase timing at the switch gates, loaded by the switch itself
-.include blocks/quellis_th.spice
+.include benches/quellis_th_wired.spice
 
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}

@@ -1,5 +1,5 @@
 quellis power-down: leakage with en low and the clock held or running, wake in track, and en against the clock
-.include blocks/quellis_th.spice
+.include benches/quellis_th_wired.spice
 
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}

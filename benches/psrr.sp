@@ -1,5 +1,5 @@
 quellis supply rejection: vout against ripple on vdd and on vdda alone, in hold and in track
-.include blocks/quellis_th.spice
+.include benches/quellis_th_wired.spice
 .param clkhold=1 ripple_vdd=1 ripple_vdda=0 probe=0
 
 vdd vdd 0 dc {vdd} ac {ripple_vdd}

@@ -1,5 +1,5 @@
 quellis settling: 0.8 V steps up and down in a 2 us track
-.include blocks/quellis_th.spice
+.include benches/quellis_th_wired.spice
 
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}

@@ -1,5 +1,5 @@
 quellis spectrum: 64 held samples of a tone in bin 31 at 1 MS/s
-.include blocks/quellis_th.spice
+.include benches/quellis_th_wired.spice
 
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}

@@ -1,5 +1,5 @@
 quellis start-up: analog supply ramped from zero, then the switch supply after it
-.include blocks/quellis_th.spice
+.include benches/quellis_th_wired.spice
 .param tramp=1u
 
 * bias and buffer from a ramped analog supply, every node from zero

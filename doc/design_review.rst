@@ -142,9 +142,9 @@ The plan was reviewed before design by reading and hand arithmetic, and a second
    * - 22
      - The top cell's schematic holds the inter-block wire-load estimates, plain capacitors that a drawn macro has no device for, so its LVS would fail.
      - blocks the macro's row
-     - The estimates move into a netlist of another name that only the leaf-cell benches include, when the macro is drawn.
-     - the macro's LVS
-     - coming with its part
+     - blocks/quellis_th.spice holds the five block instances alone and is the macro's LVS schematic. The estimates live in benches/quellis_th_wired.spice, a copy of the same instances with the four capacitors, which every whole-circuit bench includes and which the sign-off drops where the macro itself is the cell. A case of ``make check`` (tests/wired.tcl) fails when the two copies' instances differ.
+     - LVS of signoff/quellis_macro.toml; tests/wired.tcl
+     - run
    * - 23
      - A loop bandwidth cut can't bring the output noise to 105 uV within the settling and power rows, because the Miller zero resistor and the output device act on the output node.
      - risks settling and power
@@ -196,8 +196,8 @@ The plan was reviewed before design by reading and hand arithmetic, and a second
    * - 31
      - A planted fault that patches the SPICE of a drawn block catches nothing, because every bench simulates the block's extracted netlist, built from the unchanged layout. The start-up fault left startup_current near 3.8 uA at ss_cold once bias had its layout key.
      - blocks CI
-     - A fault in a drawn block is the same slip planted in its Magic Tcl script, with build = "make layout". The two bias faults are slips in layout/bias.tcl (the start-up device's source strapped to vss, the start-up switch's gate strapped to the on bus). The clock generator's two faults stay in its SPICE until it is drawn.
-     - faults check of signoff/quellis.toml (startup_current, pd_running_current) and of signoff/bias.toml (bias_startup_current)
+     - A fault in a drawn block is the same slip planted in its Magic Tcl script, with build = "make layout". The two bias faults are slips in layout/bias.tcl (the start-up device's source strapped to vss, the start-up switch's gate strapped to the on bus). The clock generator's two faults moved into layout/nonoverlap.tcl in the change that drew it.
+     - faults check of signoff/quellis.toml (startup_current, pd_running_current, nonoverlap_min) and of signoff/bias.toml (bias_startup_current)
      - run
    * - 32
      - CI would pass its time once every block is extracted. The two faults aimed at pd_current reran the 76 us powerdown bench at six points each, and the configurations ran one after another.
@@ -220,9 +220,9 @@ The plan was reviewed before design by reading and hand arithmetic, and a second
    * - 35
      - Generated cells with plain names (cunit, pfinger) collide when the top cell reads several blocks' layouts, and Magic keeps the later cell for both.
      - blocks the macro's LVS
-     - Every generated cell is named with its block's name first (sampler_cunit, buffer_cunit, bias_nunit, enable_stack_unit). The top script's stop on Magic's warning comes with the top cell.
-     - the layout scripts; the top cell's LVS, coming with its part
-     - partly run
+     - Every generated cell is named with its block's name first (sampler_cunit, buffer_cunit, bias_nunit, enable_stack_unit). Magic only warns when a GDS read replaces a loaded cell, so layout/quellis_th.tcl reads the structure names of each block's GDS first and stops on any name already loaded.
+     - the layout scripts; the top cell's LVS (signoff/quellis_macro.toml)
+     - run
    * - 36
      - The function row mostly measures feedthrough: each level moves 300 ns into the hold of the sample before, so the errors follow the next step, up to 1.87 mV at ff_hot. A converter whose multiplexer changes channel during the conversion sees the same.
      - minor

@@ -52,7 +52,7 @@ proc read_file {name} {
 
 proc deck_head {title} {
     global root
-    return "$title\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n.include [file join $root blocks quellis_th.spice]\n"
+    return "$title\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n.include [file join $root benches quellis_th_wired.spice]\n"
 }
 
 # ngspice returns non-zero after some warnings, so the log and the figures decide

@@ -29,7 +29,7 @@ close $fh
 set fh [open benches/droop.sp]
 set deck [read $fh]
 close $fh
-set include ".include blocks/quellis_th.spice"
+set include ".include benches/quellis_th_wired.spice"
 if {[string first $include $deck] < 0} {
     puts stderr "feedthrough_floor: benches/droop.sp no longer includes the whole circuit as expected"
     exit 1
