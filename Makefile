@@ -41,7 +41,7 @@ check-%:
 	echo "$$code $$(($$(date +%s) - start))" > build/check/$*.status; \
 	exit $$code
 
-BLOCKS := sampler buffer bias enable
+BLOCKS := sampler buffer bias enable nonoverlap
 
 layout: $(addprefix layout-,$(BLOCKS))
 
