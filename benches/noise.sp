@@ -16,6 +16,11 @@ rsrc src vin 1k
 xdut vin clk vdd vout vdd vdda 0 quellis_th
 xload vout 0 cap_cmim w=25.8u l=25.8u
 
+* in hold the floating hold node's DC value is set by leakage alone, and at ss_cold it has a
+* second solution near vss that the supply ramp can reach, so the search starts at the
+* sampled value
+.nodeset v(xdut.hold)=0.6
+
 .control
 source benches/ramp_op.ctl
 * phases at the operating point, since a noise figure of the other state would pass unseen

@@ -17,6 +17,11 @@ rsrc src vin 1k
 xdut vin clk vdd vout vdd vdda 0 quellis_th
 xload vout 0 cap_cmim w=25.8u l=25.8u
 
+* in hold the floating hold node's DC value is set by leakage alone, and at ss_cold it has a
+* second solution near vss that the supply ramp can reach, so the search starts at the
+* sampled value
+.nodeset v(xdut.hold)=0.6
+
 * current into the hold node, for its capacitance in the probe run alone
 iprobe 0 xdut.hold dc 0 ac {probe}
 

@@ -3,39 +3,55 @@ Quellis track-and-hold
 
 Quellis is a buffered track-and-hold for the input of a microcontroller's 10-bit, 1 MS/s SAR ADC on IHP SG13G2. A dummy-compensated CMOS transmission gate on sg13_lv devices samples the input onto a cap_cmim hold capacitor C_H. A matched cap_cmim C_in on the input side of the gate makes the channel charge of the switch split evenly, so half-width dummies cancel it. A two-stage Miller op-amp on sg13_hv devices, in unity gain from the 3.3 V supply, drives the converter's 1 pF sampling capacitor. A non-overlapping clock generator derives the switch and dummy phases from the converter's sample clock, and a beta-multiplier biases the buffer. An enable block shifts the power-down input en into the 3.3 V domain, and with en low the IP draws only leakage. There is no trim, so every figure below is untrimmed.
 
-The sampler core (switch, dummies, clock drivers, C_H and C_in) is drawn and every whole-circuit figure simulates its extracted layout. The clock generator, enable block, buffer and bias are simulated as schematics.
+Quellis is delivered as the hard macro quellis_th, 387.5 by 210.1 um, with its pins on the edge and a LEF abstract. Every block is drawn, and every whole-circuit figure below simulates the blocks' extracted layouts unless it says otherwise.
 
 Ports
 -----
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 14 76
+   :widths: 8 12 10 8 62
 
    * - Pin
      - Type
+     - Layer
+     - Side
      - Function
    * - vin
      - analog input
+     - Metal4
+     - south
      - Signal, 0.2 to 1.0 V, from a source of 1 kOhm. C_in, the input-side twin of C_H, is placed on this pin inside the core.
    * - clk
      - digital input
+     - Metal3
+     - west
      - Sample clock from the converter's controller, 0 to vdd. High is track and low is hold. The sample is taken on the falling edge.
    * - en
      - digital input
+     - Metal3
+     - west
      - Enable from the converter's controller, 0 to vdd. High for operation, low for power-down. It acts at once and gates the clock, so with en low the sampler tracks whatever clk does.
    * - vout
      - analog output
+     - Metal4
+     - north
      - Held value through the buffer. It drives the next stage's 1 pF sampling capacitor. At vss in power-down.
    * - vdd
      - supply
+     - Metal3
+     - west
      - Switch and clock supply, 1.14 to 1.26 V.
    * - vdda
      - supply
+     - Metal4
+     - north
      - Buffer and bias supply, 3.0 to 3.6 V.
    * - vss
      - ground
-     - Common ground and substrate.
+     - Metal3
+     - south
+     - Common ground and substrate. The pin is the outer ring's south side.
 
 The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (ss devices, 1.14 V, 3.0 V, -40 C, wcs passives) and ff_hot (ff devices, 1.26 V, 3.6 V, 85 C, bcs passives). Every testbench feeds the input through 1 kOhm with 1 ns edges, drives clk from a kit inverter (sg13g2_inv_1) and loads vout with a 1 pF cap_cmim.
 
@@ -1007,7 +1023,7 @@ The phases are those of the classic gate. The main devices turn off together on 
 Layout
 ------
 
-The sampler core, the buffer, the bias and the enable block are drawn with Magic Tcl from the kit's device generators, each by a script of its own that takes its sizes from the block's netlist. The clock generator is not drawn yet and is simulated from its schematic.
+Every block is drawn with Magic Tcl from the kit's device generators, by a script of its own that takes its sizes from the block's netlist, and the top cell is assembled from the blocks' layouts by one more script.
 
 .. list-table::
    :header-rows: 1
@@ -1033,8 +1049,21 @@ The sampler core, the buffer, the bias and the enable block are drawn with Magic
      - 60 by 30
      - 1,791
      - cross-coupled loads side by side in one orientation, and the pull-downs likewise, the detector's load stack in one row
+   * - nonoverlap
+     - 45 by 12.5
+     - 561
+     - both delay chains of the same cells in one orientation at one pitch, side by side, the clock gate beside the clk and en pins
+   * - quellis_th
+     - 387.5 by 210.1
+     - 81,427
+     - the macro: hold one straight Metal4 run from the switch to the buffer's input, away from the phase lines; vdd, vdda and vss rings
 
-Areas are the sign-off's LVS figures. The blocks are not yet assembled into a top cell, so the macro's size, pins and LEF are not given here.
+Areas are the sign-off's LVS figures. The sampler lies along the south side with its capacitor array to the east, and the buffer, turned over, above its switch, so that hold runs straight up 67.5 um from the switch to the buffer's positive input. The clock generator sits west of the sampler, and the bias and enable block in a column east of the buffer. The supplies run in three 2 um rings, vdd inside and vss at the edge, with their horizontal sides on Metal3 and their vertical sides on Metal4. The pins are listed in Ports, each a strip of its layer ending on the macro's edge, and vss is the outer ring itself. The LEF abstract, written by Magic, holds the pins and covers every other shape with obstruction.
+
+.. figure:: quellis_th_layout.png
+   :width: 640
+
+   The macro quellis_th, with the sampler along the bottom, the buffer above its switch, the clock generator to the west and the bias and enable block east of the buffer.
 
 .. figure:: sampler_layout.png
    :width: 640
@@ -1055,3 +1084,8 @@ Areas are the sign-off's LVS figures. The blocks are not yet assembled into a to
    :width: 480
 
    The enable block, with the en inverter and the level shifter on the left and the vdd detector's load stack on the right.
+
+.. figure:: nonoverlap_layout.png
+   :width: 640
+
+   The clock generator, with the clock gate at the west end beside clk and en, the two delay chains in the middle and the output buffers for p1 and p2 at the east end.

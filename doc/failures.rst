@@ -227,3 +227,18 @@ Hold operating point of the AC decks at sf and -40 C
 ----------------------------------------------------
 
 The operating-points check on commit 633d645 found every bench's operating point at the three corners and the twelve crossings except the noise and psrr decks at sf at -40 C (both vdda), where the operating point in hold failed in gmin stepping, source stepping and ngspice's own transient fallback, naming node load9 of the detector's stack. Along a stack whose gates are all at vss, the devices near absent see their source near absent and a raised threshold, so they conduct far less than those near vdda, which leaves their inner nodes poorly defined at DC. The single channel that the stack replaces had no such nodes, and these decks had converged at every crossing. Both decks, and the loop deck, whose operating point at fs at -40 C had come from ngspice's own transient fallback, now source benches/ramp_op.ctl before their first operating point and after each reset, as the transient decks do. With that order the hold operating point of the noise deck at sf at -40 C is found by gmin stepping, and the noise is 75.4 uVrms there. At the three corners the noise figures equal those of ``make check`` on commit 633d645 within 0.002 uVrms, the psrr transfers at 1 MHz in hold those of commit 23d804e within 0.02 dB, and the loop's phase margins those of ``make check`` to the printed digit.
+
+Drawing the clock generator
+---------------------------
+
+The first DRC of the clock generator found 51 Metal2 and Metal3 spacing errors. Where two diffusions of one net in a column, or a diffusion and the next column's gate drop, landed on one track 0.11 to 0.2 um apart, their separate via pads and the 0.3 um track left slots under the 0.21 um space rule. Pads closer than a track pitch are now joined on Metal2, and the tracks are drawn as tall as the pads (0.4 um). The n-tie strip also ended 0.23 um from the ends of its n-well, against 0.24 um (NW.e), and both tie strips now stop 0.5 um inside the block's edges.
+
+Assembling the macro
+--------------------
+
+The first top cell lost the via that joins the buffer's negative input to its output spine, and LVS reported vout missing the gate of an input device. The buffer's pins lie half a grid step off the 0.01 um grid (its inn bus ends at -3.025 um), so the via centred on them was off that grid, and Magic reported no room for a cut and wrote none, the trap already met in the enable block's capacitor stacks. layout/quellis_th.tcl now rounds every point it takes from a block onto the 0.01 um grid. The same first run found the taps of the enable block's on and off outputs 0.05 um from its lowest gate track on Metal3 (M3.b) and the Metal4 hop of off 0.2 um from the vss strap (M4.b). The taps now sit 1.2 um lower on the outputs' Metal2, below the tracks, and the hop is made inside the buffer's outline.
+
+Hold operating point of the noise deck at ss_cold
+-------------------------------------------------
+
+With the clock generator drawn and the benches' kit inverter simulated from the kit's layout, the noise deck's operating point in hold at ss_cold was no longer found by gmin stepping but by the supply ramp, and the sign-off noted it. That operating point held the floating hold node and vout at 0.040 V with the input at 0.6 V, drew 106 uA from vdda against 90 uA, and gave 62.1 uVrms against 72.3 uVrms (CI of a fresh clone on commit 6e1b7cb, and a copy of the deck that prints these nodes). In hold the node's DC value is set by leakage alone, and at ss_cold that balance has a second solution near vss, which a ramp from zero with the switch held off reaches. The same deck on commit b15e902 found hold at 0.550 V by gmin stepping. The noise and psrr decks now start the search at the sampled value with a nodeset on the hold node (0.6 V), and at ss_cold gmin stepping then finds hold at 0.535 V and 72.3 uVrms, while tt and ff_hot give their earlier figures (85.5 and 99.3 uVrms) and the psrr figures at ss_cold equal those of the datasheet (``signoff sim`` of both benches).

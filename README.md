@@ -1,6 +1,6 @@
 # Quellis
 
-Quellis is a buffered track-and-hold for the input of a microcontroller's 10-bit, 1 MS/s SAR ADC on IHP SG13G2. A dummy-compensated CMOS transmission gate on sg13_lv devices samples the input onto a cap_cmim hold capacitor C_H. A matched cap_cmim C_in on the input side of the gate makes the switch's channel charge split evenly, so the half-width dummies cancel it whatever the edge rate. A two-stage Miller op-amp on sg13_hv devices, in unity gain from the 3.3 V supply, drives the converter's 1 pF sampling capacitor. A non-overlapping clock generator turns the converter's sample clock into the switch and dummy phases, and a beta-multiplier biases the buffer. An enable pin (en) shifts a power-down request into the 3.3 V domain, so that the IP draws only leakage while the converter is idle. The pedestal is untrimmed. The sampler core (switch, clock drivers and both capacitors), the buffer, the bias and the enable block are drawn and signed off from their extracted layouts, and every whole-circuit bench simulates them extracted.
+Quellis is a buffered track-and-hold for the input of a microcontroller's 10-bit, 1 MS/s SAR ADC on IHP SG13G2. A dummy-compensated CMOS transmission gate on sg13_lv devices samples the input onto a cap_cmim hold capacitor C_H. A matched cap_cmim C_in on the input side of the gate makes the switch's channel charge split evenly, so the half-width dummies cancel it whatever the edge rate. A two-stage Miller op-amp on sg13_hv devices, in unity gain from the 3.3 V supply, drives the converter's 1 pF sampling capacitor. A non-overlapping clock generator turns the converter's sample clock into the switch and dummy phases, and a beta-multiplier biases the buffer. An enable pin (en) shifts a power-down request into the 3.3 V domain, so that the IP draws only leakage while the converter is idle. The pedestal is untrimmed. Every block is drawn and signed off from its extracted layout, every whole-circuit bench simulates them extracted, and the blocks are assembled into the hard macro quellis_th, with its pins on the edge and a LEF abstract.
 
 ## Block diagram
 
@@ -29,6 +29,8 @@ vin --------------------------------------------[tgate]-+-- hold ----+-->[buffer
 | bias | blocks/bias.spice | sg13_hv, rppd | vbp on off vdda vss |
 | quellis_th | blocks/quellis_th.spice | the blocks | vin clk en vout vdd vdda vss |
 
+blocks/quellis_th.spice is the macro's schematic, against which its LVS runs, and holds the five block instances alone. The whole-circuit benches include benches/quellis_th_wired.spice instead, the same instances with estimates of the inter-block wires (20 fF on vout and vbp, 10 fF on p1 and p2), because there every block is a leaf cell. The macro's own configuration simulates its drawn wires.
+
 ## Switch and hold capacitor
 
 The switch is two 10 um main NMOS fingers and twenty-four 4.5 um main PMOS fingers at L = 0.25 um, written as repeated single-finger instances, with one NMOS and twelve PMOS dummy fingers of the same size on the hold side, so each dummy is exactly half its main device. C_H and C_in are 34 cap_cmim cells of 12.8 um square each, 8.43 pF a side at typical.
@@ -48,7 +50,7 @@ The switch couples the input into the floating hold node through its own source 
 
 ## Layout
 
-Every analog block but the clock generator is drawn by a Magic Tcl script of its own, which places the kit's device generators and wires them. The procedures that the scripts share (rectangles, vias, ties, labelled pins, a generator call, the netlist reader and the rppd implant-block cell) are in layout/common.tcl. `make layout` builds every block into build/layout/. Each script reads its device sizes from the block's netlist, so a resize is made in the schematic alone, and stops where the netlist no longer fits its floorplan. Every cell that a script generates is named with its block's name first (sampler_cunit, buffer_cunit, bias_nunit), so that a top cell can read every block without one cell overwriting another. Each block has a configuration of its own, in which the sign-off runs DRC, LVS and extraction and simulates the extracted block on a bench of its own. signoff/quellis.toml gives every drawn block its layout key, so every whole-circuit bench simulates them extracted. The clock generator (nonoverlap) is still simulated from its schematic.
+Every block is drawn by a Magic Tcl script of its own, which places the kit's device generators and wires them. The procedures that the scripts share (rectangles, vias, ties, labelled pins, a generator call, the netlist reader and the rppd implant-block cell) are in layout/common.tcl. `make layout` builds every block into build/layout/. Each script reads its device sizes from the block's netlist, so a resize is made in the schematic alone, and stops where the netlist no longer fits its floorplan. Every cell that a script generates is named with its block's name first (sampler_cunit, buffer_cunit, bias_nunit), so that a top cell can read every block without one cell overwriting another. Each block has a configuration of its own, in which the sign-off runs DRC, LVS and extraction and simulates the extracted block on a bench of its own. signoff/quellis.toml gives every block its layout key, so every whole-circuit bench simulates them extracted, and the benches' clock source, the kit's sg13g2_inv_1, is simulated from the kit's own layout.
 
 | Block | Script | Size | Area (LVS figure) | Own row, bench |
 |---|---|---|---|---|
@@ -56,6 +58,7 @@ Every analog block but the clock generator is drawn by a Magic Tcl script of its
 | buffer | layout/buffer.tcl | 108 by 117 um | 12,566 um2 | buffer_phase_margin, loop |
 | bias | layout/bias.tcl | 63 by 28 um | 1,789 um2 | bias_startup_current, bias_startup |
 | enable | layout/enable.tcl | 60 by 30 um | 1,791 um2 | enable_off_state, enable_off |
+| nonoverlap | layout/nonoverlap.tcl | 45 by 12.5 um | 561 um2 | nonoverlap_gap, nonoverlap_gap |
 
 The switch fingers of the sampler lie in two rows, NMOS and PMOS, each in one orientation, with every dummy between two main fingers (main, dummy, main) so that main and dummy share a centroid. Source and drain straps are on Metal1 over the fingers, and vin and hold leave at the finger ends, with hold on Metal2 buses beside the rows. The 68 capacitor cells form four rows of 17 in the order vin, hold, hold, vin, a common centroid for both sides, with vss-tied TopMetal1 between every hold row and vin row. The script takes the finger and capacitor counts and sizes from blocks/tgate.spice and blocks/chold.spice, and the clock drivers from blocks/clkdrv.spice, and stops unless the main fingers are even in number with exactly half as many dummies. It also writes the switch alone into build/layout/tgate.gds.
 
@@ -72,6 +75,30 @@ The bias's 1 to 4 NMOS pair is one row, dummy B B A B B dummy, with xn1 (A) in t
 The enable block's cross-coupled loads are one cell placed twice, side by side in one orientation, and so are its two pull-downs, and both halves are wired by the same loop. The twenty-four devices of the vdd detector's load stand side by side in one row in an n-well of their own on vdda, and the en inverter keeps its own n-well on vdd, apart from the 3.3 V wells.
 
 ![enable](doc/enable_layout.png)
+
+The clock generator is one row of twenty columns, NMOS below a channel of six Metal3 tracks and PMOS above it. The clock gate (the en inverter and the NOR that forms clkb) takes the three westmost columns, beside the clk and en pins, and the two delay chains follow in eight consecutive columns of the same four cells, in one orientation and at one pitch, with the same wiring. The script reads the delay stages from the nonoverlap_delay subcircuit and flattens them. With the block extracted the whole circuit's gap is 0.2 to 0.3 ns longer than with its schematic (2.03 against 1.79 ns at tt on the phases bench), and extraction gives the block 65 fF of wiring in all. The nonoverlap_max row (3 ns) still holds it.
+
+![clock generator](doc/nonoverlap_layout.png)
+
+### The macro
+
+layout/quellis_th.tcl assembles the top cell quellis_th from the five blocks' GDS files, read read-only so that each block is written out exactly as its own configuration signed it off. Magic only warns when a GDS read replaces a cell that is already loaded, so the script reads the structure names of each file first and stops on a name that is already there. The sampler lies along the bottom with its capacitor array to the east. The buffer is turned by 180 degrees above the sampler's switch, so that the tap of its positive input lies straight over the sampler's hold pin and hold is one vertical Metal4 run of 67.5 um, 53.6 um east of the ends of the phase lines at the sampler's west edge. The clock generator sits west of the sampler with its p1 and p2 level with the sampler's, so the phases are two straight Metal3 wires across a 3 um gap. The bias and the enable block form a column east of the buffer. vbp is one straight Metal2 wire along the buffer's vbp bus, on and off run down the column on Metal4, and en runs on Metal3 through the channel between the sampler and the buffer to the clock generator and the enable block.
+
+Three rings run around the macro, vdd inside, then vdda, then vss at the edge, each 2 um wide, with their horizontal sides on Metal3 and their vertical sides on Metal4. Each block's supply pin reaches its ring by a straight strap on the layer that crosses the other rings, and the bias and enable block take vss and vdda from two Metal4 straps beside the buffer. The macro is 387.5 by 210.1 um, 81,427 um2 (the sign-off's LVS figure), against 36,945 um2 of blocks. The sampler's 313 um capacitor array sets its width, and the area above the array east of the bias and enable column is empty. Magic writes the LEF abstract (`lef write -hide`, build/layout/quellis_th.lef), with the pins below and every other shape as obstruction.
+
+| Pin | Layer | Side | Centre from the corner | Width |
+|---|---|---|---|---|
+| vin | Metal4 | south | 89.91 um from the west | 0.4 um |
+| vss | Metal3 | south | the outer ring, along the whole side | 2 um deep |
+| clk | Metal3 | west | 43.25 um from the south | 0.3 um |
+| vdd | Metal3 | west | 67.95 um from the south | 0.6 um |
+| en | Metal3 | west | 79.20 um from the south | 0.3 um |
+| vout | Metal4 | north | 97.20 um from the west | 0.4 um |
+| vdda | Metal4 | north | 154.15 um from the west | 1 um |
+
+signoff/quellis_macro.toml signs the macro off: DRC, LVS against blocks/quellis_th.spice, the LEF against the layout, and function_tt on the whole macro extracted with its drawn wires.
+
+![macro](doc/quellis_th_layout.png)
 
 Magic writes rppd without its implant block (EXTBlock, 111/0), without which LVS finds no resistor. Each script that draws an rppd places a cell of that layer alone over it, written as GDS and read back read-only (extblock_cell in layout/common.tcl).
 
@@ -243,8 +270,8 @@ The sign-off tool `signoff` must be installed on the machine, together with ngsp
 | Command | What it does |
 |---|---|
 | `make` | builds the layout and runs the whole circuit at tt, printing its figures |
-| `make layout` | draws the sampler core, buffer, bias and enable block into build/layout/ (`make layout-buffer` and so on for one block) |
-| `make check` | builds the layout, then runs side by side, one make target each, the known-answer cases of the benches' own measurement scripts (tests/measure.tcl), of the model's spectrum, worst-of and crossing code (tests/model_measure.tcl), of the model itself (tests/model.tcl) and of the noise bench's contributions (tests/noise_parts.tcl), and `signoff run` on each configuration in signoff/. It ends with a line for each of them, its exit status and time, and fails if any status is not 0 or is missing. This is the test command, which CI runs |
+| `make layout` | draws every block and then the top cell and its LEF into build/layout/ (`make layout-buffer` and so on for one block) |
+| `make check` | builds the layout, then runs side by side, one make target each, the known-answer cases of the benches' own measurement scripts (tests/measure.tcl), of the model's spectrum, worst-of and crossing code (tests/model_measure.tcl), of the model itself (tests/model.tcl) of the noise bench's contributions (tests/noise_parts.tcl) and of the top cell's two netlists (tests/wired.tcl), and `signoff run` on each configuration in signoff/. It ends with a line for each of them, its exit status and time, and fails if any status is not 0 or is missing. This is the test command, which CI runs |
 | `make screen` | the switch screen, written to doc/records/switch_screen.rst |
 | `make feedthrough-floor` | the droop bench with the extracted switch alone, written to doc/records/feedthrough_floor.rst |
 | `make dummies` | counts the dummy fingers in the extracted core against the switch schematic |
@@ -252,7 +279,7 @@ The sign-off tool `signoff` must be installed on the machine, together with ngsp
 | `make seeds` | pedestal_3sigma with 300 seeds at ss_cold and ff_hot, written to doc/records/seeds.rst |
 | `make off-state-seeds` | the startup bench over 20 mismatch seeds at tt and ff_hot, showing the enable block's off state while vdd is absent, written to doc/records/off_state_seeds.rst |
 | `make cin-record` | the pedestal at ff_hot with and without C_in on the schematic, written to doc/records/pedestal_c_in.rst |
-| `make layout-plot` | redraws doc/sampler_layout.png, doc/buffer_layout.png, doc/bias_layout.png and doc/enable_layout.png with KLayout (needs PYTHON_EXE, a Python with the klayout module) |
+| `make layout-plot` | redraws doc/sampler_layout.png, doc/buffer_layout.png, doc/bias_layout.png, doc/enable_layout.png, doc/nonoverlap_layout.png and doc/quellis_th_layout.png with KLayout (needs PYTHON_EXE, a Python with the klayout module) |
 | `make operating-points` | every whole-circuit bench cut to its operating point (the DC, AC and noise decks and the model bench whole) at the three corners and the twelve crossings, written to doc/records/operating_points.rst |
 | `make spectrum` | a 64-sample spectrum of the whole circuit on transistors at tt and ss_cold beside the model's, written to doc/records/spectrum.rst |
 | `make attempt-N` | applies doc/records/attempts/sfdr_N.patch to a copy, draws it and runs the model, droop and pedestal benches, written to doc/records/attempts/sfdr_N.rst |
@@ -261,13 +288,15 @@ The sign-off tool `signoff` must be installed on the machine, together with ngsp
 
 The records are generated files, committed with the scripts that write them. None of these targets but `make check` runs in CI.
 
-There are five sign-off configurations. signoff/quellis.toml includes signoff/quellis.limits.toml, an equal copy of the locked limits, and names the cells, benches, the project's own rows and five planted faults. Its sampler, buffer, bias and enable cells have their layout keys, so every whole-circuit bench simulates them extracted, and only the clock generator is simulated from its schematic. signoff/sampler.toml includes signoff/sampler.limits.toml, also an equal copy of the locked file, and signs off the drawn core alone: DRC, LVS, extraction and the core_pedestal row on bench core, in which the clock generator drives the core and the buffer loads its hold node. signoff/buffer.toml, signoff/bias.toml and signoff/enable.toml sign off the other drawn blocks the same way, each with one row of the project's own on a bench of the block alone, and take the locked corners from signoff/include/corners.toml, which `make check` does not take for a configuration.
+There are seven sign-off configurations. signoff/quellis.toml includes signoff/quellis.limits.toml, an equal copy of the locked limits, and names the cells, benches, the project's own rows and five planted faults. Every block has its layout key there, so every whole-circuit bench simulates them extracted. signoff/sampler.toml includes signoff/sampler.limits.toml, also an equal copy of the locked file, and signs off the drawn core alone: DRC, LVS, extraction and the core_pedestal row on bench core, in which the clock generator drives the core and the buffer loads its hold node. signoff/buffer.toml, signoff/bias.toml, signoff/enable.toml and signoff/nonoverlap.toml sign off the other blocks the same way, each with one row of the project's own on a bench of the block alone, and take the locked corners from signoff/include/corners.toml, which `make check` does not take for a configuration. signoff/quellis_macro.toml signs off the top cell with its LEF and runs function_tt on the whole macro extracted.
 
 | Configuration | Row | Limit | Bench |
 |---|---|---|---|
 | buffer | buffer_phase_margin | at least 55 deg | loop: the extracted buffer in its loop with the 1 pF next stage, bias from its schematic, at 0.2, 0.6 and 1.0 V out |
 | bias | bias_startup_current | at least 1 uA | bias_startup: the extracted bias from a vdda ramped from zero in 1 us and in 100 us, with the buffer's schematic on vbp, read through one more current-source unit |
 | enable | enable_off_state | at least 0.95 | enable_off: off over vdda with vdda up and vdd absent, after both ramps, with the bias and buffer schematics as its load. At 0.95 the gate of the bias's start-up switch lies within 0.18 V of vdda, where that hv PMOS passes about 1.5 nA at ff_hot |
+| nonoverlap | nonoverlap_gap | at least 1.1 ns | nonoverlap_gap: the extracted clock generator driving the sampler's clock drivers and switch from their schematics, with 10 fF of wire on each phase. The drivers take up to 20 ps of the gap on the way to the switch gates, where the whole circuit's nonoverlap_min asks 1.0 ns |
+| quellis_macro | function_tt | 3 mV, at tt | function: the whole macro extracted, its drawn wires in place of the estimates |
 
 `make check` runs its targets side by side, so the CI's time is that of quellis, the longest. The table gives each part's time in the CI run of a fresh clone on commit 6497d8c (19 min 52 s in all on 8 cores), beside the clone's run before the buffer, bias and enable block were drawn (24 min 44 s, the configurations one after another, Quellis architecture, section Project layout and run time). A fault's time runs from the first to the last file in its run folder. The faults before are from `signoff run --only faults` of signoff/quellis.toml on commit 668eaa4, on the same machine.
 
@@ -292,8 +321,8 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 |---|---|---|
 | tests/faults/bias_startup_kick_on_vss.patch | in layout/bias.tcl, the start-up device's source strapped to the vss bus, so it can only pull vbn down | startup_current, and bias_startup_current in signoff/bias.toml |
 | tests/faults/bias_kick_switch_on_enable.patch | in layout/bias.tcl, the gate of the start-up device's power-down switch strapped to the on bus instead of off, so it conducts in power-down while kick is held at vss | pd_running_current |
-| tests/faults/nonoverlap_nor_undelayed.patch | the clock generator's track-side NOR fed from the hold side's output instead of its delayed copy | nonoverlap_min |
-| tests/faults/nonoverlap_gate_en_tied_high.patch | the clock gate's en inverter fed from vdd, so the gate always passes clk and the clock logic keeps switching in power-down | pd_running_current (1.32 uA at ff_hot in the faults check of `make check` on commit 633d645) |
+| tests/faults/nonoverlap_nor_undelayed.patch | in layout/nonoverlap.tcl, the gates of the track-side NOR dropped onto the hold side's output track instead of its delayed copy's | nonoverlap_min |
+| tests/faults/nonoverlap_gate_en_tied_high.patch | in layout/nonoverlap.tcl, the gates of the clock gate's en inverter dropped onto vdd, so the gate always passes clk and the clock logic keeps switching in power-down | pd_running_current (1.32 uA at ff_hot in the faults check of `make check` on commit 633d645) |
 | tests/faults/sampler_n_dummy_left_out.patch | the layout loop that places the N dummy starts one group late, so the dummy is missing | core_pedestal (2.0 to 3.3 mV) |
 | tests/faults/sampler_p_dummy_left_out.patch | the same slip in the P dummy loop, one of twelve P dummies missing | LVS, since the core pedestal stays near 1 mV |
 | tests/faults/sampler_p_main_finger_left_out.patch | the layout loop that places the main PMOS fingers places one of each pair, so the main PMOS is half its width while its dummies stay whole | sfdr_typical_fast, the model's SFDR at tt (57.8 dB) |
