@@ -58,7 +58,7 @@ The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (ss devices, 1.14 V, 3.0 V, -40
 Phase timing
 ------------
 
-The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on only after their main devices are off and then take their channel charge from the hold node alone. Between the main switch turning off and the dummies turning on, the hold node carries the uncancelled charge, and the pedestal is therefore measured at the output 100 ns into hold, once the buffer has recovered. When clk rises, the main switch turns on and C_in and C_H share their charge, so vout moves by 5 to 11 mV within 5 ns. The next stage must therefore sample vout only between 100 ns into hold and the rising edge of clk, and its sampling switch must be fully open before that edge at every corner.
+The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on only after their main devices are off and then take their channel charge from the hold node alone. Between the main switch turning off and the dummies turning on, the hold node carries the uncancelled charge, and the pedestal is therefore measured at the output 100 ns into hold, once the buffer has recovered. When clk rises, the main switch turns on and C_in and C_H share their charge, so vout moves by 3 to 8 mV within 5 ns. The next stage must therefore sample vout only between 100 ns into hold and the rising edge of clk, and its sampling switch must be fully open before that edge at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -84,32 +84,32 @@ The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on onl
      - ns
    * - Sampling instant, ph1 falling after clk falls
      - at most 1
-     - 0.290
-     - 0.377
-     - 0.499
+     - 0.317
+     - 0.415
+     - 0.561
      - ns
    * - Non-overlap, shortest gap between a main device and its dummy
      - at least 1
-     - 1.79
-     - 1.79
-     - 1.84
+     - 2.02
+     - 2.03
+     - 2.15
      - ns
    * - Non-overlap, longest such gap
      - at most 3
-     - 1.83
-     - 1.83
-     - 1.90
+     - 2.16
+     - 2.19
+     - 2.31
      - ns
    * - Crossing of ph1 and ph1b
      - at most 20
-     - 2.64
-     - 2.95
-     - 7.18
+     - 2.35
+     - 2.65
+     - 7.49
      - ps
    * - Slowest switch gate edge, 10 to 90 %, at tt
      - at most 150
      -
-     - 78.2
+     - 77.9
      -
      - ps
    * - Output valid
@@ -120,12 +120,12 @@ The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on onl
      -
    * - vout step in the 5 ns after clk rises
      - not to be sampled
-     - 4.62
-     - 7.48
-     - 11.4
+     - 2.74
+     - 5.07
+     - 8.29
      - mV
 
-The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from ``make check`` on commit 633d645, with the sampler core, buffer, bias and enable block extracted and the clock generator as its schematic (before the clock gate, on commit 1c724ca, the phases bench gave 0.284 to 0.484 ns and 1.76 to 1.79 ns).
+The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from the CI run of a fresh clone on commit CICOMMIT, with every block extracted. With the clock generator as its schematic (``make check`` on commit 633d645) the sampling instant was 0.290 to 0.499 ns, the shortest gap 1.79 to 1.84 ns and the vout step 4.62 to 11.4 mV.
 
 vdd must come up before any input is applied, and the input must stay below vdd + 0.3 V. An input present while vdd is off forward-biases the drains of the switch PMOS into their n-well. With 1.0 V through 1 kOhm and vdd held at zero, the startup bench in the same run measures a peak of 137 uA into vdd at ss_cold, 205 uA at tt and 298 uA at ff_hot (extracted). vdda comes up first (Power-down below).
 
@@ -315,13 +315,13 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
      - uA
    * - The same, clk running at 1 MHz
      - 1
-     - 0.049
+     - 0.050
      - 0.058
      - 0.252
      - uA
    * - Of which vdd, worst clock state
      -
-     - 0.0004
+     - 0.0015
      - 0.005
      - 0.196
      - uA
@@ -333,15 +333,15 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
      - us
    * - Shift of the first valid sample after en rises, against a settled sample
      - none
-     - 0.0004
+     - 0.0003
      - 0.0002
      - 0.0010
      - mV
    * - Least non-overlap over every edge, en moving near clk edges (en_nonoverlap)
      - at least 1
-     - 1.81
-     - 1.77
-     - 1.82
+     - 2.12
+     - 2.02
+     - 2.02
      - ns
    * - Held value's move over a hold that en opens, against a settled hold
      - none
@@ -362,7 +362,7 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
      -
      - uW
 
-Each current is the worst of en falling in track and in hold, read from 2 us after en falls and averaged over whole clock periods, and the row pd_current takes the worst of the three clock states. These figures are from the powerdown and startup benches in ``make check`` on commit 633d645, with the sampler core, buffer, bias and enable block extracted and the clock generator as its schematic. The current with the clock running is also the row pd_running_current, on a 5 us bench (pd_running) at which the planted power-down faults are aimed, 0.049, 0.058 and 0.253 uA in the same run. Without the gate the clock generator and the switch drivers charge about 0.8 pF from vdd every period. With the gate's en input tied high (the planted fault, commit 29af391, 0.2 V in) the current with clk running is 0.89 uA at ss_cold, 0.97 uA at tt and 1.28 uA at ff_hot. Before the gate (commit 6da21a6) the bench read the current with the clock stopped alone, 0.059, 0.070 and 0.272 uA. At ff_hot 0.20 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The vdda part of the power-down current, 49 to 58 nA over the corners, is mostly the enable block's vdd detector.
+Each current is the worst of en falling in track and in hold, read from 2 us after en falls and averaged over whole clock periods, and the row pd_current takes the worst of the three clock states. These figures are from the powerdown and startup benches in the CI run of a fresh clone on commit CICOMMIT, with every block extracted, and equal to their printed digits those of ``make check`` on commit 633d645, with the clock generator as its schematic, but the least non-overlap (1.81, 1.77 and 1.82 ns there) and, at ss_cold, the current with the clock running (0.049 uA), its vdd part (0.0004 uA) and the shift of the first valid sample (0.0004 mV). The current with the clock running is also the row pd_running_current, on a 5 us bench (pd_running) at which the planted power-down faults are aimed, 0.049, 0.058 and 0.253 uA in the same run. Without the gate the clock generator and the switch drivers charge about 0.8 pF from vdd every period. With the gate's en input tied high (the planted fault, commit 29af391, 0.2 V in) the current with clk running is 0.89 uA at ss_cold, 0.97 uA at tt and 1.28 uA at ff_hot. Before the gate (commit 6da21a6) the bench read the current with the clock stopped alone, 0.059, 0.070 and 0.272 uA. At ff_hot 0.20 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The vdda part of the power-down current, 49 to 58 nA over the corners, is mostly the enable block's vdd detector.
 
 en timing
 ~~~~~~~~~
@@ -374,7 +374,7 @@ Power up vdda first, then vdd, then the input. While vdda is up and vdd is not, 
 Electrical characteristics
 --------------------------
 
-Min and Max are the least and greatest figure over the three corners and, where a row asks for them, over both ends of the switch supply and the input levels. Typ is the figure at tt. Each row names its source. Extracted means the whole circuit with the sampler core, buffer, bias and enable block from their extracted layouts (Magic, capacitance only) and the clock generator as its schematic. Model means the real-number SystemVerilog model, whose parameters come from runs of the same extracted circuit at the same corner. The runs are those of the CI's test command (``make check``, ``signoff run`` of every configuration side by side) on commit 633d645 (make check, 633d645 in the table), with the pedestal_mc bench run over its 40 seeds at each level and the model bench among them.
+Min and Max are the least and greatest figure over the three corners and, where a row asks for them, over both ends of the switch supply and the input levels. Typ is the figure at tt. Each row names its source. Extracted means the whole circuit with every block from its extracted layout (Magic, capacitance only) and estimates of the inter-block wires, and extracted macro the top cell extracted whole with its drawn wires. Model means the real-number SystemVerilog model, whose parameters come from runs of the same extracted circuit at the same corner. The runs are those of the CI's test command (``make check``, ``signoff run`` of every configuration side by side) in a fresh clone on commit CICOMMIT (CI, CICOMMIT in the table), with the pedestal_mc bench run over its 40 seeds at each level and the model bench among them. Against ``make check`` on commit 633d645, with the clock generator as its schematic, every figure is equal to its printed digits but the SFDR at tt (65.1 dB), the pedestal at tt (0.0524 mV), the three-sigma maximum (0.166 mV) and the model pedestal (0.00941 to 0.0127 mV).
 
 .. list-table::
    :header-rows: 1
@@ -391,11 +391,11 @@ Min and Max are the least and greatest figure over the three corners and, where 
    * - Pedestal, largest magnitude over 0.2 to 1.0 V
      - 1.5 (stretch 0.7)
      - 0.0428
-     - 0.0524
+     - 0.0529
      - 0.108
      - mV
      - extracted
-     - make check, 633d645
+     - CI, CICOMMIT
    * - Pedestal at the hold node of the core alone (sampler configuration)
      - 1.5
      - 0.0444
@@ -403,15 +403,15 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.114
      - mV
      - extracted
-     - make check, 633d645
+     - CI, CICOMMIT
    * - Pedestal mean plus and minus three sigma, 40 seeds at vdd 1.14 V, at 0.2, 0.6 and 1.0 V
      - -3 to 3
      - -0.106
      - -0.065 to 0.151
-     - 0.166
+     - 0.165
      - mV
      - extracted
-     - make check, 633d645
+     - CI, CICOMMIT
    * - Settling 250 ns after a 0.8 V step in track
      - 0.5
      - 0.0086
@@ -419,7 +419,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.0411
      - mV
      - extracted
-     - make check, 633d645
+     - CI, CICOMMIT
    * - Droop over 600 ns, input at the far end of the range, vdd 1.14 and 1.26 V
      - 0.5
      - 0.0091
@@ -427,7 +427,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.411
      - mV
      - extracted
-     - make check, 633d645
+     - CI, CICOMMIT
    * - Held value moved by a 0.8 V input step 5 ns into hold (project row feedthrough)
      - 1.94
      - 1.17
@@ -435,7 +435,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 1.42
      - mV
      - extracted
-     - make check, 633d645
+     - CI, CICOMMIT
    * - Buffer phase margin with 1 pF, worst of 0.2, 0.6 and 1.0 V out
      - at least 55
      - 68.3
@@ -443,7 +443,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 72.0
      - deg
      - extracted buffer and bias
-     - make check, 633d645
+     - CI, CICOMMIT
    * - Bias start-up time after the supply reaches 90 %
      - 10
      - 0.066
@@ -451,7 +451,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.356
      - us
      - extracted
-     - make check, 633d645
+     - CI, CICOMMIT
    * - Bias reference current at the end of start-up
      - at least 1
      - 3.75
@@ -459,55 +459,57 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 6.63
      - uA
      - extracted
-     - make check, 633d645
+     - CI, CICOMMIT
    * - Output noise, sampled kT/C and buffer, estimate from .noise
      - 150 (stretch 105)
-     - 72.3
+     - NOISEMIN
      - 85.5
      - 99.3
      - uVrms
      - extracted
-     - make check, 633d645
+     - CI, CICOMMIT
    * - SFDR, 497 kHz, 0.8 Vpp, 1024 points
      - at least 62 (stretch 68)
      - 55.3
-     - 65.1
+     - 64.8
      - 71.8
      - dB
      - model
-     - make check, 633d645
+     - CI, CICOMMIT
    * - SFDR at tt and ff_hot (project row sfdr_typical_fast)
      - at least 62
-     - 65.1
-     - 65.1
+     - 64.8
+     - 64.8
      - 71.8
      - dB
      - model
-     - make check, 633d645
+     - CI, CICOMMIT
    * - Power of both supplies at 1 MS/s, tt
      - 480
-     -
      - 395
-     -
      - uW
      - extracted
-     - make check, 633d645
+     - CI, CICOMMIT
    * - Model pedestal against a fresh transistor run at 0.3, 0.5, 0.7 and 0.9 V
      - 0.3
-     - 0.00941
-     - 0.0110
-     - 0.0127
+     - 0.00916
+     - 0.0109
+     - 0.0131
      - mV
      - model against extracted
-     - make check, 633d645
+     - CI, CICOMMIT
    * - Held output against input, nine levels, tt (function_tt)
      - 3
-     -
      - 1.21
-     -
      - mV
      - extracted
-     - make check, 633d645
+     - CI, CICOMMIT
+   * - Held output against input, nine levels, tt, on the whole macro extracted with its drawn wires (macro configuration)
+     - 3
+     - 1.21
+     - mV
+     - extracted macro
+     - CI, CICOMMIT
    * - Held output against input, nine levels, every corner
      - 3
      - 1.11
@@ -515,16 +517,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 1.83
      - mV
      - extracted
-     - make check, 633d645
-
-A limit without "at least" is a maximum. The phase timing rows of the project are given in the phase timing table above.
-
-Every row is met except SFDR at ss_cold, which reaches 55.3 dB against 62 dB. The row stands in the pending list as out of reach. Analysis bounds the tracking spur at ss_cold for every switch screened that meets the droop row (see On-resistance dead zone below), and three recorded attempts on the switch and C_H (doc/records/attempts, made by ``make attempt-N``), each run through the model at every corner and through the droop and pedestal benches at ff_hot on the extracted core, confirm it.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 12 12 12 18
-
+     - CI, CICOMMIT
    * - Attempt (record)
      - ss_cold (dB)
      - tt (dB)

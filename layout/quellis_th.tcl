@@ -140,27 +140,27 @@ load quellis_th
 # the sampler at the origin; the buffer turned over above it with its input tap straight
 # over the sampler's hold pin, so the hold node is one vertical metal4 run
 put sampler 0 0 0
-lassign $extent(sampler) sampler_west sampler_south sampler_east sampler_north
+lassign $extent(sampler) sampler_west -> -> sampler_north
 lassign $local(sampler.hold) hold_x hold_y
-lassign $extent(buffer) buffer_west buffer_south buffer_east buffer_north
+lassign $extent(buffer) -> -> -> buffer_north
 set buffer_x [expr {$hold_x + [lindex $inp_tap 0]}]
 set buffer_y [expr {$sampler_north + $channel + $buffer_north}]
 put buffer $buffer_x $buffer_y 180
 
 # the clock generator west of the sampler, its phases level with the sampler's
-lassign $extent(nonoverlap) nov_west nov_south nov_east nov_north
+lassign $extent(nonoverlap) -> -> nov_east
 set nov_x [expr {$sampler_west - $block_gap - $nov_east}]
 set nov_y [expr {[lindex $local(sampler.p1) 1] - [lindex $local(nonoverlap.p1) 1]}]
 put nonoverlap $nov_x $nov_y 0
 
 # bias level with the buffer's vbp bus, enable above it
-lassign [extent_at buffer] -> buffer_bottom buffer_east_edge buffer_top
+lassign [extent_at buffer] -> -> buffer_east_edge
 set column_x [expr {$buffer_east_edge + $column_gap}]
-lassign $extent(bias) bias_west bias_south bias_east bias_north
+lassign $extent(bias) bias_west
 lassign [at buffer {*}$local(buffer.vbp)] -> vbp_y
 put bias [expr {$column_x - $bias_west}] [expr {$vbp_y - [lindex $local(bias.vbp) 1]}] 0
 lassign [extent_at bias] -> -> -> bias_top
-lassign $extent(enable) enable_west enable_south enable_east enable_north
+lassign $extent(enable) enable_west enable_south
 put enable [expr {$column_x - $enable_west}] [expr {$bias_top + $block_gap - $enable_south}] 0
 
 # hold, from the sampler's hold pin up to the buffer's positive input
@@ -194,8 +194,7 @@ lassign [pin_at bias vbp] bias_vbp_x bias_vbp_y
 rect m2 $vbp_x [expr {$vbp_y - 0.2}] $bias_vbp_x [expr {$vbp_y + 0.2}]
 via 2 $bias_vbp_x $bias_vbp_y
 
-# on and off from the enable block down its column on metal4
-# the enable block's outputs are taken below its gate tracks
+# on and off down the column on metal4, taken from the enable block below its gate tracks
 lassign [pin_at enable on 0 -1.2] on_x on_y
 lassign [pin_at enable off 0 -1.2] off_x off_y
 lassign [pin_at bias on] bias_on_x bias_on_y

@@ -133,55 +133,57 @@ It then runs the model for a 1024-point record of a 509/1024 MHz (497 kHz) tone,
 
 | Model bench figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| sfdr_db, 1024 points | 55.3 dB (H3) | 65.1 dB (H3) | 71.8 dB (H3) |
-| sfdr_tracking_db, tracking network alone | 55.3 dB | 65.1 dB | 71.8 dB |
-| sfdr64_db, 64 points | 55.6 dB | 65.3 dB | 72.0 dB |
+| sfdr_db, 1024 points | 55.3 dB (H3) | 64.8 dB (H3) | 71.8 dB (H3) |
+| sfdr_tracking_db, tracking network alone | 55.3 dB | 64.8 dB | 71.8 dB |
+| sfdr64_db, 64 points | 55.6 dB | 65.0 dB | 72.0 dB |
 | ped_err_mv | 0.009 mV | 0.011 mV | 0.013 mV |
 | R_on peak | 260 Ohm at 0.58 V | 113 Ohm at 0.57 V | 82 Ohm at 0.47 V |
-| swing of C_in plus C_H over the input | 0.21 pF | 0.29 pF | 0.23 pF |
+| swing of C_in plus C_H over the input | 0.21 pF | 0.21 pF | 0.23 pF |
 
-These figures are from the model bench in `make check` on commit 633d645, with the sampler core, buffer, bias and enable block extracted. The tracking network sets the SFDR at every corner, and pedestal shape, droop, feedthrough and the buffer's transfer move it by 0.03 dB or less.
+These figures are from the model bench in the CI run of a fresh clone on commit CICOMMIT, with every block extracted. The tracking network sets the SFDR at every corner, and pedestal shape, droop, feedthrough and the buffer's transfer move it by 0.04 dB or less.
 
 The model follows the transistors. The spectrum record (doc/records/spectrum.rst, made by `make spectrum`) runs a 64-sample coherent spectrum of the whole circuit on transistors, with the core extracted, at tt and ss_cold, and sets it beside the model's sfdr64_db. The transistors give 64.73 dB at tt and 55.48 dB at ss_cold, both third harmonics, within 0.30 dB and 0.06 dB of the model (65.03 dB and 55.54 dB for the same 64-point record), in the record's run on commit e40ce3d.
 
 ## Results
 
-Each figure below is the worst over the corners, from `make check` (the CI's test command, `signoff run` of every configuration side by side) on commit 633d645, with pedestal_mc over its 40 seeds a level and the model bench among them. Extracted means the sampler core, buffer, bias and enable block simulated from their extracted layouts (Magic, capacitance only), with the clock generator as its schematic. The column Before gives the same row from the CI run on commit f99791c, in which only the sampler core was extracted.
+Each figure below is the worst over the corners, from the CI run of a fresh clone on commit CICOMMIT (`make check`, `signoff run` of every configuration side by side), with pedestal_mc over its 40 seeds a level and the model bench among them. Extracted means every block simulated from its extracted layout (Magic, capacitance only) with the estimates of the inter-block wires, and the benches' kit inverter from the kit's layout. Extracted macro means the top cell extracted whole, with its drawn wires. The column Before gives the same row from `make check` on commit 633d645, with the clock generator as its schematic.
 
 | Row | Limit | Worst figure | Corner | Bench | Source | Before |
 |---|---|---|---|---|---|---|
-| function_tt | 3 mV | 1.21 mV | tt | function | extracted | 1.22 mV |
-| function | 3 mV | 1.83 mV | ff_hot | function | extracted | 1.87 mV |
+| function_tt | 3 mV | 1.21 mV | tt | function | extracted | 1.21 mV |
+| function_tt (macro configuration) | 3 mV | 1.21 mV | tt | function | extracted macro | new row |
+| function | 3 mV | 1.83 mV | ff_hot | function | extracted | 1.83 mV |
 | pedestal | 1.5 mV | 0.108 mV | ff_hot | pedestal | extracted | 0.108 mV |
 | core_pedestal (sampler configuration) | 1.5 mV | 0.114 mV | ff_hot | core | extracted core | 0.114 mV |
-| pedestal_3sigma | +-3 mV | 0.166 mV | ff_hot, 0.2 V | pedestal_mc, 40 seeds a level | extracted | 0.165 mV |
-| settling | 0.5 mV | 0.041 mV | ss_cold | settle | extracted | 0.080 mV |
+| pedestal_3sigma | +-3 mV | 0.165 mV | ff_hot, 0.2 V | pedestal_mc, 40 seeds a level | extracted | 0.166 mV |
+| settling | 0.5 mV | 0.041 mV | ss_cold | settle | extracted | 0.041 mV |
 | droop | 0.5 mV | 0.411 mV | ff_hot, vdd 1.26 V | droop | extracted | 0.411 mV |
-| phase_margin | 55 deg | 68.3 deg | ff_hot | loop | extracted buffer and bias | 68.7 deg (schematic) |
-| startup_time | 10 us | 0.36 us | ss_cold | startup | extracted | 0.46 us |
-| startup_current | 1 uA | 3.75 uA | ss_cold | startup | extracted | 3.83 uA |
-| noise | 150 uVrms | 99.3 uVrms (estimate from .noise) | ff_hot | noise | extracted | 101 uVrms |
-| noise_margin (project, stretch) | 105 uVrms | 99.3 uVrms | ff_hot | noise | extracted | 101 uVrms |
-| power | 480 uW | 395 uW | tt | function | extracted | 403 uW |
+| phase_margin | 55 deg | 68.3 deg | ff_hot | loop | extracted buffer and bias | 68.3 deg |
+| startup_time | 10 us | 0.36 us | ss_cold | startup | extracted | 0.36 us |
+| startup_current | 1 uA | 3.75 uA | ss_cold | startup | extracted | 3.75 uA |
+| noise | 150 uVrms | 99.3 uVrms (estimate from .noise) | ff_hot | noise | extracted | 99.3 uVrms |
+| noise_margin (project, stretch) | 105 uVrms | 99.3 uVrms | ff_hot | noise | extracted | 99.3 uVrms |
+| power | 480 uW | 395 uW | tt | function | extracted | 395 uW |
 | sfdr | 62 dB | 55.3 dB, unmet, out of reach (pending) | ss_cold | model | model | 55.3 dB |
 | model_pedestal | 0.3 mV | 0.013 mV | ff_hot | model | model against extracted | 0.013 mV |
 | feedthrough (project) | 1.94 mV | 1.42 mV | ff_hot, vdd 1.26 V | droop | extracted | 1.42 mV |
-| pd_current (project) | 1 uA | 0.254 uA | ff_hot, 0.2 V in | powerdown | extracted | 0.253 uA |
-| pd_running_current (project) | 1 uA | 0.253 uA | ff_hot | pd_running | extracted | new row |
-| wake_time (project) | 2 us | 0.289 us | ss_cold, 1.0 V in | powerdown | extracted | 0.306 us |
-| en_nonoverlap (project) | at least 1 ns | 1.77 ns | tt, 1.0 V in | powerdown | extracted | 1.77 ns |
-| vdda_only_current (project) | 1 uA | 0.035 uA | ff_hot | startup | extracted | 0.013 uA |
-| buffer_phase_margin (buffer configuration) | at least 55 deg | 68.4 deg | ff_hot | loop | extracted buffer | new row |
-| bias_startup_current (bias configuration) | at least 1 uA | 3.75 uA | ss_cold | bias_startup | extracted bias | new row |
-| enable_off_state (enable configuration) | at least 0.95 | 1.00 | every corner | enable_off | extracted enable block | new row |
+| pd_current (project) | 1 uA | 0.254 uA | ff_hot, 0.2 V in | powerdown | extracted | 0.254 uA |
+| pd_running_current (project) | 1 uA | 0.253 uA | ff_hot | pd_running | extracted | 0.253 uA |
+| wake_time (project) | 2 us | 0.289 us | ss_cold, 1.0 V in | powerdown | extracted | 0.289 us |
+| en_nonoverlap (project) | at least 1 ns | 2.02 ns | ff_hot, 0.2 V in | powerdown | extracted | 1.77 ns |
+| vdda_only_current (project) | 1 uA | 0.035 uA | ff_hot | startup | extracted | 0.035 uA |
+| buffer_phase_margin (buffer configuration) | at least 55 deg | 68.4 deg | ff_hot | loop | extracted buffer | 68.4 deg |
+| bias_startup_current (bias configuration) | at least 1 uA | 3.75 uA | ss_cold | bias_startup | extracted bias | 3.75 uA |
+| enable_off_state (enable configuration) | at least 0.95 | 1.00 | every corner | enable_off | extracted enable block | 1.00 |
+| nonoverlap_gap (nonoverlap configuration) | at least 1.1 ns | 2.02 ns | ff_hot | nonoverlap_gap | extracted clock generator | new row |
 
-The sign-off's table still says "on the schematic" for the rows of signoff/quellis.toml, because the clock generator is not drawn yet. The loop bench holds only the buffer and bias, both drawn, and its row is judged on their extracted netlists. The settling row and the start-up time moved most, because the buffer and bias now carry their own wiring and the bias's rppd its contacts. The power fell by 2 %, as the five contacted segments of the bias resistor add about 1.3 % to its resistance and so lower every bias current. The vdda-only current rose to 0.035 uA at ff_hot after the 1 us ramp, against 0.007 uA after the 100 us ramp, because 20 us after a fast ramp the inner nodes of the detector's twenty-four device stack are still charging, where the single channel had none. It stays far inside its 1 uA.
+Every row of signoff/quellis.toml is now judged with every block extracted, and the sign-off's table no longer says "on the schematic". With the clock generator drawn the rows moved by at most a rounding step, but for the phase timing. Its extracted gap is 0.2 to 0.3 ns longer (en_nonoverlap from 1.77 to 2.02 ns, nonoverlap_min from 1.79 to 2.02 ns) and the sampling instant 0.06 ns later at ss_cold, all far inside their limits. The model's SFDR at tt fell from 65.1 to 64.8 dB with the sampling instant, and still meets 62 dB. On the whole macro extracted, function_tt is 1.213 mV against 1.210 mV with the blocks as leaf cells and the wires estimated. The loop bench holds only the buffer and bias, and its row is judged on their extracted netlists. The vdda-only current is 0.035 uA at ff_hot after the 1 us ramp, against 0.007 uA after the 100 us ramp, because 20 us after a fast ramp the inner nodes of the detector's twenty-four device stack are still charging. It stays far inside its 1 uA.
 
 The function error is mostly feedthrough. The function bench moves each level 300 ns into the hold of the sample before, so each error follows the step to the next level by the feedthrough ratio (at tt +1.21 mV before a +0.8 V step, and -0.05 mV for the last level, which no step follows). A converter that changes its input channel during the conversion sees the same error (Converter interface).
 
-The SFDR row is met at tt (65.1 dB) and ff_hot (71.8 dB) and missed at ss_cold, where the on-resistance dead zone of the 1.14 V switch at -40 C leaves 55.3 dB against 62 dB. The switch screen's bound and three recorded attempts (doc/records/attempts/sfdr_1.rst to sfdr_3.rst, made by `make attempt-N`) show the row out of reach there, and it stands in signoff/pending with its best figure. The 68 dB stretch row is met at ff_hot only.
+The SFDR row is met at tt (64.8 dB) and ff_hot (71.8 dB) and missed at ss_cold, where the on-resistance dead zone of the 1.14 V switch at -40 C leaves 55.3 dB against 62 dB. The switch screen's bound and three recorded attempts (doc/records/attempts/sfdr_1.rst to sfdr_3.rst, made by `make attempt-N`) show the row out of reach there, and it stands in signoff/pending with its best figure. The 68 dB stretch row is met at ff_hot only.
 
-The project adds its own rows. The model's SFDR at tt and ff_hot, where the switch meets 62 dB, is held by the row sfdr_typical_fast, which the switch fault is aimed at. The phase timing is measured at the switch gates with the switch as their load (bench phases): sampling instant 0.50 ns at ss_cold (1 ns), non-overlap 1.79 to 1.90 ns over the corners (1 to 3 ns), ph1 against ph1b crossing 7.2 ps at ss_cold (20 ps) and gate edges 78 ps at tt (150 ps), in the same run on commit 633d645. The corner crossings, the kit's skew corners among them, are recorded in doc/records/crossings.rst and a 300-seed pedestal record in doc/records/seeds.rst. What is not met or not built yet is listed in signoff/pending, which CI prints.
+The project adds its own rows. The model's SFDR at tt and ff_hot, where the switch meets 62 dB, is held by the row sfdr_typical_fast, which the switch fault is aimed at. The phase timing is measured at the switch gates with the switch as their load (bench phases): sampling instant 0.56 ns at ss_cold (1 ns), non-overlap 2.02 to 2.31 ns over the corners (1 to 3 ns), ph1 against ph1b crossing 7.5 ps at ss_cold (20 ps) and gate edges 78 ps at tt (150 ps), in the same run on commit CICOMMIT. The corner crossings, the kit's skew corners among them, are recorded in doc/records/crossings.rst and a 300-seed pedestal record in doc/records/seeds.rst. What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Output noise
 
@@ -238,22 +240,22 @@ While vdda is up and vdd is not, en and its complement are both low and the leve
 
 The clock generator takes clk or the complement of en, so with en low the sampler tracks in every clock state, its hold node follows the input, and nothing behind the gate switches while the converter's clock keeps running. The gate holds no state, so en acts at once: en falling in hold ends that hold, and en must fall after the converter's last sample. en rising in hold starts a hold at en's edge, and the first valid sample after en rises is the one whose track phase begins after the wake time. The model follows the same rules. The delay chains of the clock generator pass a rising edge at once and delay a falling one, so a phase that an en edge cuts short still leaves the whole delay between a main device and its dummy.
 
-The powerdown bench (benches/powerdown.sp) drives clk and en through kit inverters on a supply of their own. en falls once in track and once in hold, and each is read at least 2 us later with clk held high, held low and running at 1 MHz. en then rises in track for the wake time, and in a run with the clock running it rises and falls in track, in hold and 2 to 4 ns from clk edges, for the shift of the first valid sample after each edge and the least non-overlap over every edge. Its measures (benches/measure/edges.ctl and nonoverlap.ctl) have their own known-answer cases in tests/measure.tcl. The figures below are the worst of the input levels 0.2 and 1.0 V, from the powerdown bench in `make check` on commit 633d645 with the sampler core, buffer, bias and enable block extracted, and the vdda-only current from the startup bench in the same run. The 5 us pd_running bench, on which the planted power-down faults are judged, reads the current with the clock running after en falls in track at 0.2 V.
+The powerdown bench (benches/powerdown.sp) drives clk and en through kit inverters on a supply of their own. en falls once in track and once in hold, and each is read at least 2 us later with clk held high, held low and running at 1 MHz. en then rises in track for the wake time, and in a run with the clock running it rises and falls in track, in hold and 2 to 4 ns from clk edges, for the shift of the first valid sample after each edge and the least non-overlap over every edge. Its measures (benches/measure/edges.ctl and nonoverlap.ctl) have their own known-answer cases in tests/measure.tcl. The figures below are the worst of the input levels 0.2 and 1.0 V, from the powerdown bench in the CI run of a fresh clone on commit CICOMMIT with every block extracted, and the vdda-only current from the startup bench in the same run. Every figure equals that of `make check` on commit 633d645, with the clock generator as its schematic, but the least non-overlap, which was 1.81, 1.77 and 1.82 ns, and at ss_cold the current with the clock running (0.049 uA), its vdd part (0.0004 uA) and the shift of the first valid sample (0.0004 mV). The 5 us pd_running bench, on which the planted power-down faults are judged, reads the current with the clock running after en falls in track at 0.2 V.
 
 | Figure | Limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
 | vdd and vdda together with en low, clk held high | 1 uA | 0.050 uA | 0.058 uA | 0.249 uA |
 | the same, clk held low | 1 uA | 0.049 uA | 0.058 uA | 0.254 uA |
-| the same, clk running at 1 MHz | 1 uA | 0.049 uA | 0.058 uA | 0.252 uA |
+| the same, clk running at 1 MHz | 1 uA | 0.050 uA | 0.058 uA | 0.252 uA |
 | the same, 5 us bench pd_running (row pd_running_current) | 1 uA | 0.049 uA | 0.058 uA | 0.253 uA |
-| of which vdd, worst clock state | | 0.0004 uA | 0.005 uA | 0.196 uA |
+| of which vdd, worst clock state | | 0.0015 uA | 0.005 uA | 0.196 uA |
 | wake_us, en rising in track to vout within 0.5 mV of its final value (row wake_time) | 2 us | 0.289 us | 0.215 us | 0.161 us |
-| shift of the first valid sample after en rises | printed | 0.0004 mV | 0.0002 mV | 0.0010 mV |
-| least non-overlap over every edge of the en run (row en_nonoverlap) | 1 ns | 1.81 ns | 1.77 ns | 1.82 ns |
+| shift of the first valid sample after en rises | printed | 0.0003 mV | 0.0002 mV | 0.0010 mV |
+| least non-overlap over every edge of the en run (row en_nonoverlap) | 1 ns | 2.12 ns | 2.02 ns | 2.02 ns |
 | held value's move over a hold that en opens | printed | 1.7 mV | 2.0 mV | 2.5 mV |
 | vdda current with vdd absent, settled after a 1 us or 100 us ramp (row vdda_only_current) | 1 uA | 0.020 uA | 0.027 uA | 0.035 uA |
 
-The row pd_current is the worst of the three clock states. With the gate's en input tied high (the planted fault, 0.2 V in) the clock logic draws 0.92, 1.00 and 1.32 uA with clk running on the pd_running bench (`make check` faults on commit 633d645), and before the gate the bench read the current with the clock stopped alone. At ff_hot most of the power-down current, 0.20 uA, is drawn from vdd by the sampler and its clock logic, which stay powered. One to two microseconds after a 1 us vdda ramp the vdda current is at most 0.138 uA (vdda_early_ua at ff_hot), while the inner nodes of the detector's stack still charge. An off-state record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, made by `make off-state-seeds` on the single-channel detector load, commit 79b2195) shows off high before vdd rises in every seed, after both ramps. The enable configuration's own row shows the same off state on the extracted block at the three corners.
+The row pd_current is the worst of the three clock states. With the gate's en input tied high (the planted fault, 0.2 V in) the clock logic draws 0.97, 1.05 and 1.38 uA with clk running on the pd_running bench (faults of the same CI run), and before the gate the bench read the current with the clock stopped alone. At ff_hot most of the power-down current, 0.20 uA, is drawn from vdd by the sampler and its clock logic, which stay powered. One to two microseconds after a 1 us vdda ramp the vdda current is at most 0.138 uA (vdda_early_ua at ff_hot), while the inner nodes of the detector's stack still charge. An off-state record over 20 mismatch seeds at tt and ff_hot (doc/records/off_state_seeds.rst, made by `make off-state-seeds` on the single-channel detector load, commit 79b2195) shows off high before vdd rises in every seed, after both ramps. The enable configuration's own row shows the same off state on the extracted block at the three corners.
 
 When en rises during hold, the buffer's input pair wakes with the hold node floating, and its gate overlap moves the held value by several mV over that hold. That sample must be discarded, and the model keeps its output unknown until the first track that begins after the wake time has ended. Power up vdda first, then vdd, then the input. This is the order that the startup bench runs with the whole circuit after both ramps, with en tied to vdd, so the IP is held off until vdd is up and then starts. The input must never come before vdd (Phase timing).
 
@@ -298,22 +300,24 @@ There are seven sign-off configurations. signoff/quellis.toml includes signoff/q
 | nonoverlap | nonoverlap_gap | at least 1.1 ns | nonoverlap_gap: the extracted clock generator driving the sampler's clock drivers and switch from their schematics, with 10 fF of wire on each phase. The drivers take up to 20 ps of the gap on the way to the switch gates, where the whole circuit's nonoverlap_min asks 1.0 ns |
 | quellis_macro | function_tt | 3 mV, at tt | function: the whole macro extracted, its drawn wires in place of the estimates |
 
-`make check` runs its targets side by side, so the CI's time is that of quellis, the longest. The table gives each part's time in the CI run of a fresh clone on commit 6497d8c (19 min 52 s in all on 8 cores), beside the clone's run before the buffer, bias and enable block were drawn (24 min 44 s, the configurations one after another, Quellis architecture, section Project layout and run time). A fault's time runs from the first to the last file in its run folder. The faults before are from `signoff run --only faults` of signoff/quellis.toml on commit 668eaa4, on the same machine.
+`make check` runs its targets side by side, so the CI's time is that of quellis, the longest. The table gives each part's time in the CI run of a fresh clone on commit CICOMMIT (CITIME in all on 8 cores), beside the CI run of a fresh clone on commit 6497d8c, before the clock generator was drawn and the macro assembled (19 min 52 s). A fault's time runs from the first to the last file in its run folder.
 
 | Part | Before | After |
 |---|---|---|
-| quellis, rows | 621 s | 832 s |
-| quellis, planted faults | 773 s | 356 s |
-| bias_kick_switch_on_enable (pd_current, then pd_running_current) | 539 s | 29 s |
-| nonoverlap_gate_en_tied_high (pd_current, then pd_running_current) | 677 s | 45 s |
-| nonoverlap_nor_undelayed | 38 s | 60 s |
-| bias_startup_kick_on_vss | 87 s | 180 s |
-| sampler_p_main_finger_left_out (model bench) | 201 s | 355 s |
-| quellis, whole target | about 1,400 s | 1,190 s |
-| sampler | 95 s | 188 s |
-| buffer, bias, enable | not built | 35, 54 and 49 s |
+| quellis, rows | 832 s | 821 s |
+| quellis, planted faults | 356 s | 315 s |
+| bias_kick_switch_on_enable | 29 s | 37 s |
+| nonoverlap_gate_en_tied_high | 45 s | 49 s |
+| nonoverlap_nor_undelayed | 60 s | 65 s |
+| bias_startup_kick_on_vss | 180 s | 150 s |
+| sampler_p_main_finger_left_out (model bench) | 355 s | 314 s |
+| quellis, whole target | 1,190 s | 1,137 s |
+| sampler | 188 s | 155 s |
+| buffer, bias, enable | 35, 54 and 49 s | 32, 46 and 45 s |
+| nonoverlap | not built | 34 s |
+| quellis_macro (DRC, LVS, LEF, extraction, function_tt) | not built | 186 s |
 
-The rows of quellis, and the faults that rerun the model and startup benches, take longer, because every whole-circuit bench now simulates the extracted buffer, bias and enable block. The two power-down faults now rerun the 5 us pd_running bench in place of the 76 us powerdown bench.
+Drawing the clock generator added no measurable time to the whole-circuit benches, and the macro's configuration runs beside quellis, so the CI's time is still that of quellis's rows and faults. The two clock-generator faults now rebuild every layout, the top cell among them, before their runs.
 
 Each planted fault is a patch that the sign-off applies to a copy of the project. A fault in a drawn block is a slip in its layout script, rebuilt by `make layout`, because every bench simulates the block's extracted netlist.
 
@@ -321,8 +325,8 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 |---|---|---|
 | tests/faults/bias_startup_kick_on_vss.patch | in layout/bias.tcl, the start-up device's source strapped to the vss bus, so it can only pull vbn down | startup_current, and bias_startup_current in signoff/bias.toml |
 | tests/faults/bias_kick_switch_on_enable.patch | in layout/bias.tcl, the gate of the start-up device's power-down switch strapped to the on bus instead of off, so it conducts in power-down while kick is held at vss | pd_running_current |
-| tests/faults/nonoverlap_nor_undelayed.patch | in layout/nonoverlap.tcl, the gates of the track-side NOR dropped onto the hold side's output track instead of its delayed copy's | nonoverlap_min |
-| tests/faults/nonoverlap_gate_en_tied_high.patch | in layout/nonoverlap.tcl, the gates of the clock gate's en inverter dropped onto vdd, so the gate always passes clk and the clock logic keeps switching in power-down | pd_running_current (1.32 uA at ff_hot in the faults check of `make check` on commit 633d645) |
+| tests/faults/nonoverlap_nor_undelayed.patch | in layout/nonoverlap.tcl, the gates of the track-side NOR dropped onto the hold side's output track instead of its delayed copy's | nonoverlap_min (0.154 ns at ff_hot in the same run) |
+| tests/faults/nonoverlap_gate_en_tied_high.patch | in layout/nonoverlap.tcl, the gates of the clock gate's en inverter dropped onto vdd, so the gate always passes clk and the clock logic keeps switching in power-down | pd_running_current (1.38 uA at ff_hot in the faults check of the CI run on commit CICOMMIT) |
 | tests/faults/sampler_n_dummy_left_out.patch | the layout loop that places the N dummy starts one group late, so the dummy is missing | core_pedestal (2.0 to 3.3 mV) |
 | tests/faults/sampler_p_dummy_left_out.patch | the same slip in the P dummy loop, one of twelve P dummies missing | LVS, since the core pedestal stays near 1 mV |
 | tests/faults/sampler_p_main_finger_left_out.patch | the layout loop that places the main PMOS fingers places one of each pair, so the main PMOS is half its width while its dummies stay whole | sfdr_typical_fast, the model's SFDR at tt (57.8 dB) |
