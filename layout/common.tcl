@@ -93,14 +93,24 @@ proc device {cell kind diffusion settings} {
 }
 
 # devices of a netlist's subcircuit lines by name, each a dict of name, nets, model and
-# its size parameters in um (w, l) or as written (ng, b)
-proc netlist_devices {path} {
+# its size parameters in um (w, l) or as written (ng, b); all of the file's, or one
+# subcircuit's where it is named
+proc netlist_devices {path {subcircuit ""}} {
     set channel [open $path]
     set devices [dict create]
+    set inside [expr {$subcircuit eq ""}]
+    set found $inside
     while {[gets $channel line] >= 0} {
         regsub {;.*$} $line "" line
         set fields [regexp -all -inline {\S+} $line]
-        if {![string match -nocase x* [lindex $fields 0]]} continue
+        set first [string tolower [lindex $fields 0]]
+        if {$subcircuit ne "" && $first eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq $subcircuit}]
+            if {$inside} {set found 1}
+            continue
+        }
+        if {$subcircuit ne "" && $first eq ".ends"} {set inside 0}
+        if {!$inside || ![string match x* $first]} continue
         set nets {}
         set model ""
         set parameters [dict create]
@@ -117,6 +127,7 @@ proc netlist_devices {path} {
         dict set devices [lindex $fields 0] [dict create name [lindex $fields 0] nets $nets model $model parameters $parameters]
     }
     close $channel
+    if {!$found} {error "no subcircuit $subcircuit in $path"}
     return $devices
 }
 

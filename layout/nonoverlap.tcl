@@ -16,42 +16,23 @@ drc off
 snap internal
 source layout/common.tcl
 
-# devices of one subcircuit, in the form of netlist_devices, since the file holds two
-proc subcircuit_devices {path subcircuit} {
+# ports of one subcircuit
+proc subcircuit_ports {path subcircuit} {
     set channel [open $path]
-    set devices [dict create]
-    set inside 0
+    set ports {}
     while {[gets $channel line] >= 0} {
-        regsub {;.*$} $line "" line
         set fields [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $fields 0]]
-        if {$first eq ".subckt"} {
-            set inside [expr {[lindex $fields 1] eq $subcircuit}]
-            if {$inside} {set ports [lrange $fields 2 end]}
-            continue
+        if {[string tolower [lindex $fields 0]] eq ".subckt" && [lindex $fields 1] eq $subcircuit} {
+            set ports [lrange $fields 2 end]
         }
-        if {$first eq ".ends"} {set inside 0}
-        if {!$inside || ![string match x* $first]} continue
-        set nets {}
-        set parameters [dict create]
-        foreach field [lrange $fields 1 end] {
-            if {[regexp {^(\w+)=(.*)$} $field -> key value]} {
-                regsub {u$} $value "" value
-                dict set parameters $key $value
-            } elseif {[dict size $parameters] == 0} {
-                lappend nets $field
-            }
-        }
-        dict set devices [lindex $fields 0] [dict create name [lindex $fields 0] \
-            nets [lrange $nets 0 end-1] model [lindex $nets end] parameters $parameters]
     }
     close $channel
-    if {![info exists ports]} {error "no subcircuit $subcircuit in $path"}
-    return [list $ports $devices]
+    return $ports
 }
 
-lassign [subcircuit_devices $netlist nonoverlap] -> top_devices
-lassign [subcircuit_devices $netlist nonoverlap_delay] delay_ports delay_devices
+set top_devices [netlist_devices $netlist nonoverlap]
+set delay_devices [netlist_devices $netlist nonoverlap_delay]
+set delay_ports [subcircuit_ports $netlist nonoverlap_delay]
 set devices [dict merge $top_devices $delay_devices]
 
 # device cells, one size each
