@@ -125,7 +125,7 @@ The sample is taken when ph1, the main NMOS gate, falls. The dummies turn on onl
      - 8.29
      - mV
 
-The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from the CI run of a fresh clone on commit CICOMMIT, with every block extracted. With the clock generator as its schematic (``make check`` on commit 633d645) the sampling instant was 0.290 to 0.499 ns, the shortest gap 1.79 to 1.84 ns and the vout step 4.62 to 11.4 mV.
+The gate timing is measured at the switch gates with the extracted core as their load (bench phases), and the output step by the function bench. Both are extracted figures from the CI run of a fresh clone on commit fb126ce, with every block extracted. With the clock generator as its schematic (``make check`` on commit 633d645) the sampling instant was 0.290 to 0.499 ns, the shortest gap 1.79 to 1.84 ns and the vout step 4.62 to 11.4 mV.
 
 vdd must come up before any input is applied, and the input must stay below vdd + 0.3 V. An input present while vdd is off forward-biases the drains of the switch PMOS into their n-well. With 1.0 V through 1 kOhm and vdd held at zero, the startup bench in the same run measures a peak of 137 uA into vdd at ss_cold, 205 uA at tt and 298 uA at ff_hot (extracted). vdda comes up first (Power-down below).
 
@@ -362,7 +362,7 @@ With en low the bias and the buffer carry no current and vout is pulled to vss. 
      -
      - uW
 
-Each current is the worst of en falling in track and in hold, read from 2 us after en falls and averaged over whole clock periods, and the row pd_current takes the worst of the three clock states. These figures are from the powerdown and startup benches in the CI run of a fresh clone on commit CICOMMIT, with every block extracted, and equal to their printed digits those of ``make check`` on commit 633d645, with the clock generator as its schematic, but the least non-overlap (1.81, 1.77 and 1.82 ns there) and, at ss_cold, the current with the clock running (0.049 uA), its vdd part (0.0004 uA) and the shift of the first valid sample (0.0004 mV). The current with the clock running is also the row pd_running_current, on a 5 us bench (pd_running) at which the planted power-down faults are aimed, 0.049, 0.058 and 0.253 uA in the same run. Without the gate the clock generator and the switch drivers charge about 0.8 pF from vdd every period. With the gate's en input tied high (the planted fault, commit 29af391, 0.2 V in) the current with clk running is 0.89 uA at ss_cold, 0.97 uA at tt and 1.28 uA at ff_hot. Before the gate (commit 6da21a6) the bench read the current with the clock stopped alone, 0.059, 0.070 and 0.272 uA. At ff_hot 0.20 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The vdda part of the power-down current, 49 to 58 nA over the corners, is mostly the enable block's vdd detector.
+Each current is the worst of en falling in track and in hold, read from 2 us after en falls and averaged over whole clock periods, and the row pd_current takes the worst of the three clock states. These figures are from the powerdown and startup benches in the CI run of a fresh clone on commit fb126ce, with every block extracted, and equal to their printed digits those of ``make check`` on commit 633d645, with the clock generator as its schematic, but the least non-overlap (1.81, 1.77 and 1.82 ns there) and, at ss_cold, the current with the clock running (0.049 uA), its vdd part (0.0004 uA) and the shift of the first valid sample (0.0004 mV). The current with the clock running is also the row pd_running_current, on a 5 us bench (pd_running) at which the planted power-down faults are aimed, 0.049, 0.058 and 0.253 uA in the same run. Without the gate the clock generator and the switch drivers charge about 0.8 pF from vdd every period. With the gate's en input tied high (the planted fault, commit 29af391, 0.2 V in) the current with clk running is 0.89 uA at ss_cold, 0.97 uA at tt and 1.28 uA at ff_hot. Before the gate (commit 6da21a6) the bench read the current with the clock stopped alone, 0.059, 0.070 and 0.272 uA. At ff_hot 0.20 uA of the power-down current is drawn from vdd by the sampler and its clock logic, which stay powered. The vdda part of the power-down current, 49 to 58 nA over the corners, is mostly the enable block's vdd detector.
 
 en timing
 ~~~~~~~~~
@@ -374,7 +374,7 @@ Power up vdda first, then vdd, then the input. While vdda is up and vdd is not, 
 Electrical characteristics
 --------------------------
 
-Min and Max are the least and greatest figure over the three corners and, where a row asks for them, over both ends of the switch supply and the input levels. Typ is the figure at tt. Each row names its source. Extracted means the whole circuit with every block from its extracted layout (Magic, capacitance only) and estimates of the inter-block wires, and extracted macro the top cell extracted whole with its drawn wires. Model means the real-number SystemVerilog model, whose parameters come from runs of the same extracted circuit at the same corner. The runs are those of the CI's test command (``make check``, ``signoff run`` of every configuration side by side) in a fresh clone on commit CICOMMIT (CI, CICOMMIT in the table), with the pedestal_mc bench run over its 40 seeds at each level and the model bench among them. Against ``make check`` on commit 633d645, with the clock generator as its schematic, every figure is equal to its printed digits but the SFDR at tt (65.1 dB), the pedestal at tt (0.0524 mV), the three-sigma maximum (0.166 mV) and the model pedestal (0.00941 to 0.0127 mV).
+Min and Max are the least and greatest figure over the three corners and, where a row asks for them, over both ends of the switch supply and the input levels. Typ is the figure at tt. Each row names its source. Extracted means the whole circuit with every block from its extracted layout (Magic, capacitance only) and estimates of the inter-block wires, and extracted macro the top cell extracted whole with its drawn wires. Model means the real-number SystemVerilog model, whose parameters come from runs of the same extracted circuit at the same corner. The runs are those of the CI's test command (``make check``, ``signoff run`` of every configuration side by side) in a fresh clone on commit fb126ce (CI, fb126ce in the table), with the pedestal_mc bench run over its 40 seeds at each level and the model bench among them. Against ``make check`` on commit 633d645, with the clock generator as its schematic, every figure is equal to its printed digits but the SFDR at tt (65.1 dB), the pedestal at tt (0.0524 mV), the three-sigma maximum (0.166 mV) and the model pedestal (0.00941 to 0.0127 mV).
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +395,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.108
      - mV
      - extracted
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - Pedestal at the hold node of the core alone (sampler configuration)
      - 1.5
      - 0.0444
@@ -403,7 +403,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.114
      - mV
      - extracted
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - Pedestal mean plus and minus three sigma, 40 seeds at vdd 1.14 V, at 0.2, 0.6 and 1.0 V
      - -3 to 3
      - -0.106
@@ -411,7 +411,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.165
      - mV
      - extracted
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - Settling 250 ns after a 0.8 V step in track
      - 0.5
      - 0.0086
@@ -419,7 +419,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.0411
      - mV
      - extracted
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - Droop over 600 ns, input at the far end of the range, vdd 1.14 and 1.26 V
      - 0.5
      - 0.0091
@@ -427,7 +427,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.411
      - mV
      - extracted
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - Held value moved by a 0.8 V input step 5 ns into hold (project row feedthrough)
      - 1.94
      - 1.17
@@ -435,7 +435,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 1.42
      - mV
      - extracted
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - Buffer phase margin with 1 pF, worst of 0.2, 0.6 and 1.0 V out
      - at least 55
      - 68.3
@@ -443,7 +443,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 72.0
      - deg
      - extracted buffer and bias
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - Bias start-up time after the supply reaches 90 %
      - 10
      - 0.066
@@ -451,7 +451,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.356
      - us
      - extracted
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - Bias reference current at the end of start-up
      - at least 1
      - 3.75
@@ -459,15 +459,15 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 6.63
      - uA
      - extracted
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - Output noise, sampled kT/C and buffer, estimate from .noise
      - 150 (stretch 105)
-     - NOISEMIN
+     - 72.3
      - 85.5
      - 99.3
      - uVrms
      - extracted
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - SFDR, 497 kHz, 0.8 Vpp, 1024 points
      - at least 62 (stretch 68)
      - 55.3
@@ -475,7 +475,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 71.8
      - dB
      - model
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - SFDR at tt and ff_hot (project row sfdr_typical_fast)
      - at least 62
      - 64.8
@@ -483,13 +483,13 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 71.8
      - dB
      - model
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - Power of both supplies at 1 MS/s, tt
      - 480
      - 395
      - uW
      - extracted
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - Model pedestal against a fresh transistor run at 0.3, 0.5, 0.7 and 0.9 V
      - 0.3
      - 0.00916
@@ -497,19 +497,19 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 0.0131
      - mV
      - model against extracted
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - Held output against input, nine levels, tt (function_tt)
      - 3
      - 1.21
      - mV
      - extracted
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - Held output against input, nine levels, tt, on the whole macro extracted with its drawn wires (macro configuration)
      - 3
      - 1.21
      - mV
      - extracted macro
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - Held output against input, nine levels, every corner
      - 3
      - 1.11
@@ -517,7 +517,7 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - 1.83
      - mV
      - extracted
-     - CI, CICOMMIT
+     - CI, fb126ce
    * - Attempt (record)
      - ss_cold (dB)
      - tt (dB)

@@ -140,13 +140,13 @@ It then runs the model for a 1024-point record of a 509/1024 MHz (497 kHz) tone,
 | R_on peak | 260 Ohm at 0.58 V | 113 Ohm at 0.57 V | 82 Ohm at 0.47 V |
 | swing of C_in plus C_H over the input | 0.21 pF | 0.21 pF | 0.23 pF |
 
-These figures are from the model bench in the CI run of a fresh clone on commit CICOMMIT, with every block extracted. The tracking network sets the SFDR at every corner, and pedestal shape, droop, feedthrough and the buffer's transfer move it by 0.04 dB or less.
+These figures are from the model bench in the CI run of a fresh clone on commit fb126ce, with every block extracted. The tracking network sets the SFDR at every corner, and pedestal shape, droop, feedthrough and the buffer's transfer move it by 0.04 dB or less.
 
 The model follows the transistors. The spectrum record (doc/records/spectrum.rst, made by `make spectrum`) runs a 64-sample coherent spectrum of the whole circuit on transistors, with the core extracted, at tt and ss_cold, and sets it beside the model's sfdr64_db. The transistors give 64.73 dB at tt and 55.48 dB at ss_cold, both third harmonics, within 0.30 dB and 0.06 dB of the model (65.03 dB and 55.54 dB for the same 64-point record), in the record's run on commit e40ce3d.
 
 ## Results
 
-Each figure below is the worst over the corners, from the CI run of a fresh clone on commit CICOMMIT (`make check`, `signoff run` of every configuration side by side), with pedestal_mc over its 40 seeds a level and the model bench among them. Extracted means every block simulated from its extracted layout (Magic, capacitance only) with the estimates of the inter-block wires, and the benches' kit inverter from the kit's layout. Extracted macro means the top cell extracted whole, with its drawn wires. The column Before gives the same row from `make check` on commit 633d645, with the clock generator as its schematic.
+Each figure below is the worst over the corners, from the CI run of a fresh clone on commit fb126ce (`make check`, `signoff run` of every configuration side by side), with pedestal_mc over its 40 seeds a level and the model bench among them. Extracted means every block simulated from its extracted layout (Magic, capacitance only) with the estimates of the inter-block wires, and the benches' kit inverter from the kit's layout. Extracted macro means the top cell extracted whole, with its drawn wires. The column Before gives the same row from `make check` on commit 633d645, with the clock generator as its schematic.
 
 | Row | Limit | Worst figure | Corner | Bench | Source | Before |
 |---|---|---|---|---|---|---|
@@ -183,7 +183,7 @@ The function error is mostly feedthrough. The function bench moves each level 30
 
 The SFDR row is met at tt (64.8 dB) and ff_hot (71.8 dB) and missed at ss_cold, where the on-resistance dead zone of the 1.14 V switch at -40 C leaves 55.3 dB against 62 dB. The switch screen's bound and three recorded attempts (doc/records/attempts/sfdr_1.rst to sfdr_3.rst, made by `make attempt-N`) show the row out of reach there, and it stands in signoff/pending with its best figure. The 68 dB stretch row is met at ff_hot only.
 
-The project adds its own rows. The model's SFDR at tt and ff_hot, where the switch meets 62 dB, is held by the row sfdr_typical_fast, which the switch fault is aimed at. The phase timing is measured at the switch gates with the switch as their load (bench phases): sampling instant 0.56 ns at ss_cold (1 ns), non-overlap 2.02 to 2.31 ns over the corners (1 to 3 ns), ph1 against ph1b crossing 7.5 ps at ss_cold (20 ps) and gate edges 78 ps at tt (150 ps), in the same run on commit CICOMMIT. The corner crossings, the kit's skew corners among them, are recorded in doc/records/crossings.rst and a 300-seed pedestal record in doc/records/seeds.rst. What is not met or not built yet is listed in signoff/pending, which CI prints.
+The project adds its own rows. The model's SFDR at tt and ff_hot, where the switch meets 62 dB, is held by the row sfdr_typical_fast, which the switch fault is aimed at. The phase timing is measured at the switch gates with the switch as their load (bench phases): sampling instant 0.56 ns at ss_cold (1 ns), non-overlap 2.02 to 2.31 ns over the corners (1 to 3 ns), ph1 against ph1b crossing 7.5 ps at ss_cold (20 ps) and gate edges 78 ps at tt (150 ps), in the same run on commit fb126ce. The corner crossings, the kit's skew corners among them, are recorded in doc/records/crossings.rst and a 300-seed pedestal record in doc/records/seeds.rst. What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Output noise
 
@@ -240,7 +240,7 @@ While vdda is up and vdd is not, en and its complement are both low and the leve
 
 The clock generator takes clk or the complement of en, so with en low the sampler tracks in every clock state, its hold node follows the input, and nothing behind the gate switches while the converter's clock keeps running. The gate holds no state, so en acts at once: en falling in hold ends that hold, and en must fall after the converter's last sample. en rising in hold starts a hold at en's edge, and the first valid sample after en rises is the one whose track phase begins after the wake time. The model follows the same rules. The delay chains of the clock generator pass a rising edge at once and delay a falling one, so a phase that an en edge cuts short still leaves the whole delay between a main device and its dummy.
 
-The powerdown bench (benches/powerdown.sp) drives clk and en through kit inverters on a supply of their own. en falls once in track and once in hold, and each is read at least 2 us later with clk held high, held low and running at 1 MHz. en then rises in track for the wake time, and in a run with the clock running it rises and falls in track, in hold and 2 to 4 ns from clk edges, for the shift of the first valid sample after each edge and the least non-overlap over every edge. Its measures (benches/measure/edges.ctl and nonoverlap.ctl) have their own known-answer cases in tests/measure.tcl. The figures below are the worst of the input levels 0.2 and 1.0 V, from the powerdown bench in the CI run of a fresh clone on commit CICOMMIT with every block extracted, and the vdda-only current from the startup bench in the same run. Every figure equals that of `make check` on commit 633d645, with the clock generator as its schematic, but the least non-overlap, which was 1.81, 1.77 and 1.82 ns, and at ss_cold the current with the clock running (0.049 uA), its vdd part (0.0004 uA) and the shift of the first valid sample (0.0004 mV). The 5 us pd_running bench, on which the planted power-down faults are judged, reads the current with the clock running after en falls in track at 0.2 V.
+The powerdown bench (benches/powerdown.sp) drives clk and en through kit inverters on a supply of their own. en falls once in track and once in hold, and each is read at least 2 us later with clk held high, held low and running at 1 MHz. en then rises in track for the wake time, and in a run with the clock running it rises and falls in track, in hold and 2 to 4 ns from clk edges, for the shift of the first valid sample after each edge and the least non-overlap over every edge. Its measures (benches/measure/edges.ctl and nonoverlap.ctl) have their own known-answer cases in tests/measure.tcl. The figures below are the worst of the input levels 0.2 and 1.0 V, from the powerdown bench in the CI run of a fresh clone on commit fb126ce with every block extracted, and the vdda-only current from the startup bench in the same run. Every figure equals that of `make check` on commit 633d645, with the clock generator as its schematic, but the least non-overlap, which was 1.81, 1.77 and 1.82 ns, and at ss_cold the current with the clock running (0.049 uA), its vdd part (0.0004 uA) and the shift of the first valid sample (0.0004 mV). The 5 us pd_running bench, on which the planted power-down faults are judged, reads the current with the clock running after en falls in track at 0.2 V.
 
 | Figure | Limit | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
@@ -300,22 +300,22 @@ There are seven sign-off configurations. signoff/quellis.toml includes signoff/q
 | nonoverlap | nonoverlap_gap | at least 1.1 ns | nonoverlap_gap: the extracted clock generator driving the sampler's clock drivers and switch from their schematics, with 10 fF of wire on each phase. The drivers take up to 20 ps of the gap on the way to the switch gates, where the whole circuit's nonoverlap_min asks 1.0 ns |
 | quellis_macro | function_tt | 3 mV, at tt | function: the whole macro extracted, its drawn wires in place of the estimates |
 
-`make check` runs its targets side by side, so the CI's time is that of quellis, the longest. The table gives each part's time in the CI run of a fresh clone on commit CICOMMIT (CITIME in all on 8 cores), beside the CI run of a fresh clone on commit 6497d8c, before the clock generator was drawn and the macro assembled (19 min 52 s). A fault's time runs from the first to the last file in its run folder.
+`make check` runs its targets side by side, so the CI's time is that of quellis, the longest. The table gives each part's time in the CI run of a fresh clone on commit fb126ce (18 min 48 s in all on 8 cores), beside the CI run of a fresh clone on commit 6497d8c, before the clock generator was drawn and the macro assembled (19 min 52 s). A fault's time runs from the first to the last file in its run folder.
 
 | Part | Before | After |
 |---|---|---|
-| quellis, rows | 832 s | 821 s |
-| quellis, planted faults | 356 s | 315 s |
-| bias_kick_switch_on_enable | 29 s | 37 s |
-| nonoverlap_gate_en_tied_high | 45 s | 49 s |
-| nonoverlap_nor_undelayed | 60 s | 65 s |
-| bias_startup_kick_on_vss | 180 s | 150 s |
-| sampler_p_main_finger_left_out (model bench) | 355 s | 314 s |
-| quellis, whole target | 1,190 s | 1,137 s |
-| sampler | 188 s | 155 s |
-| buffer, bias, enable | 35, 54 and 49 s | 32, 46 and 45 s |
-| nonoverlap | not built | 34 s |
-| quellis_macro (DRC, LVS, LEF, extraction, function_tt) | not built | 186 s |
+| quellis, rows | 832 s | 824 s |
+| quellis, planted faults | 356 s | 300 s |
+| bias_kick_switch_on_enable | 29 s | 30 s |
+| nonoverlap_gate_en_tied_high | 45 s | 42 s |
+| nonoverlap_nor_undelayed | 60 s | 53 s |
+| bias_startup_kick_on_vss | 180 s | 134 s |
+| sampler_p_main_finger_left_out (model bench) | 355 s | 299 s |
+| quellis, whole target | 1,190 s | 1,124 s |
+| sampler | 188 s | 168 s |
+| buffer, bias, enable | 35, 54 and 49 s | 38, 54 and 48 s |
+| nonoverlap | not built | 40 s |
+| quellis_macro (DRC, LVS, LEF, extraction, function_tt) | not built | 217 s |
 
 Drawing the clock generator added no measurable time to the whole-circuit benches, and the macro's configuration runs beside quellis, so the CI's time is still that of quellis's rows and faults. The two clock-generator faults now rebuild every layout, the top cell among them, before their runs.
 
@@ -326,7 +326,7 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 | tests/faults/bias_startup_kick_on_vss.patch | in layout/bias.tcl, the start-up device's source strapped to the vss bus, so it can only pull vbn down | startup_current, and bias_startup_current in signoff/bias.toml |
 | tests/faults/bias_kick_switch_on_enable.patch | in layout/bias.tcl, the gate of the start-up device's power-down switch strapped to the on bus instead of off, so it conducts in power-down while kick is held at vss | pd_running_current |
 | tests/faults/nonoverlap_nor_undelayed.patch | in layout/nonoverlap.tcl, the gates of the track-side NOR dropped onto the hold side's output track instead of its delayed copy's | nonoverlap_min (0.154 ns at ff_hot in the same run) |
-| tests/faults/nonoverlap_gate_en_tied_high.patch | in layout/nonoverlap.tcl, the gates of the clock gate's en inverter dropped onto vdd, so the gate always passes clk and the clock logic keeps switching in power-down | pd_running_current (1.38 uA at ff_hot in the faults check of the CI run on commit CICOMMIT) |
+| tests/faults/nonoverlap_gate_en_tied_high.patch | in layout/nonoverlap.tcl, the gates of the clock gate's en inverter dropped onto vdd, so the gate always passes clk and the clock logic keeps switching in power-down | pd_running_current (1.38 uA at ff_hot in the faults check of the CI run on commit fb126ce) |
 | tests/faults/sampler_n_dummy_left_out.patch | the layout loop that places the N dummy starts one group late, so the dummy is missing | core_pedestal (2.0 to 3.3 mV) |
 | tests/faults/sampler_p_dummy_left_out.patch | the same slip in the P dummy loop, one of twelve P dummies missing | LVS, since the core pedestal stays near 1 mV |
 | tests/faults/sampler_p_main_finger_left_out.patch | the layout loop that places the main PMOS fingers places one of each pair, so the main PMOS is half its width while its dummies stay whole | sfdr_typical_fast, the model's SFDR at tt (57.8 dB) |
