@@ -80,9 +80,13 @@ The clock generator is one row of twenty columns, NMOS below a channel of six Me
 
 ![clock generator](doc/nonoverlap_layout.png)
 
+Magic writes rppd without its implant block (EXTBlock, 111/0), without which LVS finds no resistor. Each script that draws an rppd places a cell of that layer alone over it, written as GDS and read back read-only (extblock_cell in layout/common.tcl).
+
+The kit's LU.b and wide-line spacing rules are judged by the sign-off's DRC, which runs the kit's deck with them. No second check of them is written, because the project writes none of the checks that `signoff` makes. The extracted core keeps all 13 dummy fingers (`make dummies`, which counts the devices with both source and drain on hold). LVS also reports a missing dummy finger, by the merged width of the dummies, as the two layout faults show.
+
 ### The macro
 
-layout/quellis_th.tcl assembles the top cell quellis_th from the five blocks' GDS files, read read-only so that each block is written out exactly as its own configuration signed it off. Magic only warns when a GDS read replaces a cell that is already loaded, so the script reads the structure names of each file first and stops on a name that is already there. The sampler lies along the bottom with its capacitor array to the east. The buffer is turned by 180 degrees above the sampler's switch, so that the tap of its positive input lies straight over the sampler's hold pin and hold is one vertical Metal4 run of 67.5 um, 53.6 um east of the ends of the phase lines at the sampler's west edge. The clock generator sits west of the sampler with its p1 and p2 level with the sampler's, so the phases are two straight Metal3 wires across a 3 um gap. The bias and the enable block form a column east of the buffer. vbp is one straight Metal2 wire along the buffer's vbp bus, on and off run down the column on Metal4, and en runs on Metal3 through the channel between the sampler and the buffer to the clock generator and the enable block.
+layout/quellis_th.tcl assembles the top cell quellis_th from the five blocks' GDS files, read read-only so that each block is written out exactly as its own configuration signed it off. Magic only warns when a GDS read replaces a cell that is already loaded, so the script reads the structure names of each file first and stops on a name that is already there. The sampler lies along the bottom with its capacitor array to the east. The buffer is turned by 180 degrees above the sampler's switch, so that the tap of its positive input lies straight over the sampler's hold pin and hold is one vertical Metal4 run of 67.5 um, about 54 um east of the phase pins at the sampler's west edge. The clock generator sits west of the sampler with its p1 and p2 level with the sampler's, so the phases are two straight Metal3 wires across a 3 um gap. The bias and the enable block form a column east of the buffer. vbp is one straight Metal2 wire along the buffer's vbp bus, on and off run down the column on Metal4, and en runs on Metal3 through the channel between the sampler and the buffer to the clock generator and the enable block.
 
 Three rings run around the macro, vdd inside, then vdda, then vss at the edge, each 2 um wide, with their horizontal sides on Metal3 and their vertical sides on Metal4. Each block's supply pin reaches its ring by a straight strap on the layer that crosses the other rings, and the bias and enable block take vss and vdda from two Metal4 straps beside the buffer. The macro is 387.5 by 210.1 um, 81,427 um2 (the sign-off's LVS figure), against 36,945 um2 of blocks. The sampler's 313 um capacitor array sets its width, and the area above the array east of the bias and enable column is empty. Magic writes the LEF abstract (`lef write -hide`, build/layout/quellis_th.lef), with the pins below and every other shape as obstruction.
 
@@ -99,10 +103,6 @@ Three rings run around the macro, vdd inside, then vdda, then vss at the edge, e
 signoff/quellis_macro.toml signs the macro off: DRC, LVS against blocks/quellis_th.spice, the LEF against the layout, and function_tt on the whole macro extracted with its drawn wires.
 
 ![macro](doc/quellis_th_layout.png)
-
-Magic writes rppd without its implant block (EXTBlock, 111/0), without which LVS finds no resistor. Each script that draws an rppd places a cell of that layer alone over it, written as GDS and read back read-only (extblock_cell in layout/common.tcl).
-
-The kit's LU.b and wide-line spacing rules are judged by the sign-off's DRC, which runs the kit's deck with them. No second check of them is written, because the project writes none of the checks that `signoff` makes. The extracted core keeps all 13 dummy fingers (`make dummies`, which counts the devices with both source and drain on hold). LVS also reports a missing dummy finger, by the merged width of the dummies, as the two layout faults show.
 
 ## Model
 
