@@ -227,7 +227,7 @@ These are extracted figures from the CI's test command (``make check``) on commi
 Output
 ------
 
-vout follows the hold node through the buffer in unity gain and drives the converter's 1 pF sampling capacitor. The buffer's input offset is not trimmed and is not part of the pedestal rows, so it adds to every held value. A large step in track makes the output slew. A rising output turns the output device off, so it slews on the fourteen output-source units alone into the load, the output capacitor and the Miller capacitor, and overshoots before the second stage recovers. A falling output is pulled down by the output device and hardly overshoots. The settling row is met with margin at every corner.
+vout follows the hold node through the buffer in unity gain and drives the converter's 1 pF sampling capacitor. The buffer's input offset is not trimmed and is not part of the pedestal rows, so it adds to every held value. The function rows hold its systematic part but not its part from mismatch. A large step in track makes the output slew. A rising output turns the output device off, so it slews on the fourteen output-source units alone into the load, the output capacitor and the Miller capacitor, and overshoots before the second stage recovers. A falling output is pulled down by the output device and hardly overshoots. The settling row is met with margin at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -498,19 +498,19 @@ Min and Max are the least and greatest figure over the three corners and, where 
      - mV
      - model against extracted
      - CI, fb126ce
-   * - Held output against input (function_tt), nine levels, tt, no mismatch. The buffer's untrimmed offset comes on top.
+   * - Held output against input (function_tt), nine levels, tt, no mismatch. The buffer's untrimmed offset from mismatch comes on top.
      - 3
      - 1.21
      - mV
      - extracted
      - CI, fb126ce
-   * - Held output against input (macro configuration), nine levels, tt, on the whole macro extracted with its drawn wires, no mismatch. The buffer's untrimmed offset comes on top.
+   * - Held output against input (macro configuration), nine levels, tt, on the whole macro extracted with its drawn wires, no mismatch. The buffer's untrimmed offset from mismatch comes on top.
      - 3
      - 1.21
      - mV
      - extracted macro
      - CI, fb126ce
-   * - Held output against input, nine levels, every corner, no mismatch. The buffer's untrimmed offset comes on top.
+   * - Held output against input, nine levels, every corner, no mismatch. The buffer's untrimmed offset from mismatch comes on top.
      - 3
      - 1.11
      - 1.21

@@ -150,9 +150,9 @@ Each figure below is the worst over the corners, from the CI run of a fresh clon
 
 | Row | Limit | Worst figure | Corner | Bench | Source | Before |
 |---|---|---|---|---|---|---|
-| function_tt, no mismatch (the buffer's untrimmed offset comes on top) | 3 mV | 1.21 mV | tt | function | extracted | 1.21 mV |
-| function_tt (macro configuration), no mismatch (the buffer's untrimmed offset comes on top) | 3 mV | 1.21 mV | tt | function | extracted macro | new row |
-| function, no mismatch (the buffer's untrimmed offset comes on top) | 3 mV | 1.83 mV | ff_hot | function | extracted | 1.83 mV |
+| function_tt, no mismatch (the buffer's untrimmed offset from mismatch comes on top) | 3 mV | 1.21 mV | tt | function | extracted | 1.21 mV |
+| function_tt (macro configuration), no mismatch (the buffer's untrimmed offset from mismatch comes on top) | 3 mV | 1.21 mV | tt | function | extracted macro | new row |
+| function, no mismatch (the buffer's untrimmed offset from mismatch comes on top) | 3 mV | 1.83 mV | ff_hot | function | extracted | 1.83 mV |
 | pedestal | 1.5 mV | 0.108 mV | ff_hot | pedestal | extracted | 0.108 mV |
 | core_pedestal (sampler configuration) | 1.5 mV | 0.114 mV | ff_hot | core | extracted core | 0.114 mV |
 | pedestal_3sigma | +-3 mV | 0.165 mV | ff_hot, 0.2 V | pedestal_mc, 40 seeds a level | extracted | 0.166 mV |
